@@ -1,0 +1,32 @@
+Touwave p1db bench: transient amplitude sweep of a 4 GHz tone
+.include ../cells/touwave.spice
+.include ../cells/ind_q10.spice
+.include fixtures.spice
+.include bias_nodeset.spice
+
+vdd vdd 0 {vdd}
+vlo vlo 0 {vdd}
+vsrc emf 0 dc 0 sin(0 8.944m 4g 0)
+xsrc emf pkgp pkgn 0 tw_source
+xin pkgp pkgn inp inn vdd 0 tw_input
+xdut inp inn outp outn vdd 0 touwave
+xload outp outn vlo 0 tw_mixer_load
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* available power in dBm from 100 ohm; peak EMF = sqrt(0.8 mW ohm 10^(P/10))
+foreach power -40 -30 -26 -24 -22 -21 -20 -19 -18 -17 -16 -14 -12
+  let amplitude = sqrt(0.8*10^($power/10))
+  alter @vsrc[sin] = [ 0 $&amplitude 4g 0 ]
+  tran 4p 10n 0 4p
+  let emf = v(emf)
+  let pkgd = v(pkgp) - v(pkgn)
+  let outd = v(outp) - v(outn)
+  wrdata p1db_{$power}.txt emf pkgd outd
+end
+.endc
+.end

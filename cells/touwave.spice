@@ -1,0 +1,13 @@
+* Touwave top: drawn core and the four tank inductors
+
+.subckt touwave inp inn outp outn vdd vss
+xcore inp inn outp outn d1p d1n d2p d2n vdd vss touwave_core
+
+* stage-1 tanks, resonant near 3 GHz with d1's capacitance
+xl1p vdd d1p vss ind_q10 l=8n
+xl1n vdd d1n vss ind_q10 l=8n
+
+* stage-2 tanks, resonant near 4.9 GHz
+xl2p vdd d2p vss ind_q10 l=7n
+xl2n vdd d2n vss ind_q10 l=7n
+.ends touwave

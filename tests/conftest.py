@@ -1,0 +1,8 @@
+"""Lets `pytest` find the project's `measure` package from any working folder."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
