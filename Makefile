@@ -4,16 +4,21 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device
+SIM_DIR := build/signoff/touwave.sim
 
-.PHONY: sim test check pending
+.PHONY: deps sim test check pending stage1 device
+
+# Python packages the post scripts and tests import
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 
 # every bench of the main configuration once at typical
-sim:
+sim: deps
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/touwave.toml $$bench --corner tt || exit 1; \
 	done
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: test
@@ -26,3 +31,17 @@ check: test
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# stage-1 sizing sweep at tt and ss_hot, one line a point
+stage1: deps
+	@for corner in tt ss_hot; do \
+	  $(SIGNOFF) sim signoff/touwave.toml stage1 --corner $$corner >/dev/null || exit 1; \
+	  echo "== stage1 $$corner: width, current, M1 mA, power mW, S11 dB, gain dB, NF dB"; \
+	  awk '/^point/ {printf "%s %s", $$2, $$3} \
+	       /^(m1_ma|power_mw|s11_max|gain_d1) =/ {printf " %.2f", $$3} \
+	       /^nf_max =/ {printf " %.2f\n", $$3}' $(SIM_DIR).stage1/spec/stage1/$$corner/run.log; \
+	done
+
+# M1 at its core bias: ft, gm/Id and NF_min
+device:
+	$(SIGNOFF) sim signoff/touwave.toml device --corner tt

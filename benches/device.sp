@@ -1,28 +1,28 @@
 Touwave sg13_lv_nmos at the first-stage bias
 
-* Transistor for the bias sweep and ft
-Vdrain d 0 dc 1.1
+* M1 as drawn (ten instances of 22.5 um), drain at vdd through its tank
+Vdrain d 0 dc {vdd}
 Vgate gbias 0 dc 0.6
 Lchoke gbias g 1
 Igate 0 g dc 0 ac 1
-XM d g 0 0 sg13_lv_nmos w=240u l=0.13u ng=48
+XM d g 0 0 sg13_lv_nmos w=225u l=0.13u ng=50
 
 * Copy for the noise sweep, source and load noiseless
 Vsource s1 0 dc 0.6 ac 1
 Rsource s1 s2 50 noisy=0
 Lsource s2 gn 5n
-XN dn gn 0 0 sg13_lv_nmos w=240u l=0.13u ng=48
+XN dn gn 0 0 sg13_lv_nmos w=225u l=0.13u ng=50
 Lfeed dn dfeed 1u
-Vfeed dfeed 0 dc 1.1
+Vfeed dfeed 0 dc {vdd}
 Cblock dn out 1n
 Rload out 0 50 noisy=0
 
 .control
 set num_threads=1
 
-* gate voltage for 6 mA
+* gate voltage for the 4.7 mA of M1 in the core at tt
 dc vgate 0.2 1.2 1m
-meas dc vgs_v when vdrain#branch=-6e-3
+meas dc vgs_v when vdrain#branch=-4.7e-3
 alter vgate dc = vgs_v
 alter vsource dc = vgs_v
 

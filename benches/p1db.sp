@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 
 * available power in dBm from 100 ohm; peak EMF = sqrt(0.8 mW ohm 10^(P/10))
-foreach power -40 -30 -26 -24 -22 -21 -20 -19 -18 -17 -16 -14 -12
+foreach power -40 -30 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6
   let amplitude = sqrt(0.8*10^($power/10))
   alter @vsrc[sin] = [ 0 $&amplitude 4g 0 ]
   tran 4p 10n 0 4p

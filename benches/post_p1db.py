@@ -12,7 +12,7 @@ from measure import (available_power_dbm, compression_point, emit, fundamental, 
 
 TONE_HZ = 4e9
 WINDOW = (4e-9, 10e-9)
-POWERS_DBM = [-40, -30, -26, -24, -22, -21, -20, -19, -18, -17, -16, -14, -12]
+POWERS_DBM = [-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
 
 
 def main():

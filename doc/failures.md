@@ -1,0 +1,50 @@
+# Design failures
+
+Each note gives what failed, why, and what was changed. Figures come from
+schematic runs at typical (tt, 1.2 V, 27 C) unless a note says otherwise.
+
+## Stage-1 tank above the band
+With L1 = 5 nH the stage-1 tank resonated above 4.8 GHz with the capacitance
+at d1, so M1 saw an inductive load across the band. Through Cgd that gives the
+input a negative resistance: raising Rf to about 1 kohm took S11 above 0 dB.
+L1 was raised to 8 nH, which puts the tank near 3 GHz as planned.
+
+## Miller capacitance capped the match
+A stage-1 gain of about 12 (gate to drain) multiplied M1's Cgd to nearly 1 pF
+at the gate. With Cgs that is about 31 mS of susceptance at 4 GHz, and the
+real part of the input impedance then cannot exceed 1/(2B), near 16 ohm per
+side. S11 was -3.7 dB. The stage-1 gain was brought down to 4 to 6 with a
+de-Q resistor across L1 and Rf near 520 ohm, and M1 to 225 um.
+
+## Gate resistance of the RF model
+The kit's RF model (rfmode=1) adds a fixed gate resistance of about 40 ohm to
+every instance, whatever its finger count. A single 250 um M1 with rfmode=1
+read 7.0 dB of noise figure against 4.3 dB with rfmode=0. M1 is built from ten
+separate instances, so the term divides by ten; M2 and M3 are split the same
+way. The RF devices keep rfmode=1 so the noise figure carries the gate term.
+
+## Mirror error larger than budgeted
+The plan expected about +9 % from M1's drain at vdd against its replica at
+Vgs. With ideal replica currents the first cut read +28 % on M1 and +49 % on
+M2 (L = 0.13 um, DIBL and channel-length modulation, and M2's replica at a
+different current density). The replica ratios and reference currents are
+set for the measured error, and M2's replica now has M2's finger width.
+
+## Too much gain for the compression row
+An early sizing reached 27 dB with 3.0 dB noise figure. At -22 dBm that gain
+asks for about 0.3 V peak per side at the output, beyond the swing stage 3
+can give linearly from 1 mA. The gain is held between 15 and 21 dB across the
+band, with at least 18 dB from the pkg node to the M3 gate.
+
+## Function bench step count
+Forcing breakpoints every 4 ps with an unconnected pulse source during the
+tone made ngspice cut its step after each breakpoint: 40,642 steps, 0.5 ps
+during the tone, and over two minutes of CPU. The pulse was removed; the
+truncation-error control with trtol=1 resolves the tone instead.
+
+## Beta multiplier with a floating branch
+The first bias reference took the drains of the MN2 devices to a net of
+their own instead of the pMOS diode (vgp). The loop was open: the outputs gave
+about 1.5 % of their currents, and at ff_cold the start-up node stayed high.
+The bias_ref bench showed it at its first run. MN2 now drains into vgp, and
+the outputs read 222, 111 and 172 uA at tt.
