@@ -18,7 +18,7 @@ def settle_or_window(time, signals, tramp, targets):
     try:
         return settling_time(time, signals, tramp, targets), True
     except NotSettledError as error:
-        print(f"not settled: {error}")
+        print(error)
         return time[-1] - tramp, False
 
 

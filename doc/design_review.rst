@@ -118,8 +118,11 @@ exists yet, so nothing here is from an extraction.
      - Each settled current is compared with the started operating point of
        the same corner. A current that ends outside its 2 % band reports the
        whole 4 us window and ``started = 0``.
-     - ``startup`` bench. The planted fault ``startup_pullup_gate`` reads
-       4 us and ``started = 0`` at tt with the 20 ns ramp.
+     - ``startup`` bench and the fault row ``startup_pullup_gate_settle``:
+       the planted start-up slip reads 4 us and ``started = 0`` at six of the
+       eight corner and ramp points of the ``signoff run`` fault step
+       (2026-12-23). With the 50 us ramp at tt and ss_hot the faulted
+       reference starts from leakage and is read as started.
    * - 11
      - Gain from the pkg voltage hides the input mismatch loss. A 33 ohm
        input that still meets S11 loses up to 6 dB that the gain row never

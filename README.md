@@ -98,6 +98,6 @@ step of `signoff run` took 220 s and its fault step 30 s.
 | `benches/` | ngspice decks, fixtures and post scripts |
 | `measure/` | measurement module used by the post scripts |
 | `signoff/` | configuration, locked limits and open items |
-| `tests/` | measurement tests, their cases and the planted fault |
+| `tests/` | measurement tests, their cases and the planted fault (judged by two fault rows) |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
