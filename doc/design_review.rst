@@ -82,8 +82,8 @@ exists yet, so nothing here is from an extraction.
        truncation-error control (``trtol=1``). Only rows at typical carry
        planted faults.
      - The function bench prints its step count (about 5,900 at every
-       corner). The whole ``.ci/run`` from a clean clone took 4 min 16 s
-       wall and 11 CPU-minutes; each bench's time is in the README.
+       corner). The whole ``.ci/run`` from a clean clone took 4 min 35 s
+       wall and 14 CPU-minutes; each bench's time is in the README.
    * - 7
      - The bias filter's capacitor sat on the diode side, so the real time
        constant (RB1 times the RF-gate capacitance) reached 514 ns at

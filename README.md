@@ -82,9 +82,9 @@ Wall times on 8 cores, one ngspice thread a run, from `signoff sim` at tt:
 ac 2 s, noise 4 s, power 6 s, function 24 s (about 5,900 steps), startup 22 s
 for both ramps, psr 5 s for 30 samples, stability 3 s, p1db 177 s,
 bias_ref 1 s, inductor 2 s, device 3 s, stage1 3 s. The whole of `.ci/run`
-took 4 min 16 s wall and 11 CPU-minutes on this machine from a clean clone
+took 4 min 35 s wall and 14 CPU-minutes on this machine from a clean clone
 with an empty HOME (2026-12-23), against the 90 CPU-minute budget; the spec
-step of `signoff run` took 220 s and its fault step 30 s.
+step of `signoff run` took 232 s and its fault step (two fault rows) 38 s.
 
 ## Files
 
