@@ -145,13 +145,17 @@ exists yet, so nothing here is from an extraction.
 Budgets changed by the first cut
 --------------------------------
 
-The simulation moved three budgets. Every limit is unchanged.
+The simulation moved four budgets. Every limit is unchanged.
 
 * Currents per half are 4.7, 2.2 and 1.0 mA at tt (``startup`` bench's
   operating point), not 5.5, 1.0 and 1.0 mA. With stage 2 at 1.1 mA (a
   ``signoff sim`` run at tt on a copy with the ib2 outputs cut to 50 um) the
   least gain fell to 13.4 dB and NF rose to 4.47 dB, which leaves no margin
   at the slow corners. M1 could not take more current within the power row.
+* gm1 is 47.3 mS, not 65 mS or more: M1 is 225 um at 4.7 mA (``device``
+  bench at tt: ft 32.4 GHz, NF_min 0.19 dB). 65 mS at this width needs
+  about 7 mA, which the power row does not allow, and a wider M1 breaks
+  S11. NF is still met at every corner; the stretch NF is not (pending).
 * The mirror error is +26 % on M1 and +23 % on M2 at tt (replica currents
   from the ``bias_ref`` bench against the inductor currents), against +9 % in
   the plan. The replica ratios and reference currents are set for it.
