@@ -155,7 +155,8 @@ The simulation moved four budgets. Every limit is unchanged.
 * gm1 is 47.3 mS, not 65 mS or more: M1 is 225 um at 4.7 mA (``device``
   bench at tt: ft 32.4 GHz, NF_min 0.19 dB). More gm1 at this width needs
   more M1 current, and power is already 20.85 mW against 22 mW (0.48 mA more
-  per half at 1.2 V uses the whole margin); a wider M1 breaks S11. NF is still met at every corner; the stretch NF is not (pending).
+  per half at 1.2 V uses the whole margin); a wider M1 breaks S11. NF is
+  still met at every corner; the stretch NF is not (pending).
 * The mirror error is +26 % on M1 and +23 % on M2 at tt (replica currents
   from the ``bias_ref`` bench against the inductor currents), against +9 % in
   the plan. The replica ratios and reference currents are set for it.
