@@ -1,6 +1,7 @@
 Touwave sg13_lv_nmos at the first-stage bias
 
-* M1 as drawn (ten instances of 22.5 um), drain at vdd through its tank
+* M1 of the core (there ten rfmode=1 instances of 22.5 um) as one device
+* without the RF gate-resistance term, drain at vdd through its tank
 Vdrain d 0 dc {vdd}
 Vgate gbias 0 dc 0.6
 Lchoke gbias g 1

@@ -153,7 +153,8 @@ The simulation moved four budgets. Every limit is unchanged.
   least gain fell to 13.4 dB and NF rose to 4.47 dB, which leaves no margin
   at the slow corners. M1 could not take more current within the power row.
 * gm1 is 47.3 mS, not 65 mS or more: M1 is 225 um at 4.7 mA (``device``
-  bench at tt: ft 32.4 GHz, NF_min 0.19 dB). More gm1 at this width needs
+  bench at tt: ft 32.4 GHz, NF_min 0.19 dB without the RF model's gate
+  resistance). More gm1 at this width needs
   more M1 current, and power is already 20.85 mW against 22 mW (0.48 mA more
   per half at 1.2 V uses the whole margin); a wider M1 breaks S11. NF is
   still met at every corner; the stretch NF is not (pending).
