@@ -1,12 +1,14 @@
 # Touwave: typical benches, tests and sign-off
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device
 SIM_DIR := build/signoff/touwave.sim
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: deps sim test check pending stage1 device
+.PHONY: deps sim test check pending stage1 device crossings psr300 startup300 results layout layout-png devices
 
 # Python packages the post scripts and tests import
 deps:
@@ -21,7 +23,7 @@ sim: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -45,3 +47,19 @@ stage1: deps
 # M1 at its core bias: ft, gm/Id and NF_min
 device:
 	$(SIGNOFF) sim signoff/touwave.toml device --corner tt
+
+# records outside CI, written to doc/records
+crossings psr300 startup300 results: deps
+	$(PYTHON) benches/record.py $@
+
+# the drawn core, build/gds/touwave_core.gds
+layout:
+	$(KLAYOUT) -r layout/touwave_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/picture.py
+
+# extracted transistors against the schematic's fingers and rfmode
+devices: layout
+	$(SIGNOFF) extract signoff/touwave_core.toml touwave_core
+	$(PYTHON) layout/devices.py

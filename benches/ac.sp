@@ -9,7 +9,8 @@ vlo vlo 0 {vdd}
 vsrc emf 0 dc 0 ac 1
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
-xdut inp inn outp outn vdd 0 touwave
+xcore inp inn outp outn d1p d1n d2p d2n vdd 0 touwave_core
+xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 
 .control
@@ -23,11 +24,11 @@ let emf = v(emf)
 let pkgd = v(pkgp) - v(pkgn)
 let outd = v(outp) - v(outn)
 let isrc = (v(xsrc.srcp) - v(pkgp))/50
-let g1 = v(xdut.xcore.xhp.g1)
-let d1 = v(xdut.d1p)
-let g2 = v(xdut.xcore.xhp.g2)
-let d2 = v(xdut.d2p)
-let g3 = v(xdut.xcore.xhp.g3)
+let g1 = v(xcore.xhp.g1)
+let d1 = v(d1p)
+let g2 = v(xcore.xhp.g2)
+let d2 = v(d2p)
+let g3 = v(xcore.xhp.g3)
 let outs = v(outp)
 wrdata ac.txt emf pkgd outd isrc g1 d1 g2 d2 g3 outs
 .endc

@@ -1,4 +1,4 @@
 * Started state of the bias reference for operating points
 * The beta multiplier also has a zero-current solution. These hints steer
 * .op to the started one; the start-up bench shows that a ramp gets there.
-.nodeset v(xdut.xcore.xbias.n1)=0.41 v(xdut.xcore.xbias.vgp)={vdd-0.5} v(xdut.xcore.xbias.stb)=0
+.nodeset v(xcore.xbias.n1)=0.41 v(xcore.xbias.vgp)={vdd-0.5} v(xcore.xbias.stb)=0

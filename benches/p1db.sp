@@ -9,8 +9,12 @@ vlo vlo 0 {vdd}
 vsrc emf 0 dc 0 sin(0 8.944m 4g 0)
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
-xdut inp inn outp outn vdd 0 touwave
+xcore inp inn outp outn d1p d1n d2p d2n vdd 0 touwave_core
+xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
+
+* only what the figures need, to keep the extracted runs small
+.save v(emf) v(pkgp) v(pkgn) v(outp) v(outn)
 
 .option method=gear reltol=1e-4
 .control

@@ -10,16 +10,58 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import BOLTZMANN, T0, MeasureError, emit, noise_figure_db, read_wrdata  # noqa: E402
+from measure.netlist import flatten, read_subcircuits  # noqa: E402
 
 SOURCE_RESISTANCE = 100.0
 
-# contributor groups: both halves together, every parallel instance together
-GROUPS = [
-    ("m1", r"\.xm1[a-z]?\."), ("rf", r"\.xrf\."), ("m2", r"\.xm2[a-z]?\."),
-    ("m3", r"\.xm3[a-z]?\."), ("rl3", r"\.xrl3\."), ("tank", r"\.xr[12]\.|\.xl[12][pn]\."),
-    ("bias", r"\.xrb[123]\.|\.xmb[123][a-z]?\.|\.xbias\."), ("mixer", r"xload\."),
-    ("input", r"xin\."),
-]
+# contributor groups, both halves together; devices of the core are grouped by
+# the nets they touch, so that the extracted core (renumbered devices) reads the same
+GROUPS = ["m1", "rf", "m2", "m3", "rl3", "tank", "bias", "mixer", "input"]
+OUTSIDE_CORE = [("tank", r"\.xtanks\.xl[12][pn]\."), ("mixer", r"\.xload\."), ("input", r"\.xin\.")]
+CORE = re.compile(r"\.xcore\.(.+)\.[^.]+$")
+RESISTORS = ("rppd", "rhigh", "rsil")
+
+
+def role(net):
+    """The lna_half name of a core net: xhp_g1 is g1, d1p is d1, ib2n is ib2."""
+    local = net.split("_")[-1]
+    match = re.fullmatch(r"(d1|d2|ib[123]|in|out)[pn]", local)
+    return match.group(1) if match else local
+
+
+def classify(element):
+    roles = [role(net) for net in element.nets]
+    if element.model == "sg13_lv_pmos" or any(net.startswith("xbias_") for net in element.nets):
+        return "bias"
+    if element.model == "sg13_lv_nmos":
+        gate = roles[1]
+        return {"g1": "m1", "g2": "m2", "g3": "m3"}.get(gate, "bias" if gate.startswith("ib") else "other")
+    if element.model in RESISTORS:
+        ends = set(roles[:2])
+        if ends == {"d1", "nf"}:
+            return "rf"
+        if ends in ({"d1", "vdd"}, {"d2", "vdd"}):
+            return "tank"
+        if ends == {"vdd", "d3"}:
+            return "rl3"
+        if any(end.startswith("ib") for end in ends):
+            return "bias"
+    return "other"
+
+
+def core_groups(path):
+    """instance path under the core -> contributor group."""
+    return {element.path: classify(element)
+            for element in flatten(read_subcircuits(path), "touwave_core")}
+
+
+def group_of(name, core):
+    match = CORE.search(name)
+    if match:
+        if match.group(1) not in core:
+            raise MeasureError(f"noise source {name} is no device of the core's netlist")
+        return core[match.group(1)]
+    return next((label for label, regex in OUTSIDE_CORE if re.search(regex, name)), "other")
 
 
 def read_summary(path):
@@ -37,7 +79,7 @@ def read_summary(path):
     return values
 
 
-def contributions(path):
+def contributions(path, core):
     """Share of the noise factor per group, from ngspice's noise summary."""
     values = read_summary(path)
     output = values["onoise_spectrum"]
@@ -50,8 +92,7 @@ def contributions(path):
               if not any(name.startswith(other + "_") for other in devices)}
     shares = defaultdict(float)
     for name, value in totals.items():
-        group = next((label for label, regex in GROUPS if re.search(regex, name)), "other")
-        shares[group] += value / source
+        shares[group_of(name, core)] += value / source
     if abs(sum(totals.values()) - output) > 0.02 * output:
         raise MeasureError(f"{path}: contributions do not add up to onoise_spectrum")
     return shares
@@ -64,10 +105,11 @@ def main():
     emit("nf_max_db", float(np.max(nf)))
     emit("nf_min_db", float(np.min(nf)))
 
+    core = core_groups(folder / "cells.spice")
     for label in ("3g1", "4g0", "4g8"):
-        shares = contributions(folder / f"contrib_{label}.txt")
+        shares = contributions(folder / f"contrib_{label}.txt", core)
         emit(f"nf_{label}_db", 10 * np.log10(1 + sum(shares.values())))
-        for group in [g for g, _ in GROUPS] + ["other"]:
+        for group in GROUPS + ["other"]:
             emit(f"share_{group}_{label}", shares.get(group, 0.0))
 
 

@@ -9,7 +9,8 @@ vlo vlo 0 {vdd}
 vsrc emf 0 dc 0 ac 0
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
-xdut inp inn outp outn vdd 0 touwave
+xcore inp inn outp outn d1p d1n d2p d2n vdd 0 touwave_core
+xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 
 .control
@@ -19,16 +20,16 @@ op
 * ripple, one point at 100 MHz
 ac lin 1 100meg 100meg
 let psr_db = 20*log10(10m/mag(v(outp) - v(outn)))
-let g3p_ripple_mv = 1000*mag(v(xdut.xcore.xhp.g3))
-let g3n_ripple_mv = 1000*mag(v(xdut.xcore.xhn.g3))
+let g3p_ripple_mv = 1000*mag(v(xcore.xhp.g3))
+let g3n_ripple_mv = 1000*mag(v(xcore.xhn.g3))
 print psr_db g3p_ripple_mv g3n_ripple_mv
 
 * stage-3 gain of each half at 4 GHz, for the mismatch behind the ripple
 alter vdd acmag=0
 alter vsrc acmag=1
 ac lin 1 4g 4g
-let stage3p_gain = mag(v(outp)/v(xdut.xcore.xhp.g3))
-let stage3n_gain = mag(v(outn)/v(xdut.xcore.xhn.g3))
+let stage3p_gain = mag(v(outp)/v(xcore.xhp.g3))
+let stage3n_gain = mag(v(outn)/v(xcore.xhn.g3))
 let stage3_mismatch_pct = 200*(stage3p_gain - stage3n_gain)/(stage3p_gain + stage3n_gain)
 print stage3p_gain stage3n_gain stage3_mismatch_pct
 .endc

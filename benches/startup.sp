@@ -14,7 +14,8 @@ vtramp tramp 0 {tramp}
 vsrc emf 0 dc 0
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
-xdut inp inn outp outn vdd 0 touwave
+xcore inp inn outp outn d1p d1n d2p d2n vdd 0 touwave_core
+xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 
 .option method=gear reltol=1e-4
@@ -25,24 +26,24 @@ set wr_vecnames
 
 * started operating point, the target of every current
 op
-let i1p = i(l.xdut.xl1p.l1)
-let i1n = i(l.xdut.xl1n.l1)
-let i2p = i(l.xdut.xl2p.l1)
-let i2n = i(l.xdut.xl2n.l1)
-let v3p = v(vdd) - v(xdut.xcore.xhp.d3)
-let v3n = v(vdd) - v(xdut.xcore.xhn.d3)
+let i1p = i(l.xtanks.xl1p.l1)
+let i1n = i(l.xtanks.xl1n.l1)
+let i2p = i(l.xtanks.xl2p.l1)
+let i2n = i(l.xtanks.xl2n.l1)
+let v3p = v(vdd) - v(xcore.xhp.d3)
+let v3n = v(vdd) - v(xcore.xhn.d3)
 let tramp_s = v(tramp)
 wrdata started.txt tramp_s i1p i1n i2p i2n v3p v3n
 
 * ramp and 4 us after it, in at most 5 ns steps
 let stop = 4u + v(tramp)
 tran 5n $&stop 0 5n
-let i1p = i(l.xdut.xl1p.l1)
-let i1n = i(l.xdut.xl1n.l1)
-let i2p = i(l.xdut.xl2p.l1)
-let i2n = i(l.xdut.xl2n.l1)
-let v3p = v(vdd) - v(xdut.xcore.xhp.d3)
-let v3n = v(vdd) - v(xdut.xcore.xhn.d3)
+let i1p = i(l.xtanks.xl1p.l1)
+let i1n = i(l.xtanks.xl1n.l1)
+let i2p = i(l.xtanks.xl2p.l1)
+let i2n = i(l.xtanks.xl2n.l1)
+let v3p = v(vdd) - v(xcore.xhp.d3)
+let v3n = v(vdd) - v(xcore.xhn.d3)
 wrdata startup.txt i1p i1n i2p i2n v3p v3n
 .endc
 .end

@@ -28,7 +28,7 @@ xcgp vgp vdd cap_cmim w=40u l=40u
 * vgp down until MN1 conducts and XSENSE releases stb
 xpw stb vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 xsense stb n1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* source on n1, so the injector is reverse-biased once the loop runs
+* source on n1, so the injector is held off (Vgs below zero) once the loop runs
 xinj vgp stb n1 vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * outputs in 10 uA units of the mirror

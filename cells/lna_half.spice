@@ -27,9 +27,10 @@ xrf d1 nf vss rppd w=5u l=9.7u
 xcf nf g1 cap_cmim w=30u l=30u
 * de-Q resistor, about 490 ohm, sets the stage-1 tank's loaded Q near 1
 xr1 d1 vdd vss rppd w=2u l=3.5u
-* 27 kohm: with 5.4 pF at g1 the bias filter is 145 ns, and its noise
-* current is under 0.2 % of the source's
-xrb1 ib1 g1 vss rhigh w=0.5u l=9u
+* 15 kohm: with 5.4 pF at g1 the bias filter is 80 ns, so stage 1 settles
+* well inside the start-up limit at ss_cold, where rhigh is at wcs and its
+* -2300 ppm/K adds more; its noise current is 0.3 % of the source's
+xrb1 ib1 g1 vss rhigh w=0.5u l=4.5u
 * replica of M1, 3 fingers of 4.5 um against 50
 xmb1 ib1 ib1 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=3
 * diode-node MIM, against 1/gm of MB1 near 400 ohm
@@ -69,21 +70,9 @@ xmb3b ib3 ib3 vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 xmb3c ib3 ib3 vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 xmb3d ib3 ib3 vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 xcb3 ib3 vss cap_cmim w=30u l=30u
-* RL3 about 100 ohm, 0.12 V of drop leaves M3 its headroom at 1.08 V
-xrl3 vdd d3 vss rppd w=2u l=0.5u
+* RL3 about 140 ohm: stage 3 gives about 0 dB into the mixer pair, and the
+* 0.14 V drop leaves M3 its headroom at 1.08 V
+xrl3 vdd d3 vss rppd w=2u l=0.8u
 xcout d3 out cap_cmim w=40u l=40u
 
-* wire loads and MIM bottom plates, estimated until the core is drawn
-xwg1 g1 vss cparasitic c=12f
-xwd1 d1 vss cparasitic c=15f
-xwg2 g2 vss cparasitic c=8f
-xwd2 d2 vss cparasitic c=10f
-xwg3 g3 vss cparasitic c=6f
-xwd3 d3 vss cparasitic c=8f
-xwout out vss cparasitic c=10f
-xpcin g1 vss cparasitic c=38f
-xpcf g1 vss cparasitic c=14f
-xpcc2 g2 vss cparasitic c=22f
-xpcc3 g3 vss cparasitic c=2f
-xpcout out vss cparasitic c=24f
 .ends lna_half

@@ -7,8 +7,12 @@ xhp inp outp d1p d2p ib1p ib2p ib3p vdd vss lna_half
 xhn inn outn d1n d2n ib1n ib2n ib3n vdd vss lna_half
 xbias ib1p ib1n ib2p ib2n ib3p ib3n vdd vss bias_ref
 
-* decoupling, 22 pF in three plates
-xdec1 vdd vss cap_cmim w=70u l=70u
-xdec2 vdd vss cap_cmim w=70u l=70u
-xdec3 vdd vss cap_cmim w=70u l=70u
+* decoupling, 27 pF in the free area of each half and over the bias strip
+xdec1p vdd vss cap_cmim w=58.4u l=50u
+xdec2p vdd vss cap_cmim w=69.6u l=30u
+xdec1n vdd vss cap_cmim w=58.4u l=50u
+xdec2n vdd vss cap_cmim w=69.6u l=30u
+xdec3 vdd vss cap_cmim w=64.8u l=43u
+xdec4 vdd vss cap_cmim w=64.8u l=43u
+xdec5 vdd vss cap_cmim w=60u l=43u
 .ends touwave_core
