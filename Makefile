@@ -12,10 +12,10 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Python packages the post scripts and tests import
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy klayout
 
 # every bench of the main configuration once at typical
-sim: deps
+sim: deps layout
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/touwave.toml $$bench --corner tt || exit 1; \
 	done
@@ -26,7 +26,9 @@ test: deps
 check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
+	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
 	done
 	@$(MAKE) --no-print-directory pending
 
@@ -35,7 +37,7 @@ pending:
 	@cat signoff/pending
 
 # stage-1 sizing sweep at tt and ss_hot, one line a point
-stage1: deps
+stage1: deps layout
 	@for corner in tt ss_hot; do \
 	  $(SIGNOFF) sim signoff/touwave.toml stage1 --corner $$corner >/dev/null || exit 1; \
 	  echo "== stage1 $$corner: width, current, M1 mA, power mW, S11 dB, gain dB, NF dB"; \
@@ -45,11 +47,11 @@ stage1: deps
 	done
 
 # M1 at its core bias: ft, gm/Id and NF_min
-device:
+device: layout
 	$(SIGNOFF) sim signoff/touwave.toml device --corner tt
 
 # records outside CI, written to doc/records
-crossings psr300 startup300 results: deps
+crossings psr300 startup300 results: deps layout
 	$(PYTHON) benches/record.py $@
 
 # the drawn core, build/gds/touwave_core.gds

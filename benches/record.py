@@ -1,4 +1,4 @@
-"""Runs outside CI whose figures are kept in doc/records: crossings and 300-sample runs."""
+"""Runs outside CI whose figures are kept in doc/records."""
 
 import argparse
 import concurrent.futures
@@ -41,17 +41,35 @@ def simulate(config, bench, corner, samples=None, schematic=False):
     if result.returncode != 0:
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
-    values = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
-    with open(values, newline="") as handle:
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
+    with open(folder / "values.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
-        sys.exit(f"{values} holds no figure")
+        sys.exit(f"{folder / 'values.csv'} holds no figure")
+    for row in rows:
+        row["netlist"] = core_netlist(folder / bench)
     stretch = {row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"]
                if row.get("stretch")}
     misses = [line.strip() for line in result.stdout.splitlines()
               if line.startswith("row ") and not line.split(", ", 1)[1].startswith("met")
               and line.split()[1].rstrip(",") not in stretch]
     return rows, " ".join(command), misses
+
+
+def core_netlist(folder):
+    """What the runs under a bench's folder simulated of touwave_core."""
+    kinds = set()
+    for cells in folder.glob("*/cells.spice"):
+        text = cells.read_text()
+        if "touwave_core, extracted by Magic" in text[:500]:
+            kinds.add("extracted")
+        elif ".subckt touwave_core " in text.lower():
+            kinds.add("schematic")
+        else:
+            kinds.add("no core")
+    if not kinds:
+        sys.exit(f"no run folder under {folder}")
+    return ", ".join(sorted(kinds))
 
 
 def header(title, generator):
@@ -66,7 +84,8 @@ def crossings():
     lines = header("Crossing runs", "make crossings")
     lines += ["Each point is one `signoff sim " + CROSSINGS + " BENCH --corner CORNER` run of "
               "the benches " + ", ".join(CROSSING_BENCHES) + ". The netlist column says what "
-              "was simulated.", ""]
+              "was simulated of touwave_core; the bias_ref bench holds the reference alone "
+              "(no core).", ""]
     lines.append("| corner | process | vdd (V) | temp (C) | res/cap | "
                  + " | ".join(title for _, _, title in CROSSING_COLUMNS) + " | netlist |")
     lines.append("|" + "---|" * (len(CROSSING_COLUMNS) + 6))
@@ -74,7 +93,7 @@ def crossings():
     for corner in corners:
         found, netlists = {}, set()
         for bench in CROSSING_BENCHES:
-            rows, _, misses = simulate(CROSSINGS, bench, corner["name"])
+            rows, _, misses = simulate(CROSSINGS, bench, corner["name"], samples=0)
             misses_all += misses
             for row in rows:
                 found[(row["row"], row["where"])] = row["value"]
@@ -138,13 +157,14 @@ def results():
     fresh schematic runs of the same benches."""
     limits = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
-    extracted_rows = read_values(ROOT / "build" / "signoff" / "touwave" / "spec" / "values.csv")
-    if any(row["netlist"] != "extracted" for row in extracted_rows if row["row"] in limits):
-        sys.exit("the last signoff run did not simulate the extracted core")
-    extracted = worst_by_row(extracted_rows, limits)
+    run = ROOT / "build" / "signoff" / "touwave" / "spec"
+    extracted = worst_by_row(read_values(run / "values.csv"), limits)
+    benches = sorted({limits[row]["figure"].split(".")[0] for row in limits} - {"model"})
+    for bench in benches:
+        if core_netlist(run / bench) != "extracted":
+            sys.exit(f"the last signoff run's {bench} runs did not simulate the extracted core")
 
     # schematic, one worker a bench because a bench's runs share one folder
-    benches = sorted({limits[row]["figure"].split(".")[0] for row in limits} - {"model"})
     def schematic_runs(bench):
         rows = []
         for corner in corners:
@@ -168,8 +188,8 @@ def results():
         cells = []
         for corner in corners:
             if (name, corner) in extracted:
-                cells.append(f"{extracted[(name, corner)]:.4g} / "
-                             f"{schematic.get((name, corner), float('nan')):.4g}")
+                cells.append(f"{extracted[(name, corner)]:.5g} / "
+                             f"{schematic.get((name, corner), float('nan')):.5g}")
             else:
                 cells.append("")
         lines.append(f"| {name} | {bound} | " + " | ".join(cells) + " |")

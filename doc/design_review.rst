@@ -4,13 +4,13 @@ Design review
 The plan was reviewed before any circuit existed, by reading it against the
 specification and the kit's model files. Nine faults were found, each with a
 case that fails a row of the specification. A second reading added three cases
-(10 to 12). The table keeps each case, how bad it is, what was changed, and the
-run or test that now covers it.
+(10 to 12), and a review of the first cut two more (13 and 14). The table
+keeps each case, how bad it is, what was changed, and the run or test that now
+covers it.
 
-Figures below come from ``signoff run signoff/touwave.toml`` on the schematic
-of ``touwave_core`` (with estimated wire loads and MIM plate parasitics) on
-2026-12-23, unless the entry names a ``signoff sim`` run instead. No layout
-exists yet, so nothing here is from an extraction.
+Figures below come from ``signoff run signoff/touwave.toml`` on the extracted
+layout of ``touwave_core`` on 2026-12-24, unless the entry names another run.
+Records of the runs outside CI are in ``doc/records``.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,14 @@ exists yet, so nothing here is from an extraction.
      - High (gain, ripple)
      - Stage-1 tank near 3 GHz with a loaded Q near 1 (L1 8 nH, de-Q R1 of
        rppd), stage-2 tank near 5 GHz (L2 7 nH). The gain is taken as the band
-       minimum. Measured ripple is 1.26 dB at tt and at most 1.42 dB at any
-       corner, least gain 14.2 dB (ss_cold).
+       minimum. Measured ripple is 1.84 dB at tt and at most 1.89 dB at any
+       corner, least gain 17.95 dB (ss_cold).
      - ``ac`` bench at all four corners, printing each stage's gate-to-drain
-       gain at 3.1, 4.0 and 4.8 GHz. Stage 1 reads 16.0 / 13.8 / 11.4 dB and
-       stage 2 10.6 / 12.7 / 13.2 dB at tt. The crossing run with the tank
-       MIMs at both extremes is not built yet and is on the pending list.
+       gain at 3.1, 4.0 and 4.8 GHz. Stage 1 reads 16.0 / 14.7 / 12.6 dB and
+       stage 2 10.6 / 12.8 / 13.4 dB at tt. ``make crossings`` with every MIM
+       10 % high and low against tt transistors reads 20.6 and 19.5 dB of
+       least gain and 1.64 and 2.10 dB of ripple
+       (``doc/records/crossings.md``).
    * - 2
      - The noise budget was added in dB and sat below the floor of a
        shunt-feedback input. Rf, M1 and the later stages give 4.9 to 5.8 dB at
@@ -42,12 +44,14 @@ exists yet, so nothing here is from an extraction.
      - Budget kept in noise factors. The first cut has M1 at 225 um and
        4.7 mA (gm1 47 mS from the ``device`` bench, not the planned 65 mS,
        because S11 and power left no room for more) and Rf near 520 ohm
-       rather than 250 to 400 ohm, which lowers its own term. NF is 3.84 dB
-       at tt and 4.57 dB at ss_hot. The stretch figure of 3.5 dB at tt is
-       missed and stays pending.
+       rather than 250 to 400 ohm, which lowers its own term. NF is 3.33 dB
+       at tt and 3.95 dB at ss_hot on the extraction (3.62 and 4.26 dB on
+       the schematic), so the stretch figure of 3.5 dB at tt is met on the
+       extraction only; row 13 explains the gate-resistance part of that.
      - ``noise`` bench at every corner prints each device group's noise
-       factor share at 3.1, 4.0 and 4.8 GHz. At 4.8 GHz and tt: M1 0.61,
-       Rf 0.24, M2 0.22, RL3 0.12, M3 0.10.
+       factor share at 3.1, 4.0 and 4.8 GHz, grouped by the nets each device
+       touches, so the extraction reads the same. At 4.8 GHz and tt: M1 0.51,
+       Rf 0.23, M2 0.15, M3 0.06, RL3 0.06.
    * - 3
      - Supply ripple reaches both M3 gates through the stage-2 tank and Cc3,
        and a small MB3 leaves 6 to 8 % stage-3 mismatch, so PSR is 19 to
@@ -55,10 +59,12 @@ exists yet, so nothing here is from an extraction.
      - High (PSR)
      - Cc3 of 0.18 pF against RB3 puts the stage-3 high-pass near 2.7 GHz,
        far above 100 MHz. M3 and MB3 are four instances each at L = 0.26 um,
-       MB3 a fifth of M3. The g3 ripple is 1.1 mV a side and the worst of 30
-       samples is 42.1 dB.
+       MB3 a fifth of M3, interleaved in one row with dummies once drawn. The
+       g3 ripple is 1.24 to 1.27 mV a side and the worst of 30 samples is
+       41.1 dB on the extraction.
      - ``psr`` bench, 30 seeds at tt, printing each half's g3 ripple and
-       stage-3 gain and their mismatch (within -7.0 to +4.5 %).
+       stage-3 gain and their mismatch (within -4.1 to +4.4 % on the
+       extraction). ``make psr300``: 38.4 dB at worst over 300 samples.
    * - 4
      - A noisy source resistor with an instance temperature is offset by tnom
        in ``.noise``, so NF reads wrong away from 27 C.
@@ -81,36 +87,40 @@ exists yet, so nothing here is from an extraction.
      - The power-up runs at a 2 ns step limit, the tone part follows with
        truncation-error control (``trtol=1``). Only rows at typical carry
        planted faults.
-     - The function bench prints its step count (about 5,900 at every
-       corner). The whole ``.ci/run`` from a clean clone took 4 min 35 s
-       wall and 14 CPU-minutes; each bench's time is in the README.
+     - The function bench prints its step count (5,907 to 5,944 at the four
+       corners on the extraction). CI_TIMES
    * - 7
      - The bias filter's capacitor sat on the diode side, so the real time
        constant (RB1 times the RF-gate capacitance) reached 514 ns at
        ss_cold and the 20 ns ramp settled in 2.9 us.
      - High (start-up)
-     - RB1 is a 27 kohm rhigh against about 5.4 pF, 145 ns at nominal values.
-       Settling is timed from the end of the ramp.
-     - ``startup`` bench, ss_cold with a 20 ns ramp: stage 1 settles in
-       1.86 us, stage 2 in 0.93 us and stage 3 in 0.90 us. The run at ff
-       transistors, -20 C, resistors and capacitors wcs is not built yet.
+     - RB1 is a 15 kohm rhigh against about 5.4 pF, 80 ns at nominal values
+       (row 14). Settling is timed from the end of the ramp.
+     - ``startup`` bench on the extraction, ss_cold with a 20 ns ramp:
+       stage 1 settles in 1.24 us, stage 2 in 0.93 us and stage 3 in
+       0.91 us. ``make crossings`` at ff transistors, -20 C, resistors and
+       capacitors wcs: 0.99 us.
    * - 8
      - The kit draws L mismatch per instance with a fixed sigma, so short
        single devices spread stage-3 gain by 5 to 10 % and PSR falls near
        20 dB. Extraction may merge parallel devices.
      - High (PSR)
-     - M3 and MB3 at L = 0.26 um, four separate instances each.
-     - ``psr`` bench on the schematic now (item 3). The extracted run and
-       the 300-sample run are pending, since nothing is drawn yet.
+     - M3 and MB3 at L = 0.26 um, four separate instances each, drawn as
+       separate PCells in one interleaved row.
+     - ``psr`` bench on the extraction (row 3). ``make devices`` shows
+       M3 as 20 single-finger devices on g3 and MB3 as 4 on ib3 in each half,
+       none merged. ``make psr300``: 38.4 dB at worst over 300 samples.
    * - 9
      - S11 caps the M1 gate near 0.9 pF, so gm1 must come from current
        density, and the power row then binds.
      - Medium
-     - M1 is 225 um from ten 22.5 um instances. Power is 20.85 mW at tt
+     - M1 is 225 um from ten 22.5 um instances. Power is 20.83 mW at tt
        against 22 mW.
      - ``make stage1`` sweeps M1's width and current against S11, NF and
-       power at tt and ss_hot. At 225 um and 4.6 mA it reads -6.25 dB S11
-       single-ended at tt and 2.78 dB stage-1 NF.
+       power at tt and ss_hot (a schematic bench of stage 1 alone). At
+       225 um and 4.6 mA it read -6.25 dB S11 single-ended at tt and
+       2.78 dB stage-1 NF (2026-12-23). On the extraction the worst S11 is
+       -7.25 dB (ss_cold).
    * - 10
      - The start-up row compared each current only with its own end value, so
        a reference that never starts passes with 0 us.
@@ -120,8 +130,9 @@ exists yet, so nothing here is from an extraction.
        whole 4 us window and ``started = 0``.
      - ``startup`` bench and the fault row ``startup_pullup_gate_settle``:
        the planted start-up slip reads 4 us and ``started = 0`` at six of the
-       eight corner and ramp points of the ``signoff run`` fault step
-       (2026-12-23). With the 50 us ramp at tt and ss_hot the faulted
+       eight corner and ramp points of the ``signoff run`` fault step on the
+       extraction (2026-12-24; the patch makes the slip in the schematic and
+       the layout alike). With the 50 us ramp at tt and ss_hot the faulted
        reference starts from leakage and is read as started.
    * - 11
      - Gain from the pkg voltage hides the input mismatch loss. A 33 ohm
@@ -130,7 +141,7 @@ exists yet, so nothing here is from an extraction.
      - High (gain, ripple)
      - The ``ac`` and ``function`` benches also take gain against half the
        source EMF and report the lower minimum and the larger ripple. At tt
-       the EMF gain is 16.58 dB against 17.96 dB from the pkg voltage.
+       the EMF gain is 20.09 dB against 20.89 dB from the pkg voltage.
      - ``ac`` and ``function`` benches at every corner.
    * - 12
      - The model's input quantity is undefined, and its gain, noise and
@@ -141,6 +152,39 @@ exists yet, so nothing here is from an extraction.
        EMF, with all three parameters converted to it. Not built yet.
      - Pending: the model's testbench must check output noise and
        compression against known answers.
+   * - 13
+     - NF and gain follow how the RF devices are split, not what is drawn.
+       The kit's RF model (rfmode=1) adds 40 ohm of gate resistance to every
+       instance, and the extraction makes each finger its own device, so the
+       extracted M1 simulates about 1 ohm of gate resistance against 4 ohm
+       on the schematic, with more gate capacitance. A schematic copy split
+       into single-finger devices lost 1.2 dB of least gain (13.03 dB at
+       ss_cold).
+     - High (NF, gain, S11)
+     - M1 is drawn with every finger contacted at both ends, two contacts
+       a finger end, and wide straps, about 0.65 ohm by hand from the
+       geometry against about 0.97 ohm simulated (50 fingers of 40 ohm plus
+       8.7 ohm each), so the extracted NF does not flatter the drawn gate.
+       RL3 went from 100 to 140 ohm for gain margin. The tanks were not
+       re-centred, since the extraction leaves 5.95 dB of gain margin.
+     - ``make devices``: 172 RF fingers in the schematic, 172 extracted
+       devices with rfmode=1, M3 and MB3 separate. Every row on the
+       extraction: least gain 17.95 dB, NF 3.95 dB and S11 -7.25 dB at
+       their worst corners, stretch NF 3.33 dB at tt (3.62 dB on the
+       schematic).
+   * - 14
+     - Start-up settles with almost no margin at ss_cold. RB1 of 27 kohm
+       against 5.4 pF at g1 is about 295 ns there (rhigh at wcs and cold),
+       so the 20 ns ramp settled in 1.86 us and 30 mismatch samples read up
+       to 1.98 us against 2 us, before the extraction adds gate capacitance.
+     - High (start-up)
+     - RB1 halved to 15 kohm (80 ns at nominal values). Its noise current is
+       0.3 % of the source's. Start-up under mismatch is the project's own
+       row ``startup_mismatch_us``: 30 fixed-seed samples at ss_cold, 2 us.
+     - On the extraction: 1.24 us at ss_cold after a 20 ns ramp, 1.32 us at
+       worst of the 30 samples of the own row. ``make startup300``: 1.35 us
+       at worst over 300 samples at ss_cold. The schematic read 1.24 us at
+       ss_cold (``signoff sim``, 2026-12-24).
 
 Budgets changed by the first cut
 --------------------------------
@@ -155,12 +199,41 @@ The simulation moved four budgets. Every limit is unchanged.
 * gm1 is 47.3 mS, not 65 mS or more: M1 is 225 um at 4.7 mA (``device``
   bench at tt: ft 32.4 GHz, NF_min 0.19 dB without the RF model's gate
   resistance). More gm1 at this width needs
-  more M1 current, and power is already 20.85 mW against 22 mW (0.48 mA more
-  per half at 1.2 V uses the whole margin); a wider M1 breaks S11. NF is
-  still met at every corner; the stretch NF is not (pending).
+  more M1 current, and power was already 20.85 mW against 22 mW (0.48 mA more
+  per half at 1.2 V uses the whole margin); a wider M1 breaks S11. NF was
+  met at every corner; the stretch NF was missed on the schematic.
 * The mirror error is +26 % on M1 and +23 % on M2 at tt (replica currents
   from the ``bias_ref`` bench against the inductor currents), against +9 % in
   the plan. The replica ratios and reference currents are set for it.
 * The stage-1 gate-to-drain gain is 3.7 to 6.3 across the band with Rf near
   520 ohm. Rf above 400 ohm was needed for the match once M1's Miller
   capacitance was counted (see the design failures).
+
+The drawn core
+--------------
+
+The core is 250 um by 250 um. The schematic's estimated wire loads and MIM
+plate parasitics left ``lna_half.spice`` when the core was drawn; the
+extraction now supplies them. The table compares the old estimates with the
+extracted capacitance of the P half's nets (``make devices``, the sum of every
+extracted wiring capacitor on the net, 2026-12-24).
+
+=====  ==============  ==============================
+Net    Estimate (fF)   Extracted (fF), of it to vss
+=====  ==============  ==============================
+g1     64              101, 83
+d1     15              60, 46
+g2     30              30, 25
+d2     10              28, 21
+g3     8               20, 18
+d3     8               26, 16
+out    34              21, 18
+=====  ==============  ==============================
+
+Only g2 lies within the plan's 20 %. Besides the MIM bottom plates that the
+estimate held, g1 carries the Metal2 to Metal5 stack from Cin and the straps
+that contact every M1 finger at both ends, and d1 and d2 carry the TopMetal1
+risers to the tank ports. Every row is met on the extraction all the same.
+Against the schematic without estimates (``doc/records/results.md``) the
+least gain is 0.2 to 0.4 dB higher, the ripple about 0.5 dB larger and S11
+about 0.3 dB worse at every corner.

@@ -26,25 +26,29 @@ process, supply and temperature. The `ac` bench prints each stage's gain at
 
 ## Results
 
-All figures are from the schematic of `touwave_core` (kit devices, estimated
-wire loads and MIM plate parasitics) with the lumped inductor models, in the
-run `signoff run signoff/touwave.toml` of 2026-12-23. No layout is drawn yet,
-so there is no extracted figure, and the real-number model is not built.
+The figures below are from the extracted layout of `touwave_core` (kit devices
+finger by finger, with the wiring capacitance of the drawn core) and the lumped
+inductor models, in the run `signoff run signoff/touwave.toml` of 2026-12-24.
+Where the schematic differs by more than 0.2 dB its figure follows in
+parentheses; it comes from `make results` of the same day
+(`doc/records/results.md`, `signoff sim ... --schematic` of the same benches).
+The real-number model is not built yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Least gain, 3.1-4.8 GHz (dB) | 12 min | 16.58 | 15.25 | 14.20 | 17.72 | schematic |
-| Gain ripple (dB) | 3 max | 1.26 | 1.42 | 1.42 | 1.25 | schematic |
-| Worst S11 (dB) | -6 max | -8.55 | -8.29 | -8.22 | -8.60 | schematic |
-| Worst NF (dB) | 5 max | 3.84 | 4.57 | 4.07 | 3.22 | schematic |
-| NF stretch at tt (dB) | 3.5 max | 3.84 (unmet) | | | | schematic |
-| Input 1 dB compression (dBm) | -22 min | -11.6 | | | | schematic |
-| PSR, worst of 30 samples (dB) | 25 min | 42.1 | | | | schematic |
-| Power (mW) | 22 max | 20.85 | | | | schematic |
-| Transient gain at 4 GHz after power-up (dB) | 12 min | 17.65 | 16.44 | 15.41 | 18.65 | schematic |
-| Least mu, 0.01-20 GHz | 1 min | 1.0002 | 1.0003 | 1.0003 | 1.0002 | schematic |
-| Start-up settling, 20 ns ramp (us) | 2 max | 1.26 | 1.57 | 1.86 | 0.95 | schematic |
-| Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | schematic |
+| Least gain, 3.1-4.8 GHz (dB) | 12 min | 20.09 (19.82) | 19.18 (18.77) | 17.95 (17.71) | 20.75 | extracted |
+| Gain ripple (dB) | 3 max | 1.84 (1.33) | 1.82 (1.36) | 1.88 (1.49) | 1.89 (1.33) | extracted |
+| Worst S11 (dB) | -6 max | -7.70 (-8.05) | -7.35 (-7.70) | -7.25 (-7.55) | -7.89 (-8.18) | extracted |
+| Worst NF (dB) | 5 max | 3.33 (3.62) | 3.95 (4.26) | 3.51 (3.76) | 2.81 (3.10) | extracted |
+| NF stretch at tt (dB) | 3.5 max | 3.33 (3.62) | | | | extracted |
+| Input 1 dB compression (dBm) | -22 min | -14.56 (-13.81) | | | | extracted |
+| PSR, worst of 30 samples (dB) | 25 min | 41.12 (39.79) | | | | extracted |
+| Power (mW) | 22 max | 20.83 | | | | extracted |
+| Transient gain at 4 GHz after power-up (dB) | 12 min | 21.30 (20.72) | 20.26 (19.76) | 19.15 (18.69) | 22.12 (21.48) | extracted |
+| Least mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |
+| Start-up settling, 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
+| Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
+| Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
 | Model gain against the transistors (dB) | 1 max | not built | | | | |
 
 Gain and ripple are the worse of two definitions: against the pkg voltage and
@@ -52,24 +56,80 @@ against half the source EMF, so a poor match cannot hide its loss. The least
 mu sits at 10 MHz, where the coupling capacitors leave the two-port nearly
 lossless, and the margin there is thin. Start-up settling is measured against
 the started operating point of the same corner, so a reference that never
-starts fails the row.
+starts fails the row. The last start-up row is the project's own: 30 mismatch
+samples at ss_cold, the slowest start-up corner.
+
+The noise figure on the extraction carries the kit's RF gate resistance of each
+extracted finger (40 ohm plus a finger term of about 8.7 ohm), about 0.97 ohm
+for the 50 fingers of M1. The drawn gate, contacted at both ends of every
+finger, is about 0.65 ohm by a hand estimate from the geometry, so the
+extracted NF does not flatter M1's gate. The stretch row is met on the
+extraction and missed on the schematic, whose M1 is ten instances with 4 ohm
+of gate resistance in all.
+
+Outside CI, `make crossings` ran the ac, noise, bias_ref and startup benches
+on the extracted core at ten crossings of the specification's ranges
+(`doc/records/crossings.md`): every binding row was met, with at least
+17.6 dB of gain, NF at most 4.05 dB and start-up within 0.99 us. Over 300
+mismatch samples the PSR is 38.4 dB at worst at tt (`doc/records/psr_300.md`)
+and the start-up after a 20 ns ramp 1.35 us at worst at ss_cold
+(`doc/records/startup_300.md`).
 
 The open items, with their best figures and reasons, are in
 `signoff/pending`.
 
+## Layout
+
+`make layout` runs `layout/touwave_core.py`, which places the kit's PCells
+and joins them with rectangles and vias into `build/gds/touwave_core.gds`
+(250 um by 250 um). The P half sits above the bias strip and the N half is
+its mirror image below, inputs on the left edge, outputs on the right, the
+tank ports d1 and d2 on the outer edges. vss and vdd run as Metal3 and Metal4
+rails along both sides of the strip, and 27 pF of MIM decoupling fills the
+free area. `signoff/touwave_core.toml` holds the core's DRC, LVS and
+extraction, its least gain, and our own measurement of LU.b and the wide-metal
+spacing (`layout/rules.py`): in the run of 2026-12-24 the farthest N+ point
+lies 7.3 um from a substrate tie and no wide-metal space breaks a rule.
+
+![Drawn core](doc/touwave_core_layout.png)
+
+| Item | As drawn |
+|---|---|
+| M1 | ten PCells in two rows of five around the drain strap, every finger contacted at both ends |
+| M3, MB3 | one row per half, dummy, M3, MB3, M3, MB3, MB3, M3, MB3, M3, dummy |
+| Bias outputs | each p/n pair interleaved in one row in units of one or two fingers, dummies at the ends |
+| Substrate | one net (vss), a ptap1 strip beside every transistor row |
+
+`make devices` extracts the core and compares its transistors with the
+schematic's fingers: the 172 RF fingers of the schematic come out as 172
+devices with rfmode=1, and M3 (20 fingers on g3) and MB3 (4 on ib3) stay
+separate devices in each half.
+
 ## Running
 
-Two commands do the whole set-up on a fresh machine with ngspice, the kit
-under `$PDK_ROOT` and `signoff` installed:
+Two commands do the whole set-up on a fresh machine with ngspice, KLayout, the
+kit under `$PDK_ROOT` and `signoff` installed:
 
 ```
-make sim      # the typical benches, each figure printed
-make check    # measurement tests, signoff run on every configuration, open items
+make sim      # draws the core, then the typical benches on its extraction
+make check    # measurement and rule tests, signoff run on every configuration, open items
 ```
 
-`.ci/run` installs what these use (make, pytest, numpy) and runs `make check`.
-`make stage1` prints the stage-1 sizing sweep at tt and ss_hot, and
-`make device` the ft, gm/Id and NF_min of M1 at its bias.
+`.ci/run` installs what these use (make, pytest, numpy and the klayout Python
+module) and runs `make check`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | writes `build/gds/touwave_core.gds` |
+| `make layout-png` | redraws `doc/touwave_core_layout.png` from the GDS |
+| `make devices` | extracted transistors against the schematic, and the wiring capacitance of the main nets |
+| `make stage1` | stage-1 sizing sweep at tt and ss_hot |
+| `make device` | ft, gm/Id and NF_min of M1 at its bias |
+| `make crossings` | shortest benches at the crossing corners, into `doc/records/crossings.md` |
+| `make psr300`, `make startup300` | 300 mismatch samples, into `doc/records/` |
+| `make results` | the last signoff run beside fresh schematic runs, into `doc/records/results.md` |
+
+The records take from 3 to 25 minutes each and are not part of CI.
 
 The project needs `signoff`, the sign-off command, which judges every row
 against the specification's locked limits. Its last line is the verdict, and
@@ -90,14 +150,18 @@ step of `signoff run` took 232 s and its fault step (two fault rows) 38 s.
 
 | Path | Content |
 |---|---|
-| `cells/touwave.spice` | top: core and the four inductors |
-| `cells/touwave_core.spice` | both halves, bias reference and decoupling (the unit to be drawn) |
+| `cells/touwave.spice` | top: core and the four inductors (`touwave_tanks`) |
+| `cells/touwave_core.spice` | both halves, bias reference and decoupling (the drawn unit) |
 | `cells/lna_half.spice` | one half: three stages, feedback, bias replicas |
 | `cells/bias_ref.spice` | beta multiplier, start-up, six current outputs |
 | `cells/ind_q10.spice` | lumped inductor, Q = 10 at 4 GHz |
-| `benches/` | ngspice decks, fixtures and post scripts |
+| `layout/touwave_core.py` | the drawn core from the kit's PCells |
+| `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing |
+| `layout/devices.py`, `layout/picture.py` | extracted devices against the schematic, layout picture |
+| `benches/` | ngspice decks, fixtures, post scripts and the record script |
 | `measure/` | measurement module used by the post scripts |
-| `signoff/` | configuration, locked limits and open items |
-| `tests/` | measurement tests, their cases and the planted fault (judged by two fault rows) |
+| `signoff/` | configurations, locked limits, open items and the crossing corners |
+| `tests/` | measurement and rule tests, their cases and the planted faults |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
+| `doc/records/` | records of the runs outside CI, generated by `benches/record.py` |

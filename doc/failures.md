@@ -48,3 +48,45 @@ their own instead of the pMOS diode (vgp). The loop was open: the outputs gave
 about 1.5 % of their currents, and at ff_cold the start-up node stayed high.
 The bias_ref bench showed it at its first run. MN2 now drains into vgp, and
 the outputs read 222, 111 and 172 uA at tt.
+
+## Gain lost on finger-by-finger devices
+The extraction simulates every RF finger as its own device. A schematic copy
+with each RF instance split into single-finger devices (and the old wire-load
+estimates) read 13.03 dB of least gain at ss_cold, 1.2 dB less than the
+schematic, which left 1 dB of margin before any real wire load. RL3 was raised
+from 100 to 140 ohm, which gave back 2.1 dB on that copy at ss_cold. Stage 3
+now gives -1.5 to +0.6 dB into the mixer pair, and the extra gain also lowers
+the noise of stage 3 and the mixer's resistors referred to the input.
+
+## Transient sweeps held every node
+The p1db bench kept every node of thirteen 10 ns transients. On the copy with
+single-finger devices one run grew past 2.8 GB. The transient benches (p1db,
+function, power) now save only the nodes that their figures use.
+
+## Probes lost on the extracted core
+The decks instantiated the top cell `touwave`, with the core one level down.
+signoff maps inner probes such as `v(xcore.xhp.g1)` to the extraction's net
+names (`xhp_g1`) only below an instance of the listed cell in the deck itself,
+so on the extraction every deck stopped at the bias `.nodeset` with a syntax
+error. The decks now place `touwave_core` and the four inductors
+(`touwave_tanks`) at their own top level.
+
+## Circuit fault invisible on the drawn core
+The planted start-up fault patched only `cells/bias_ref.spice`. Once the rows
+ran on the extraction the patched schematic no longer matched the unchanged
+layout, so the extraction came without schematic net names and both fault rows
+stopped with an error instead of a miss. The patch now makes the same slip in
+both views and the fault rebuilds the layout first.
+
+## Own rule measurement refused as a bench
+signoff refused the figures of the rule measurement because the command never
+read `$SIGNOFF_NETLIST`, so nothing tied the measured GDS to the extracted cell.
+`layout/rules.py` now takes the extracted netlist and fails unless its ports
+equal the port labels of the measured cell.
+
+## Start-up margin at ss_cold
+With RB1 at 27 kohm the stage-1 bias settled through about 295 ns at ss_cold
+(rhigh at wcs and cold), so a 20 ns supply ramp settled in 1.86 us against
+the 2 us row, and mismatch samples reached 1.98 us on the schematic alone.
+RB1 was halved to 15 kohm. On the extraction ss_cold now settles in 1.24 us,
+and 1.35 us at worst over 300 mismatch samples.
