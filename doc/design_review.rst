@@ -88,7 +88,9 @@ Records of the runs outside CI are in ``doc/records``.
        truncation-error control (``trtol=1``). Only rows at typical carry
        planted faults.
      - The function bench prints its step count (5,907 to 5,944 at the four
-       corners on the extraction). CI_TIMES
+       corners on the extraction). The whole ``.ci/run`` from a clean
+       clone took 16 min 30 s wall and 51 CPU-minutes (2026-12-24); each
+       bench's time is in the README.
    * - 7
      - The bias filter's capacitor sat on the diode side, so the real time
        constant (RB1 times the RF-gate capacitance) reached 514 ns at

@@ -138,13 +138,18 @@ verdict is SIGNOFF OPEN.
 
 ### Run times
 
-Wall times on 8 cores, one ngspice thread a run, from `signoff sim` at tt:
-ac 2 s, noise 4 s, power 6 s, function 24 s (about 5,900 steps), startup 22 s
-for both ramps, psr 5 s for 30 samples, stability 3 s, p1db 177 s,
-bias_ref 1 s, inductor 2 s, device 3 s, stage1 3 s. The whole of `.ci/run`
-took 4 min 35 s wall and 14 CPU-minutes on this machine from a clean clone
-with an empty HOME (2026-12-23), against the 90 CPU-minute budget; the spec
-step of `signoff run` took 232 s and its fault step (two fault rows) 38 s.
+The whole of `.ci/run` took 16 min 30 s wall and 51 CPU-minutes on 8 cores
+from a clean clone with an empty HOME (2026-12-24), against the 90 CPU-minute
+budget. The `signoff run` of `signoff/touwave.toml` took 965 s (spec 845 s,
+faults 119 s) and that of `signoff/touwave_core.toml` 14 s (DRC 7 s, LVS 2 s,
+extraction 2 s, spec 5 s, fault 6 s). On the extraction one run at tt takes
+3 s for ac, 4 s for noise, 43 s for power, 129 s for function (about 5,900
+steps), 22 s and 130 s for the two start-up ramps, 2 s for a psr sample, 3 s
+for stability and 838 s for the p1db sweep, which sets the wall time (times
+from the run folders of that CI run, with the other runs beside them). The
+extraction splits every transistor into its fingers, 316 transistors against
+64 transistor instances on the schematic, which makes each transient step several times
+slower.
 
 ## Files
 
