@@ -15,6 +15,8 @@ RECORDS = ROOT / "doc" / "records"
 CROSSINGS = "signoff/crossings/touwave.toml"
 MAIN = "signoff/touwave.toml"
 LIMITS = ROOT / "signoff" / "touwave.limits.toml"
+LOCKED = tomllib.loads(LIMITS.read_text())
+STRETCH = {row["name"] for row in LOCKED["spec"] if row.get("stretch")}
 
 # the shortest bench of each block, and the rows they print
 CROSSING_BENCHES = ["ac", "noise", "bias_ref", "startup"]
@@ -42,17 +44,12 @@ def simulate(config, bench, corner, samples=None, schematic=False):
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
-    with open(folder / "values.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        sys.exit(f"{folder / 'values.csv'} holds no figure")
+    rows = read_values(folder / "values.csv")
     for row in rows:
         row["netlist"] = core_netlist(folder / bench)
-    stretch = {row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"]
-               if row.get("stretch")}
     misses = [line.strip() for line in result.stdout.splitlines()
               if line.startswith("row ") and not line.split(", ", 1)[1].startswith("met")
-              and line.split()[1].rstrip(",") not in stretch]
+              and line.split()[1].rstrip(",") not in STRETCH]
     return rows, " ".join(command), misses
 
 
@@ -132,10 +129,14 @@ def samples(bench, corner, row):
 
 
 def read_values(path):
+    """The rows of a values.csv that signoff left; exits if it is missing or empty."""
     if not path.is_file():
-        sys.exit(f"{path} is missing: run signoff run {MAIN} first")
+        sys.exit(f"{path} is missing")
     with open(path, newline="") as handle:
-        return list(csv.DictReader(handle))
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"{path} holds no figure")
+    return rows
 
 
 def worst_by_row(rows, limits):
@@ -155,9 +156,11 @@ def worst_by_row(rows, limits):
 def results():
     """The locked rows at the four corners: the last signoff run (extracted core) beside
     fresh schematic runs of the same benches."""
-    limits = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+    limits = {row["name"]: row for row in LOCKED["spec"]}
+    corners = [corner["name"] for corner in LOCKED["corner"]]
     run = ROOT / "build" / "signoff" / "touwave" / "spec"
+    if not (run / "values.csv").is_file():
+        sys.exit(f"{run / 'values.csv'} is missing: run signoff run {MAIN} first")
     extracted = worst_by_row(read_values(run / "values.csv"), limits)
     benches = sorted({limits[row]["figure"].split(".")[0] for row in limits} - {"model"})
     for bench in benches:
