@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device
+TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model
 SIM_DIR := build/signoff/touwave.sim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: deps sim test check pending stage1 device crossings psr300 startup300 results layout layout-png devices
+.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices
 
 # Python packages the post scripts and tests import
 deps:
@@ -23,7 +23,29 @@ sim: deps layout
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+# the model's parameters at every corner, fitted to the extracted core, into
+# build/model/params (signoff compares them with model/params)
+params: deps layout
+	$(SIGNOFF) sim signoff/touwave.toml params
+
+# the model's known-answer testbench in Icarus
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_touwave.vvp model/touwave.sv model/tb_touwave.sv
+	vvp -n build/model/tb_touwave.vvp
+
+# the same testbench in Verilator, outside CI (about 25 s to build)
+model-test-verilator:
+	@mkdir -p build/model
+	verilator --binary --timing -j 1 --top-module tb_touwave -Mdir build/model/verilator \
+	  model/touwave.sv model/tb_touwave.sv >build/model/verilator_build.log
+	build/model/verilator/Vtb_touwave
+
+# model ICP and IIP3 across the band at every corner, into doc/records
+model-sweep: deps
+	$(PYTHON) model/sweep.py
+
+check: test model-test params
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  start=$$(date +%s); \
@@ -51,8 +73,18 @@ device: layout
 	$(SIGNOFF) sim signoff/touwave.toml device --corner tt
 
 # records outside CI, written to doc/records
-crossings psr300 startup300 results: deps layout
+crossings psr300 startup300 results supply: deps layout
 	$(PYTHON) benches/record.py $@
+
+# operating points on a fresh extraction of the core
+headroom: deps layout
+	$(SIGNOFF) extract signoff/touwave_core.toml touwave_core
+	$(PYTHON) benches/record.py $@
+
+# datasheet plots from the last whole signoff run, into doc/plots
+plots: deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py
 
 # the drawn core, build/gds/touwave_core.gds
 layout:

@@ -4,19 +4,30 @@ import argparse
 import concurrent.futures
 import csv
 import datetime
+import os
+import re
+import shutil
 import statistics
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError, read_wrdata  # noqa: E402
+from measure.netlist import flatten, read_subcircuits  # noqa: E402
+
 RECORDS = ROOT / "doc" / "records"
 CROSSINGS = "signoff/crossings/touwave.toml"
 MAIN = "signoff/touwave.toml"
 LIMITS = ROOT / "signoff" / "touwave.limits.toml"
 LOCKED = tomllib.loads(LIMITS.read_text())
 STRETCH = {row["name"] for row in LOCKED["spec"] if row.get("stretch")}
+LAST_RUN = ROOT / "build" / "signoff" / "touwave" / "spec"
+EXTRACTED = ROOT / "build" / "extracted" / "touwave_core.spice"
 
 # the shortest bench of each block, and the rows they print
 CROSSING_BENCHES = ["ac", "noise", "bias_ref", "startup"]
@@ -31,10 +42,12 @@ CROSSING_COLUMNS = [
 ]
 
 
-def simulate(config, bench, corner, samples=None, schematic=False):
+def simulate(config, bench, corner, samples=None, schematic=False, at=None):
     """Run one bench at one corner; (its values.csv rows, the command, the rows it
     reported as not met). Exits on a failed simulation."""
     command = ["signoff", "sim", config, bench, "--corner", corner]
+    if at:
+        command += ["--at", at]
     if samples is not None:
         command += ["--samples", str(samples)]
     if schematic:
@@ -199,6 +212,389 @@ def results():
     write("results.md", lines)
 
 
+# supply sweep of the ac bench
+SUPPLIES = ["1.08", "1.2", "1.32"]
+SUPPLY_CORNERS = ["tt", "ss_hot", "ss_cold"]
+POINTS = {"3g1": 3.1e9, "4g0": 4.0e9, "4g8": 4.8e9}
+
+
+def read_figures(path):
+    """name -> value of every `name = value` line a post script printed."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        sys.exit(f"{path} holds no figure")
+    return figures
+
+
+def chain(folder):
+    """Each block's gain (dB) at the three points: the printed stage gains from post.log,
+    and from ac.txt the input (half pkgd to g1) and the two coupling capacitors. They add
+    up to the gain against the pkg voltage."""
+    printed = read_figures(folder / "post.log")
+    data = read_wrdata(folder / "ac.txt", ["frequency", "pkgd", "outd", "g1", "d1", "g2", "d2", "g3"])
+    freq = data["frequency"].real
+    blocks = {}
+    for label, target in POINTS.items():
+        index = int(np.argmin(np.abs(freq - target)))
+        ratio = {name: abs(data[name][index]) for name in data if name != "frequency"}
+        blocks[label] = {
+            "input": 20 * np.log10(ratio["g1"] / (0.5 * ratio["pkgd"])),
+            "stage1": printed[f"stage1_{label}_db"],
+            "cc2": 20 * np.log10(ratio["g2"] / ratio["d1"]),
+            "stage2": printed[f"stage2_{label}_db"],
+            "cc3": 20 * np.log10(ratio["g3"] / ratio["d2"]),
+            "stage3": printed[f"stage3_{label}_db"],
+            "total": 20 * np.log10(ratio["outd"] / ratio["pkgd"]),
+        }
+        if abs(sum(blocks[label].values()) - 2 * blocks[label]["total"]) > 0.01:
+            sys.exit(f"{folder}: the blocks do not add up to the pkg gain at {label}")
+    return blocks
+
+
+def supply():
+    figures, blocks, commands = {}, {}, []
+    for corner in SUPPLY_CORNERS:
+        rows, command, _ = simulate(MAIN, "ac", corner, samples=0, at="vdd=" + ",".join(SUPPLIES))
+        commands.append(command)
+        if {row["netlist"] for row in rows} != {"extracted"}:
+            sys.exit(f"{command} did not simulate the extracted core")
+        for row in rows:
+            figures[(row["row"], row["where"])] = float(row["value"])
+
+        # read now, the next corner's run empties the folder
+        for vdd in SUPPLIES:
+            folder = ROOT / "build" / "signoff" / "touwave.sim.ac" / "spec" / "ac" / f"{corner}_vdd_{vdd}"
+            try:
+                blocks[(corner, vdd)] = chain(folder)
+            except (MeasureError, OSError) as error:
+                sys.exit(f"{folder}: {error}")
+
+    lines = header("Gain against supply", "make supply")
+    lines += ["Runs: " + ", ".join(f"`{command}`" for command in commands) + ", on the extracted "
+              "core. The corners keep their process, "
+              "temperature and passives, and only vdd is changed.", "",
+              "| corner | vdd (V) | least gain (dB) | ripple (dB) | worst S11 (dB) |",
+              "|---|---|---|---|---|"]
+    for corner in SUPPLY_CORNERS:
+        for vdd in SUPPLIES:
+            where = f"{corner} vdd={vdd}"
+            try:
+                cells = [figures[(row, where)] for row in ("gain_db", "gain_ripple_db", "s11_db")]
+            except KeyError as error:
+                sys.exit(f"no figure {error} at {where}")
+            lines.append(f"| {corner} | {vdd} | " + " | ".join(f"{value:.2f}" for value in cells) + " |")
+
+    lines += ["", "## Gain of each block", "",
+              "Gains in dB at the P half. Input is half the pkg voltage to g1, Cc2 is d1 to g2, Cc3 "
+              "is d2 to g3, and the stages are the ac bench's printed stage gains (gate to drain, "
+              "stage 3 into the mixer pair). The blocks add up to the gain against the pkg voltage "
+              "in the last column.", "",
+              "| corner | vdd (V) | GHz | input | stage 1 | Cc2 | stage 2 | Cc3 | stage 3 | pkg gain |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, vdd), points in blocks.items():
+        for label, block in points.items():
+            lines.append(f"| {corner} | {vdd} | {POINTS[label] / 1e9:.1f} | "
+                         + " | ".join(f"{value:.2f}" for value in block.values()) + " |")
+
+    lines += ["", "## Change from 1.2 V to 1.08 V", "",
+              "| corner | GHz | input | stage 1 | Cc2 | stage 2 | Cc3 | stage 3 | pkg gain |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in SUPPLY_CORNERS:
+        for label in POINTS:
+            low, nominal = blocks[(corner, "1.08")][label], blocks[(corner, "1.2")][label]
+            lines.append(f"| {corner} | {POINTS[label] / 1e9:.1f} | "
+                         + " | ".join(f"{low[key] - nominal[key]:+.2f}" for key in low) + " |")
+    write("supply.md", lines)
+
+
+# operating points on the extracted core
+# (model, gate, channel nets) -> name; the channel is a set because the extraction
+# may swap drain and source
+def transistor_names():
+    names = {}
+    for half in "pn":
+        tag = f" ({half.upper()})"
+        names[("sg13_lv_nmos", f"xh{half}_g1", frozenset({f"d1{half}", "vss"}))] = "M1" + tag
+        names[("sg13_lv_nmos", f"xh{half}_g2", frozenset({f"d2{half}", "vss"}))] = "M2" + tag
+        names[("sg13_lv_nmos", f"xh{half}_g3", frozenset({f"xh{half}_d3", "vss"}))] = "M3" + tag
+        for stage in "123":
+            bias = f"ib{stage}{half}"
+            names[("sg13_lv_nmos", bias, frozenset({bias, "vss"}))] = f"MB{stage}{tag}"
+            names[("sg13_lv_pmos", "xbias_vgp", frozenset({bias, "vdd"}))] = f"XO{stage}{half.upper()}"
+    names.update({
+        ("sg13_lv_nmos", "xbias_n1", frozenset({"xbias_n1", "vss"})): "MN1",
+        ("sg13_lv_nmos", "xbias_n1", frozenset({"xbias_ns", "xbias_vgp"})): "MN2",
+        ("sg13_lv_pmos", "xbias_vgp", frozenset({"xbias_n1", "vdd"})): "MP1",
+        ("sg13_lv_pmos", "xbias_vgp", frozenset({"xbias_vgp", "vdd"})): "MP2",
+        ("sg13_lv_nmos", "xbias_n1", frozenset({"xbias_stb", "vss"})): "XSENSE",
+        ("sg13_lv_nmos", "xbias_stb", frozenset({"xbias_n1", "xbias_vgp"})): "XINJ",
+        ("sg13_lv_pmos", "vss", frozenset({"xbias_stb", "vdd"})): "XPW",
+    })
+    return names
+
+
+def transistor_groups():
+    """name -> [(ngspice device name, finger width um)] of every extracted finger; dummies
+    (gate and channel on one rail) are left out."""
+    names, groups = transistor_names(), {}
+    try:
+        elements = flatten(read_subcircuits(EXTRACTED), "touwave_core")
+    except MeasureError as error:
+        sys.exit(f"{error} (run signoff extract signoff/touwave_core.toml touwave_core first)")
+    for element in elements:
+        if not element.model.startswith("sg13_lv_"):
+            continue
+        drain, gate, source = element.nets[:3]
+        if {drain, gate, source} in ({"vss"}, {"vdd"}):
+            continue
+        key = (element.model, gate, frozenset({drain, source}))
+        if key not in names:
+            sys.exit(f"extracted {element.path} ({element.model}, gate {gate}) fits no known device")
+        device = f"@n.xcore.{element.path}.n{element.model}"
+        groups.setdefault(names[key], []).append(device)
+    return groups
+
+
+OPERATING_DECK = """Touwave operating point, extracted core, {corner} at {vdd} V
+{corner_lines}
+.include {extracted}
+.include {root}/cells/touwave.spice
+.include {root}/cells/ind_q10.spice
+.include {root}/benches/fixtures.spice
+
+* bias_nodeset.spice with the extracted names
+.nodeset v(xcore.xbias_n1)=0.41 v(xcore.xbias_vgp)={{vdd-0.5}} v(xcore.xbias_stb)=0
+
+vdd vdd 0 dc {{vdd}} pwl(0 0 20n {{vdd}})
+vlo vlo 0 {{vdd}}
+vsrc emf 0 dc 0
+xsrc emf pkgp pkgn 0 tw_source
+xin pkgp pkgn inp inn vdd 0 tw_input
+xcore inp inn outp outn d1p d1n d2p d2n vdd 0 touwave_core
+xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
+xload outp outn vlo 0 tw_mixer_load
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+{prints}
+
+* 20 ns ramp and 4 us after it, as in the start-up bench
+save i(vdd) {saves}
+tran 5n 4.02u 0 5n
+{sums}
+let idd = -i(vdd)
+wrdata ramp.txt idd {names}
+.endc
+.end
+"""
+
+
+def corner_lines(corner, vdd):
+    """The model and temperature lines signoff wrote for this corner in the last whole run,
+    with vdd set."""
+    deck = LAST_RUN / "ac" / corner / "run.sp"
+    if not deck.is_file():
+        sys.exit(f"{deck} is missing: copy or run the last signoff run first")
+    lines = []
+    for line in deck.read_text().splitlines()[1:]:
+        if line.strip() == ".include cells.spice":
+            break
+        lines.append(f".param vdd={vdd}" if line.startswith(".param vdd=") else line)
+    if not any(line.startswith(".lib") for line in lines) or f".param vdd={vdd}" not in lines:
+        sys.exit(f"{deck}: no corner header found")
+    return "\n".join(lines)
+
+
+def operating_point(corner, vdd, groups):
+    """Per device: (vds, vdsat, id) of its worst finger at the operating point, the group's
+    current at the op and at the end of a 20 ns supply ramp, and the supply current. Exits
+    where the op is not the state the ramp reaches."""
+    folder = ROOT / "build" / "records" / "operating" / f"{corner}_{vdd}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+                / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    labels = {name: re.sub(r"\W", "", name).lower() for name in groups}
+    prints = "\n".join(f"print {device}[vds] {device}[vdss] {device}[ids]"
+                       for devices in groups.values() for device in devices)
+    saves = " ".join(f"{device}[ids]" for devices in groups.values() for device in devices)
+    sums = "\n".join(f"let {labels[name]} = " + " + ".join(f"abs({device}[ids])" for device in devices)
+                     for name, devices in groups.items())
+    deck = OPERATING_DECK.format(corner=corner, vdd=vdd, corner_lines=corner_lines(corner, vdd),
+                                 extracted=EXTRACTED, root=ROOT, prints=prints, saves=saves,
+                                 sums=sums, names=" ".join(labels.values()))
+    (folder / "operating.sp").write_text(deck)
+    for stale in ("ramp.txt", "operating.log"):
+        (folder / stale).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "operating.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+    (folder / "operating.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "ramp.txt").is_file():
+        sys.exit(f"ngspice failed in {folder}, see operating.log")
+
+    values = {}
+    for match in re.finditer(r"^(@\S+)\[(vds|vdss|ids)\] = (\S+)$", result.stdout, re.MULTILINE):
+        values[(match.group(1), match.group(2))] = abs(float(match.group(3)))
+    try:
+        ramp = read_wrdata(folder / "ramp.txt", ["idd"] + list(labels.values()))
+    except MeasureError as error:
+        sys.exit(str(error))
+
+    found = {"idd": float(ramp["idd"].real[-1]), "folder": folder}
+    for name, devices in groups.items():
+        try:
+            fingers = [(values[(d, "vds")], values[(d, "vdss")], values[(d, "ids")]) for d in devices]
+        except KeyError as error:
+            sys.exit(f"{folder}: no operating point for {error}")
+        current = sum(finger[2] for finger in fingers)
+        settled = float(ramp[labels[name]].real[-1])
+
+        # the op can fall back to a transient one and leave the reference off
+        if abs(current - settled) > 0.01 * settled + 1e-9:
+            sys.exit(f"{folder}: {name} carries {current * 1e6:.2f} uA at the op and "
+                     f"{settled * 1e6:.2f} uA after the ramp")
+        worst = min(fingers, key=lambda finger: finger[0] - finger[1])
+        found[name] = {"vds": worst[0], "vdsat": worst[1], "op": current, "ramp": settled,
+                       "fingers": len(fingers)}
+    return found
+
+
+HEADROOM_CORNERS = [("ss_hot", "1.08"), ("ss_cold", "1.08"), ("tt", "1.08")]
+HEADROOM_DEVICES = ["M1 (P)", "M2 (P)", "M3 (P)", "MB1 (P)", "MB2 (P)", "MB3 (P)",
+                    "XO1P", "XO1N", "XO2P", "XO2N", "XO3P", "XO3N", "MN1", "MN2", "MP1", "MP2"]
+RESISTOR_VALUES = """Touwave resistor values at typical
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+{lines}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+# cmim_core of the kit at typical
+MIM_AREA_FF_UM2 = 1.5
+MIM_EDGE_FF_UM = 0.04
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def device_sizes():
+    """Rows of the sizes table for lna_half and bias_ref, resistors at typical from one op."""
+    cells = read_subcircuits(ROOT / "cells" / "touwave_core.spice")
+    elements = [(cell, words) for cell in ("lna_half", "bias_ref") for words in cells[cell][1]]
+    resistors = [(f"{cell}.{words[0]}", words) for cell, words in elements
+                 if words[4] in ("rppd", "rhigh")]
+
+    # one 1 V source across every resistor on its own
+    lines, prints = [], []
+    for index, (_, words) in enumerate(resistors):
+        params = " ".join(word for word in words if "=" in word)
+        lines += [f"v{index} a{index} 0 1", f"x{index} a{index} 0 0 {words[4]} {params}"]
+        prints.append(f"print 1/i(v{index})")
+    folder = ROOT / "build" / "records" / "sizes"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
+    (folder / "resistors.sp").write_text(RESISTOR_VALUES.format(
+        models=models / "models", lines="\n".join(lines), prints="\n".join(prints)))
+    result = subprocess.run(["ngspice", "-b", "resistors.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+    found = re.findall(r"^1/i\(v(\d+)\) = (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != len(resistors):
+        sys.exit(f"resistor values: ngspice failed in {folder}\n{result.stdout}{result.stderr}")
+    ohms = {resistors[int(index)][0]: abs(float(value)) for index, value in found}
+
+    rows = []
+    for cell, words in elements:
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        positional = [word for word in words if "=" not in word]
+        name, model = positional[0], positional[-1]
+        width, length = microns(params["w"]), microns(params["l"])
+        if model.startswith("sg13_lv_"):
+            fingers = int(params.get("ng", "1"))
+            value = f"{fingers} x {width / fingers:g} um" + (", RF" if params.get("rfmode") == "1" else "")
+        elif model == "cap_cmim":
+            value = f"{(MIM_AREA_FF_UM2 * width * length + MIM_EDGE_FF_UM * 2 * (width + length)) / 1e3:.3g} pF"
+        else:
+            value = f"{ohms[f'{cell}.{name}']:.4g} ohm"
+        rows.append((cell, name.upper(), model, width, length, value))
+    return rows
+
+
+def headroom():
+    groups = transistor_groups()
+    corners = {corner["name"]: corner for corner in LOCKED["corner"]}
+    runs = {(name, str(corners[name]["vdd"])): None for name in corners}
+    runs.update({point: None for point in HEADROOM_CORNERS})
+    for corner, vdd in runs:
+        runs[(corner, vdd)] = operating_point(corner, vdd, groups)
+        print(f"operating point {corner} {vdd} V: {runs[(corner, vdd)]['folder']}")
+
+    lines = header("Headroom, stage currents and device sizes", "make headroom")
+    lines += ["The operating points come from `ngspice -b operating.sp` in "
+              "build/records/operating/CORNER_VDD/, one deck a corner, on the extracted core "
+              "(build/extracted/touwave_core.spice from `signoff extract signoff/touwave_core.toml "
+              "touwave_core`) with the bench fixtures and tank models of the ac bench. Each deck "
+              "takes its corner's model lines from the last whole signoff run "
+              "(build/signoff/touwave/spec/ac/CORNER/run.sp). It runs an operating point with the "
+              "bias nodeset, then a 20 ns supply ramp and 4 us after it. Every device group's "
+              "current at the operating point agrees with the end of the ramp within 1 %, so the "
+              "reference is in its started state.", "",
+              "## Headroom at 1.08 V", "",
+              "Vds and Vdsat are the kit model's vds and vdss (PSP 103) of the finger with the "
+              "least margin in each device, as magnitudes for the pMOS. The stage devices are "
+              "those of the P half.", ""]
+    for corner, vdd in HEADROOM_CORNERS:
+        point = runs[(corner, vdd)]
+        lines += [f"### {corner} at {vdd} V", "",
+                  "| device | fingers | Id (uA) | Vds (V) | Vdsat (V) | margin (V) |",
+                  "|---|---|---|---|---|---|"]
+        for name in HEADROOM_DEVICES:
+            device = point[name]
+            lines.append(f"| {name} | {device['fingers']} | {device['op'] * 1e6:.1f} | "
+                         f"{device['vds']:.3f} | {device['vdsat']:.3f} | "
+                         f"{device['vds'] - device['vdsat']:.3f} |")
+        least = min(HEADROOM_DEVICES, key=lambda name: point[name]["vds"] - point[name]["vdsat"])
+        lines += ["", f"Least margin: {least}, {point[least]['vds'] - point[least]['vdsat']:.3f} V.", ""]
+
+    lines += ["## Stage currents", "",
+              "Drain currents at the end of the 20 ns ramp, summed over the fingers. The "
+              "reference's own current is MP1, MP2 and the start-up pull-up XPW together, and "
+              "Idd is the whole core with its tanks.", "",
+              "| corner | vdd (V) | M1 P (mA) | M1 N (mA) | M2 P (mA) | M2 N (mA) | M3 P (mA) | "
+              "M3 N (mA) | reference (uA) | Idd (mA) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, vdd), point in runs.items():
+        stages = [point[f"M{stage} ({half})"]["ramp"] * 1e3 for stage in "123" for half in "PN"]
+        own = sum(point[name]["ramp"] for name in ("MP1", "MP2", "XPW")) * 1e6
+        lines.append(f"| {corner} | {vdd} | " + " | ".join(f"{value:.3f}" for value in stages)
+                     + f" | {own:.1f} | {point['idd'] * 1e3:.2f} |")
+
+    lines += ["", "## Device sizes", "",
+              "From the schematic (cells/lna_half.spice and cells/bias_ref.spice, one half and the "
+              "reference). W is the instance's total width. Resistors are the kit model's value "
+              "at typical and 27 C from one operating point (build/records/sizes/resistors.sp), "
+              f"and MIM values are {MIM_AREA_FF_UM2} fF/um2 of area and {MIM_EDGE_FF_UM} fF/um "
+              "of edge.", "",
+              "| cell | instance | model | W (um) | L (um) | fingers or value |",
+              "|---|---|---|---|---|---|"]
+    for cell, name, model, width, length, value in device_sizes():
+        lines.append(f"| {cell} | {name} | {model} | {width:g} | {length:g} | {value} |")
+    write("headroom.md", lines)
+
+
 def write(name, lines):
     RECORDS.mkdir(parents=True, exist_ok=True)
     (RECORDS / name).write_text("\n".join(lines) + "\n")
@@ -207,10 +603,15 @@ def write(name, lines):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["crossings", "psr300", "startup300", "results"])
+    parser.add_argument("record", choices=["crossings", "psr300", "startup300", "results",
+                                           "supply", "headroom"])
     record = parser.parse_args().record
     if record == "crossings":
         crossings()
+    elif record == "supply":
+        supply()
+    elif record == "headroom":
+        headroom()
     elif record == "results":
         results()
     elif record == "psr300":

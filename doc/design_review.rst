@@ -76,9 +76,15 @@ Records of the runs outside CI are in ``doc/records``.
    * - 5
      - The model row compared a run with itself, so it could never fail.
      - Medium
-     - The model compares with the transistors' transient 4 GHz gain at each
-       corner. Not built yet.
-     - Pending until the model exists, with its planted circuit fault.
+     - The model's parameters come from the corner's ac sweep (4 GHz left
+       out of the fit), ``.noise`` and a compression sweep at 3.5 GHz, all from
+       the operating point. The model, run in Icarus, is compared with the
+       transistors' transient 4 GHz gain after the function bench's power-up.
+     - ``model`` bench on the extraction: 0.011 to 0.023 dB at the four
+       corners. The planted fault ``startup_injector_gate`` (the start-up
+       injector's gate on its own source, in schematic and layout) leaves
+       the operating point and the fit unchanged, and the model row fails by
+       about 70 dB at every corner in the ``signoff run`` fault step.
    * - 6
      - The function bench at the tone's 2 ps step over its 3 us power-up
        would take over a million steps, and the plan's CPU sum was near the
@@ -150,10 +156,16 @@ Records of the runs outside CI are in ``doc/records``.
        compression use three different references, so a chip bench could be
        6 dB off in noise or signal.
      - High (model)
-     - The model's input will be the matched differential voltage, half the
-       EMF, with all three parameters converted to it. Not built yet.
-     - Pending: the model's testbench must check output noise and
-       compression against known answers.
+     - The model's input is the matched differential voltage, half the EMF.
+       Gain is fitted against half the EMF, the noise density is .noise's
+       EMF-referred density over four, and the saturation amplitude and cubic
+       term are input amplitudes at the compression sweep's frequency.
+     - ``make model-test``: the known-answer testbench checks the 4 GHz gain
+       and its sign, the output noise density (within 0.5 dB, a wrong
+       reference is 6 dB), the 1 dB compression point and the cubic term's
+       third harmonic. pytest ``tests/test_params.py``: the noise conversion
+       gives the same NF from either quantity. The ``model`` bench's own NF
+       and ICP rows agree with the transistors within 0.041 and 0.33 dB.
    * - 13
      - NF and gain follow how the RF devices are split, not what is drawn.
        The kit's RF model (rfmode=1) adds 40 ohm of gate resistance to every

@@ -1,0 +1,222 @@
+"""Touwave model parameters from one corner's ac sweep, .noise run and
+compression sweep, in the model's input quantity (the matched differential
+voltage, half the source EMF)."""
+
+import math
+
+import numpy as np
+
+# 64 GS/s keeps the third harmonics of the band under Nyquist and folds no
+# odd harmonic up to the seventh back into it; 4 GHz is fs/16
+FS_HZ = 64e9
+BAND_HZ = (3.1e9, 4.8e9)
+FIT_SPAN_HZ = (1e9, 10e9)
+# the transient comparison point; the fits never see it
+COMPARE_HZ = 4e9
+COMPARE_GUARD_HZ = 50e6
+SOURCE_OHM = 100.0
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+NAMES = ["fs_hz", "gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz",
+         "noise_v_rthz", "comp_hz", "vsat_v", "rapp_p", "cubic_per_v2"]
+
+
+class FitError(Exception):
+    """The runs do not give a parameter the model can stand on."""
+
+
+# linear part, as the model computes it
+
+def _s_of(freq, corner_hz, fs_hz):
+    """Bilinear s at freq, prewarped at corner_hz."""
+    w = 2 * math.pi * corner_hz
+    c = w / math.tan(w / (2 * fs_hz))
+    z_inv = np.exp(-2j * math.pi * np.asarray(freq, dtype=float) / fs_hz)
+    return c * (1 - z_inv) / (1 + z_inv)
+
+
+def bandpass(freq, centre_hz, q, fs_hz=FS_HZ):
+    w = 2 * math.pi * centre_hz
+    s = _s_of(freq, centre_hz, fs_hz)
+    return (w / q) * s / (s * s + (w / q) * s + w * w)
+
+
+def highpass(freq, corner_hz, fs_hz=FS_HZ):
+    w = 2 * math.pi * corner_hz
+    s = _s_of(freq, corner_hz, fs_hz)
+    return s / (s + w)
+
+
+def response(freq, p):
+    """The model's discrete-time gain at freq for parameters p."""
+    fs = p.get("fs_hz", FS_HZ)
+    return (p["gain"] * bandpass(freq, p["tank1_hz"], p["tank1_q"], fs)
+            * bandpass(freq, p["tank2_hz"], p["tank2_q"], fs) * highpass(freq, p["hp_hz"], fs))
+
+
+# gain
+
+def fit_gain(freq, gain):
+    """Tanks, high-pass and gain fitted to the magnitude of the complex gain
+    (output over matched input) between 1 and 10 GHz, the band weighted five
+    times, the 4 GHz comparison point left out. The sign follows the phase."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    keep = ((freq >= FIT_SPAN_HZ[0]) & (freq <= FIT_SPAN_HZ[1])
+            & (abs(freq - COMPARE_HZ) > COMPARE_GUARD_HZ))
+    if keep.sum() < 30 or not np.all(np.isfinite(gain[keep])) or np.any(gain[keep] == 0):
+        raise FitError(f"{keep.sum()} usable ac points between 1 and 10 GHz")
+    f, target = freq[keep], 20 * np.log10(abs(gain[keep]))
+    in_band = (f >= BAND_HZ[0]) & (f <= BAND_HZ[1])
+    weight = np.where(in_band, 1.0, 0.2)
+
+    keys = ["gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz"]
+
+    def unpack(x):
+        return dict(zip(keys, np.exp(x)))
+
+    def residual(x):
+        return weight * (20 * np.log10(abs(response(f, unpack(x)))) - target)
+
+    # start: a tank near each band edge, loaded Q near 1, the interstage high-pass
+    start = [10 ** (target[in_band].mean() / 20), 3.0e9, 1.0, 4.9e9, 1.3, 0.6e9]
+    x = _levenberg_marquardt(residual, np.log(start))
+    p = unpack(x)
+
+    ratio = gain[keep][in_band] / response(f[in_band], p)
+    if abs(np.angle(ratio)).mean() > math.pi / 2:
+        p["gain"] = -p["gain"]
+    error = 20 * np.log10(abs(response(f[in_band], p))) - target[in_band]
+    return p, float(abs(error).max())
+
+
+def _levenberg_marquardt(residual, x, iterations=300):
+    damping = 1e-2
+    r = residual(x)
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, x.size))
+        for j in range(x.size):
+            dx = np.zeros_like(x)
+            dx[j] = 1e-6
+            jacobian[:, j] = (residual(x + dx) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(x.size),
+                               -jacobian.T @ r)
+        trial = residual(x + step)
+        if np.all(np.isfinite(trial)) and trial @ trial < r @ r:
+            x, r = x + step, trial
+            damping /= 3
+        else:
+            damping *= 5
+        if damping > 1e8:
+            break
+    if not np.all(np.isfinite(x)):
+        raise FitError("the gain fit did not converge")
+    return x
+
+
+# noise
+
+def fit_noise(freq, emf_density):
+    """Input-referred noise density in the model's input quantity: the band's
+    mean of .noise's EMF-referred density (V^2/Hz), over four."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(emf_density, dtype=float)
+    in_band = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1])
+    if in_band.sum() < 10 or not np.all(np.isfinite(density[in_band])) or np.any(density[in_band] <= 0):
+        raise FitError(f"{in_band.sum()} usable noise points in the band")
+    return math.sqrt(density[in_band].mean() / 4)
+
+
+def noise_figure_db(matched_density):
+    """NF from an input-referred density in the matched quantity (V^2/Hz): the
+    source's own is k T0 R there, a quarter of 4 k T0 R at the EMF."""
+    return 10 * math.log10(1 + matched_density / (BOLTZMANN * T0 * SOURCE_OHM))
+
+
+# compression
+
+def nonlinearity(v, vsat, p, cubic):
+    """The model's output nonlinearity, input-referred: a cubic term, then a
+    smooth saturation at vsat (Rapp's form). A compressive cubic term is held
+    at its peak beyond it, so the curve never folds back."""
+    v = np.asarray(v, dtype=float)
+    if cubic < 0:
+        peak = 1 / math.sqrt(-3 * cubic)
+        v = np.clip(v, -peak, peak)
+    w = v * (1 + cubic * v * v)
+    return w / (1 + np.abs(w / vsat) ** (2 * p)) ** (1 / (2 * p))
+
+
+def describing_gain(amplitude, vsat, p, cubic):
+    """Fundamental gain of the nonlinearity driven by a sine of each amplitude."""
+    phase = np.linspace(0, 2 * math.pi, 2048, endpoint=False)
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    drive = np.multiply.outer(amplitude, np.sin(phase))
+    return 2 * (nonlinearity(drive, vsat, p, cubic) * np.sin(phase)).mean(axis=-1) / amplitude
+
+
+def _saturation_for(icp_amplitude, p, cubic):
+    """vsat that puts the 1 dB point on icp_amplitude."""
+    target = 10 ** (-1 / 20)
+    low, high = icp_amplitude / 10, icp_amplitude * 10
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if describing_gain(icp_amplitude, middle, p, cubic)[0] > target:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def fit_compression(amplitude, gain_db, icp_amplitude):
+    """vsat, p and the cubic coefficient (1/V^2) from a sweep of matched input
+    amplitudes and gains. The 1 dB point is held on the sweep's own, and p (1
+    to 8 in steps of 0.5) and the cubic term are chosen to follow the other
+    points best. The cubic term's range is twice what the largest change of
+    gain below 0.5 dB would need on its own."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    drop = np.asarray(gain_db, dtype=float) - gain_db[0]
+    small = np.flatnonzero((abs(drop) < 0.5) & (np.arange(drop.size) > 0))
+    top = 0.0
+    if small.size:
+        k = small[np.argmax(abs(drop[small]))]
+        top = 4 / 3 * abs(10 ** (drop[k] / 20) - 1) / amplitude[k] ** 2
+    best = None
+    for p in np.arange(1.0, 8.01, 0.5):
+        for cubic in np.linspace(-2 * top, 2 * top, 41):
+            vsat = _saturation_for(icp_amplitude, p, cubic)
+            error = 20 * np.log10(describing_gain(amplitude, vsat, p, cubic)) - drop
+            cost = float(error @ error)
+            if best is None or cost < best[0]:
+                best = (cost, vsat, float(p), float(cubic))
+    return best[1], best[2], best[3]
+
+
+# file
+
+def write(path, corner, p, source):
+    lines = [f"# Touwave model parameters, corner {corner}",
+             f"# generated by model/params.py from {source}; do not edit"]
+    for name in NAMES:
+        lines.append(f"{name} = {p[name]:.4g}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name not in NAMES or name in values:
+            raise FitError(f"{path}:{number}: unknown or repeated name {name!r}")
+        values[name] = float(value)
+    missing = set(NAMES) - set(values)
+    if missing:
+        raise FitError(f"{path}: missing {', '.join(sorted(missing))}")
+    return values

@@ -1,0 +1,152 @@
+"""Input compression point and two-tone IIP3 of the model across the band at
+every corner, from the committed parameter files, into doc/records/model_sweep.md."""
+
+import csv
+import datetime
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import decks  # noqa: E402
+import params  # noqa: E402
+from measure import compression_point  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+FREQUENCIES_HZ = [3.1e9 + 0.1e9 * k for k in range(18)]
+POWERS_DBM = [-40.0] + [-30 + 0.5 * k for k in range(51)]
+# 1280 samples put every tone of the 100 MHz grid on a 50 MHz bin, and 6400
+# put the two-tone spacing and products on a 10 MHz bin
+RECORD = 1280
+TWO_TONE_RECORD = 6400
+SETTLE = 640
+SPACING_HZ = 20e6
+TWO_TONE_DBM = -30.0
+FOLDER = ROOT / "build" / "model" / "sweep"
+OUTPUT = ROOT / "doc" / "records" / "model_sweep.md"
+
+
+def bin_amplitude(out, freq):
+    n = np.arange(out.size)
+    return abs(out @ np.exp(-2j * math.pi * freq * n / params.FS_HZ)) * 2 / out.size
+
+
+def compression_dbm(parameter_file, freq):
+    """Stepped tone, one record a power, the gain of each against the matched input."""
+    n = np.arange(SETTLE + RECORD)
+    segments = [decks.emf_peak(power) / 2 * np.sin(2 * math.pi * freq * n / params.FS_HZ)
+                for power in POWERS_DBM]
+    out = bench.model_run(FOLDER, parameter_file, np.concatenate(segments), noise=False)
+    gains = []
+    for index, power in enumerate(POWERS_DBM):
+        start = index * n.size + SETTLE
+        amplitude = bin_amplitude(out[start:start + RECORD], freq)
+        gains.append(20 * math.log10(amplitude / (decks.emf_peak(power) / 2)))
+    return compression_point(np.array(POWERS_DBM), np.array(gains)), gains[0]
+
+
+def iip3_dbm(parameter_file, freq):
+    """Two tones at freq and freq + 20 MHz, each TWO_TONE_DBM; IIP3 from the
+    lower third-order product."""
+    n = np.arange(SETTLE + TWO_TONE_RECORD)
+    amplitude = decks.emf_peak(TWO_TONE_DBM) / 2
+    drive = amplitude * (np.sin(2 * math.pi * freq * n / params.FS_HZ)
+                         + np.sin(2 * math.pi * (freq + SPACING_HZ) * n / params.FS_HZ))
+    out = bench.model_run(FOLDER, parameter_file, drive, noise=False)[SETTLE:]
+    fundamental = bin_amplitude(out, freq)
+    product = bin_amplitude(out, freq - SPACING_HZ)
+    return TWO_TONE_DBM + 10 * math.log10(fundamental / product)
+
+
+def last_p1db():
+    """The transistors' IP1dB at tt from the last whole signoff run, and the
+    time its values were written."""
+    values = ROOT / "build" / "signoff" / "touwave" / "spec" / "values.csv"
+    if values.exists():
+        with open(values) as handle:
+            for row in csv.DictReader(handle):
+                if row["row"] == "ip1db_dbm" and row["where"] == "tt":
+                    written = datetime.datetime.fromtimestamp(values.stat().st_mtime)
+                    return float(row["value"]), written.strftime("%Y-%m-%d %H:%M")
+    raise SystemExit(f"no ip1db_dbm at tt in {values.relative_to(ROOT)}: "
+                     "run signoff run signoff/touwave.toml first")
+
+
+def transistor_iip3():
+    """A fresh two-tone run on the extracted core at tt (tones at 4.00 and
+    4.02 GHz, -30 dBm each): its IIP3 and gain."""
+    command = ["signoff", "sim", "signoff/touwave.toml", "twotone", "--corner", "tt"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    figures = {}
+    log = ROOT / "build" / "signoff" / "touwave.sim.twotone" / "spec" / "twotone" / "tt" / "post.log"
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    if "iip3_dbm" not in figures:
+        raise SystemExit(f"no iip3_dbm in {log.relative_to(ROOT)}")
+    return figures["iip3_dbm"], " ".join(command)
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for corner in CORNERS:
+        parameter_file = ROOT / "model" / "params" / f"{corner}.txt"
+        params.read(parameter_file)
+        for build in FOLDER.glob("*.vvp"):
+            build.unlink()
+        for freq in FREQUENCIES_HZ:
+            icp, gain = compression_dbm(parameter_file, freq)
+            rows.append((corner, freq, gain, icp, iip3_dbm(parameter_file, freq)))
+            print(f"{corner} {freq / 1e9:.1f} GHz: gain {gain:.2f} dB, ICP {icp:.2f} dBm, "
+                  f"IIP3 {rows[-1][4]:.2f} dBm", flush=True)
+
+    transistor, date = last_p1db()
+    iip3, command = transistor_iip3()
+    model_4g = next(row for row in rows if row[0] == "tt" and abs(row[1] - 4e9) < 1)
+    lines = [
+        "# Model compression and IIP3 across the band",
+        "",
+        f"Generated by `make model-sweep` (model/sweep.py) on {datetime.date.today()} from the",
+        "committed parameter files model/params/CORNER.txt, which the model bench fits to the",
+        "extracted core. Every figure in the table is the model's (Icarus, noise off), in",
+        "available source power. ICP: the input 1 dB compression point of a tone swept from",
+        f"-30 to -5 dBm in 0.5 dB steps. IIP3: two tones {SPACING_HZ / 1e6:.0f} MHz apart at",
+        f"{TWO_TONE_DBM:.0f} dBm each, from the lower third-order product.",
+        "",
+        "| Corner | GHz | Gain (dB) | ICP (dBm) | IIP3 (dBm) |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {corner} | {freq / 1e9:.1f} | {gain:.2f} | {icp:.2f} | {iip3:.2f} |"
+              for corner, freq, gain, icp, iip3 in rows]
+    lines += [
+        "",
+        "## Spot check against the transistors",
+        "",
+        f"At tt and 4 GHz the model's ICP is {model_4g[3]:.2f} dBm. The p1db bench on the extracted",
+        f"core gave {transistor:.2f} dBm in the last whole `signoff run signoff/touwave.toml`",
+        f"({date}), a difference of {abs(model_4g[3] - transistor):.2f} dB.",
+        "",
+        f"The model's IIP3 there is {model_4g[4]:.2f} dBm. A two-tone run on the extracted core",
+        f"(`{command}`, run by this target, tones at 4.00 and 4.02 GHz, -30 dBm each) gave",
+        f"{iip3:.2f} dBm, {model_4g[4] - iip3:+.2f} dB from the model. The model's cubic term is",
+        "fitted to the single-tone compression sweep only, so its IIP3 is an estimate; a",
+        "memoryless model also leaves out the products that the 20 MHz difference tone",
+        "makes through the bias networks.",
+    ]
+    OUTPUT.write_text("\n".join(lines) + "\n")
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,9 +10,15 @@ biases all six stages.
 
 Every gain-setting resistor (Rf, the tank de-Q resistors, RL3) is rppd, the
 same resistor that sets the reference. The reference holds each stage's gm
-near a multiple of 1/R, so each stage gain is a resistor ratio and tracks over
-process, supply and temperature. The `ac` bench prints each stage's gain at
-3.1, 4.0 and 4.8 GHz at all four corners to show it.
+near a multiple of 1/R, so each stage gain is close to a resistor ratio over
+process and temperature. The reference's current still follows the supply a
+little, and the least gain falls by 1.4 to 1.9 dB from 1.2 to 1.08 V
+(`doc/records/supply.md`). The `ac` bench prints each stage's gain at 3.1, 4.0
+and 4.8 GHz at all four corners.
+
+The datasheet for a chip team that integrates the IP is `doc/datasheet.md`:
+pins, operating conditions, results at every corner, curves, currents,
+headroom, device sizes and the real-number model.
 
 ```
           pad+ESD   Cin        stage 1               stage 2              stage 3       Cout
@@ -32,7 +38,8 @@ inductor models, in the run `signoff run signoff/touwave.toml` of 2026-12-24.
 Where the schematic differs by more than 0.2 dB its figure follows in
 parentheses; it comes from `make results` of the same day
 (`doc/records/results.md`, `signoff sim ... --schematic` of the same benches).
-The real-number model is not built yet.
+The model rows compare the real-number model with the extracted core at each
+corner; the datasheet gives the same table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -49,7 +56,9 @@ The real-number model is not built yet.
 | Start-up settling, 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
 | Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
 | Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
-| Model gain against the transistors (dB) | 1 max | not built | | | | |
+| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.017 | 0.020 | 0.023 | 0.011 | model and extracted |
+| Model NF at 4 GHz against the transistors (dB) | 0.5 max | 0.033 | 0.041 | 0.041 | 0.028 | model and extracted |
+| Model ICP at 3.5 GHz against the transistors (dB) | 1 max | 0.047 | 0.33 | 0.26 | 0.070 | model and extracted |
 
 Gain and ripple are the worse of two definitions: against the pkg voltage and
 against half the source EMF, so a poor match cannot hide its loss. The least
@@ -57,7 +66,8 @@ mu sits at 10 MHz, where the coupling capacitors leave the two-port nearly
 lossless, and the margin there is thin. Start-up settling is measured against
 the started operating point of the same corner, so a reference that never
 starts fails the row. The last start-up row is the project's own: 30 mismatch
-samples at ss_cold, the slowest start-up corner.
+samples at ss_cold, the slowest start-up corner. So are the model's NF and
+compression rows.
 
 The noise figure on the extraction carries the kit's RF gate resistance of each
 extracted finger (40 ohm plus a finger term of about 8.7 ohm), about 0.97 ohm
@@ -75,8 +85,28 @@ mismatch samples the PSR is 38.4 dB at worst at tt (`doc/records/psr_300.md`)
 and the start-up after a 20 ns ramp 1.35 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
-The open items, with their best figures and reasons, are in
-`signoff/pending`.
+`signoff/pending` lists what is not yet met or built; it is empty now.
+
+## Real-number model
+
+`model/touwave.sv` models the amplifier in discrete time at 64 GS/s for the
+receiver's simulations: the matched input voltage (half the source EMF) in,
+the voltage into the mixer pair out, with the two tanks and the coupling
+high-pass as bilinear sections, the input-referred noise as seeded Gaussian
+samples, and a cubic term and a Rapp curve for compression. `make params` fits
+one parameter file per corner (`model/params/CORNER.txt`) to the extracted
+core's ac sweep, `.noise` run and a compression sweep at 3.5 GHz, and signoff
+holds the committed files equal to them. The `model` bench of
+`signoff/touwave.toml` repeats the fit at each corner, runs the model in Icarus
+and compares its 4 GHz gain with the transistors' after the function bench's
+power-up, within 0.023 dB at every corner. `make model-test` runs the
+known-answer testbench `model/tb_touwave.sv`. The datasheet says how to use the
+model and how far it agrees with the transistors, IIP3 included.
+
+The planted fault `startup_injector_gate` ties the start-up injector's gate to
+its own source, in both the schematic and the layout. The operating point that
+the model's parameters come from does not see it, but after power-up the
+reference never starts, so the model row fails by about 70 dB at every corner.
 
 ## Layout
 
@@ -107,16 +137,16 @@ separate devices in each half.
 
 ## Running
 
-Two commands do the whole set-up on a fresh machine with ngspice, KLayout, the
-kit under `$PDK_ROOT` and `signoff` installed:
+Two commands do the whole set-up on a fresh machine with ngspice, Icarus
+Verilog, KLayout, the kit under `$PDK_ROOT` and `signoff` installed:
 
 ```
 make sim      # draws the core, then the typical benches on its extraction
-make check    # measurement and rule tests, signoff run on every configuration, open items
+make check    # tests, the model's testbench and parameters, signoff run on every configuration, open items
 ```
 
-`.ci/run` installs what these use (make, pytest, numpy and the klayout Python
-module) and runs `make check`. Other targets:
+`.ci/run` installs what these use (make, Icarus Verilog, pytest, numpy and the
+klayout Python module) and runs `make check`. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -128,6 +158,12 @@ module) and runs `make check`. Other targets:
 | `make crossings` | shortest benches at the crossing corners, into `doc/records/crossings.md` |
 | `make psr300`, `make startup300` | 300 mismatch samples, into `doc/records/` |
 | `make results` | the last signoff run beside fresh schematic runs, into `doc/records/results.md` |
+| `make supply` | least gain and ripple at 1.08, 1.2 and 1.32 V at tt, ss_hot and ss_cold, into `doc/records/supply.md` |
+| `make headroom` | stage currents, Vds against Vdsat at 1.08 V and device sizes, into `doc/records/headroom.md` |
+| `make params` | the model's parameter files of every corner, into `build/model/params` (copy to `model/params` when they change) |
+| `make model-test`, `make model-test-verilator` | the model's known-answer testbench in Icarus or Verilator |
+| `make model-sweep` | the model's ICP and IIP3 across the band at every corner, with spot checks on the transistors, into `doc/records/model_sweep.md` |
+| `make plots` | the datasheet's curves from the last whole signoff run, into `doc/plots` |
 
 The records take from 3 to 25 minutes each and are not part of CI.
 
@@ -167,6 +203,9 @@ slower.
 | `measure/` | measurement module used by the post scripts |
 | `signoff/` | configurations, locked limits, open items and the crossing corners |
 | `tests/` | measurement and rule tests, their cases and the planted faults |
+| `model/` | real-number model, its parameter generator and files, its benches and testbench |
+| `doc/datasheet.md` | the datasheet |
+| `doc/plots/` | the datasheet's curves, drawn by `doc/plots.py` |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/records/` | records of the runs outside CI, generated by `benches/record.py` |

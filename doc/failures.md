@@ -90,3 +90,33 @@ With RB1 at 27 kohm the stage-1 bias settled through about 295 ns at ss_cold
 the 2 us row, and mismatch samples reached 1.98 us on the schematic alone.
 RB1 was halved to 15 kohm. On the extraction ss_cold now settles in 1.24 us,
 and 1.35 us at worst over 300 mismatch samples.
+
+## Model high-pass that the data cannot see
+The first model carried two coupling high-passes. Fitted to the ac sweep from
+1 to 10 GHz, one corner went to 1e-86 Hz while the other settled near
+0.65 GHz: Cc2 against RB2 sits near 130 MHz, far below anything the band
+shows, and the fit's matrix turned singular. The model now has one high-pass,
+and its gain fits the sweep within 0.06 dB across the band at every corner.
+
+## Model with no third-order term
+A Rapp curve alone fitted the compression sweep well at tt (p = 6.5), but a
+Rapp curve with p above 1 has no cubic term, so the model's two-tone IIP3
+came from its 13th-order term and meant nothing. The sweep also shows the
+transistors expanding by up to 0.77 dB (ss_cold) before they compress. The
+nonlinearity now starts with a cubic term of either sign, held at its peak
+when compressive so the curve never folds back, before the Rapp curve. At tt
+and 4 GHz the model's IIP3 is still 3.1 dB above a two-tone run on the
+extracted core, which the datasheet states.
+
+## Parameter files compared before they were built
+The model bench first wrote the corner's parameter file for signoff's
+[[rebuilt]] comparison. signoff runs that comparison before the benches, so on
+a clean build it found no file. `make check` now builds the files with the
+`params` bench (`make params`, every corner at once, about 2 minutes) before
+`signoff run`, and the model bench writes its own fit only into its run folder.
+
+## Compression sweep too slow on the extraction
+A stepped 3.5 GHz tone of 14 ns with reltol=1e-4 took 105 s at tt on the
+extracted core, which with the function stimulus broke the model bench's
+3-minute budget. With reltol=1e-3 it takes 53 s and no gain of the sweep moves
+by more than 0.05 dB.
