@@ -16,7 +16,9 @@ xload outp outn vlo 0 tw_mixer_load
 * only what the figures need, to keep the extracted runs small
 .save v(emf) v(pkgp) v(pkgn) v(outp) v(outn)
 
-.option method=gear reltol=1e-4
+* reltol=1e-3 runs in two thirds of the time of 1e-4 on the extraction and
+* moves the compression point by 0.01 dB
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

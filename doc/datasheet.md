@@ -70,6 +70,7 @@ SystemVerilog model with the same extracted core at each corner.
 | Gain ripple (dB) | 3 max | 1.84 | 1.82 | 1.88 | 1.89 | extracted |
 | Worst S11 (dB) | -6 max | -7.70 | -7.35 | -7.25 | -7.89 | extracted |
 | Worst NF (dB) | 5 max | 3.33 | 3.95 | 3.51 | 2.81 | extracted |
+| NF stretch at tt (dB) | 3.5 max | 3.33 | | | | extracted |
 | Input 1 dB compression at 4 GHz (dBm) | -22 min | -14.56 | | | | extracted |
 | PSR at 100 MHz, worst of 30 samples (dB) | 25 min | 41.12 | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
@@ -77,6 +78,7 @@ SystemVerilog model with the same extracted core at each corner.
 | Least stability factor mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |
 | Start-up after a 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
 | Start-up after a 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
+| Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
 | Model gain at 4 GHz against the transistors (dB) | 1 max | 0.017 | 0.020 | 0.023 | 0.011 | model and extracted |
 | Model NF at 4 GHz against the transistors (dB) | 0.5 max | 0.033 | 0.041 | 0.041 | 0.028 | model and extracted |
 | Model ICP at 3.5 GHz against the transistors (dB) | 1 max | 0.047 | 0.33 | 0.26 | 0.070 | model and extracted |
@@ -84,10 +86,10 @@ SystemVerilog model with the same extracted core at each corner.
 The PSR figure is the worst of 30 fixed-seed mismatch samples, and 300
 samples outside CI give 38.4 dB at worst (`doc/records/psr_300.md`). Start-up
 is timed from the end of the supply ramp until all six stage currents stay
-within 2 % of the started operating point; over 30 mismatch samples at ss_cold
-it is 1.32 us at worst, and over 300 samples 1.35 us
-(`doc/records/startup_300.md`). The last two model limits are the project's
-own. Ten crossing corners outside the four above (fast and hot at 1.08 V, the
+within 2 % of the started operating point. The start-up row under mismatch
+(ss_cold, the slowest start-up corner) and the last two model limits are the
+project's own. Over 300 samples the start-up is 1.35 us at worst
+(`doc/records/startup_300.md`). Ten crossing corners outside the four above (fast and hot at 1.08 V, the
 skewed processes, passives against transistors) meet every row with at least
 17.6 dB of gain (`doc/records/crossings.md`).
 

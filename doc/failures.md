@@ -120,3 +120,10 @@ A stepped 3.5 GHz tone of 14 ns with reltol=1e-4 took 105 s at tt on the
 extracted core, which with the function stimulus broke the model bench's
 3-minute budget. With reltol=1e-3 it takes 53 s and no gain of the sweep moves
 by more than 0.05 dB.
+
+## CI near its CPU budget
+With the model bench, its parameter runs and its fault, the clean-clone CI
+took 85.8 CPU-minutes against the 90-minute budget, and the p1db sweep alone
+ran 1,051 s. The p1db bench now runs at reltol=1e-3 instead of 1e-4: 542 s at
+tt on its own instead of 838 s, with the compression point at -14.574 dBm
+instead of -14.564 dBm.
