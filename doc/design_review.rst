@@ -95,8 +95,9 @@ Records of the runs outside CI are in ``doc/records``.
        planted faults.
      - The function bench prints its step count (5,907 to 5,944 at the four
        corners on the extraction). The whole ``.ci/run`` from a clean
-       clone took 16 min 30 s wall and 51 CPU-minutes (2026-12-24); each
-       bench's time is in the README.
+       clone took 17 min 28 s wall and 73 CPU-minutes with the model, its
+       parameter runs and its fault (2026-12-24); each bench's time is in
+       the README.
    * - 7
      - The bias filter's capacitor sat on the diode side, so the real time
        constant (RB1 times the RF-gate capacitance) reached 514 ns at

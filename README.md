@@ -48,7 +48,7 @@ corner; the datasheet gives the same table.
 | Worst S11 (dB) | -6 max | -7.70 (-8.05) | -7.35 (-7.70) | -7.25 (-7.55) | -7.89 (-8.18) | extracted |
 | Worst NF (dB) | 5 max | 3.33 (3.62) | 3.95 (4.26) | 3.51 (3.76) | 2.81 (3.10) | extracted |
 | NF stretch at tt (dB) | 3.5 max | 3.33 (3.62) | | | | extracted |
-| Input 1 dB compression (dBm) | -22 min | -14.56 (-13.81) | | | | extracted |
+| Input 1 dB compression (dBm) | -22 min | -14.57 (-13.81) | | | | extracted |
 | PSR, worst of 30 samples (dB) | 25 min | 41.12 (39.79) | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
 | Transient gain at 4 GHz after power-up (dB) | 12 min | 21.30 (20.72) | 20.26 (19.76) | 19.15 (18.69) | 22.12 (21.48) | extracted |
@@ -174,18 +174,20 @@ verdict is SIGNOFF OPEN.
 
 ### Run times
 
-The whole of `.ci/run` took 16 min 30 s wall and 51 CPU-minutes on 8 cores
+The whole of `.ci/run` took 17 min 28 s wall and 73 CPU-minutes on 8 cores
 from a clean clone with an empty HOME (2026-12-24), against the 90 CPU-minute
-budget. The `signoff run` of `signoff/touwave.toml` took 965 s (spec 845 s,
-faults 119 s) and that of `signoff/touwave_core.toml` 14 s (DRC 7 s, LVS 2 s,
-extraction 2 s, spec 5 s, fault 6 s). On the extraction one run at tt takes
-3 s for ac, 4 s for noise, 43 s for power, 129 s for function (about 5,900
-steps), 22 s and 130 s for the two start-up ramps, 2 s for a psr sample, 3 s
-for stability and 838 s for the p1db sweep, which sets the wall time (times
-from the run folders of that CI run, with the other runs beside them). The
-extraction splits every transistor into its fingers, 316 transistors against
-64 transistor instances on the schematic, which makes each transient step several times
-slower.
+budget. Before `signoff run`, `make check` runs the tests, the model's
+testbench (8 s) and `make params` (about 80 s wall, four corners at once).
+The `signoff run` of `signoff/touwave.toml` took 930 s (spec 567 s, faults
+362 s) and that of `signoff/touwave_core.toml` 18 s (DRC 10 s, LVS 3 s,
+extraction 3 s, spec 6 s, fault 7 s). On the extraction one run at tt takes
+about 20 s for power, 91 s for function (5,917 steps), 102 s for the 50 us
+start-up ramp, 18 s for a start-up mismatch sample, 173 to 189 s for the model
+bench at each corner and 562 s for the p1db sweep, which sets the wall time
+(times from the run folders of that CI run, with the other runs beside them).
+The extraction splits every transistor into its fingers, 316 transistors
+against 64 transistor instances on the schematic, which makes each transient
+step several times slower.
 
 ## Files
 

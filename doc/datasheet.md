@@ -71,7 +71,7 @@ SystemVerilog model with the same extracted core at each corner.
 | Worst S11 (dB) | -6 max | -7.70 | -7.35 | -7.25 | -7.89 | extracted |
 | Worst NF (dB) | 5 max | 3.33 | 3.95 | 3.51 | 2.81 | extracted |
 | NF stretch at tt (dB) | 3.5 max | 3.33 | | | | extracted |
-| Input 1 dB compression at 4 GHz (dBm) | -22 min | -14.56 | | | | extracted |
+| Input 1 dB compression at 4 GHz (dBm) | -22 min | -14.57 | | | | extracted |
 | PSR at 100 MHz, worst of 30 samples (dB) | 25 min | 41.12 | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
 | Transient gain at 4 GHz after power-up (dB) | 12 min | 21.30 | 20.26 | 19.15 | 22.12 | extracted |
@@ -278,7 +278,7 @@ lowest near 4 GHz.
 
 `make model-sweep` sweeps the model's ICP and two-tone IIP3 across the band at
 every corner (`doc/records/model_sweep.md`). At tt and 4 GHz the model's ICP
-is -14.30 dBm against -14.56 dBm from the p1db bench. Its IIP3 there is
+is -14.30 dBm against -14.57 dBm from the p1db bench. Its IIP3 there is
 -2.82 dBm against -5.96 dBm from a two-tone run on the extracted core, so the
 model's IIP3 is about 3 dB optimistic: the cubic term is fitted to the
 single-tone compression sweep, and a memoryless model leaves out the products

@@ -85,8 +85,8 @@ available source power. ICP: the input 1 dB compression point of a tone swept fr
 ## Spot check against the transistors
 
 At tt and 4 GHz the model's ICP is -14.30 dBm. The p1db bench on the extracted
-core gave -14.56 dBm in the last whole `signoff run signoff/touwave.toml`
-(2026-12-24 04:19), a difference of 0.26 dB.
+core gave -14.57 dBm in the last whole `signoff run signoff/touwave.toml`
+(2026-12-24 05:20), a difference of 0.27 dB.
 
 The model's IIP3 there is -2.82 dBm. A two-tone run on the extracted core
 (`signoff sim signoff/touwave.toml twotone --corner tt`, run by this target, tones at 4.00 and 4.02 GHz, -30 dBm each) gave
