@@ -79,7 +79,7 @@ def block_runs(folder, header, netlist):
     }
 
 
-def fit(runs, corner, source):
+def fit(runs):
     """Parameters of the corner, as the generator writes them, and the fits' figures."""
     p, gain_residual = params.fit_gain(*runs["ac"])
     p["fs_hz"] = params.FS_HZ
@@ -151,7 +151,9 @@ def transistor_tone_gain(folder, header, netlist):
 
 
 def main():
-    mode = sys.argv[1]
+    mode = sys.argv[1] if len(sys.argv) == 2 else ""
+    if mode not in ("params", "model"):
+        raise BenchError("usage: bench.py params|model")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -160,14 +162,14 @@ def main():
 
     runs = block_runs(folder, header, netlist)
     kind = "extracted core" if decks.extracted(netlist) else "schematic core"
-    p, figures = fit(runs, corner, f"the model bench's ac, noise and compression runs on the {kind}")
+    source = f"the {kind}'s ac, noise and compression runs"
+    p, figures = fit(runs)
     parameter_file = folder / f"{corner}.txt"
-    params.write(parameter_file, corner, p, f"the {kind}'s ac, noise and compression runs")
+    params.write(parameter_file, corner, p, source)
     emit("fit_residual_db", figures["fit_residual_db"])
 
     if mode == "params":
-        built = ROOT / "build" / "model" / "params" / f"{corner}.txt"
-        params.write(built, corner, p, f"the {kind}'s ac, noise and compression runs")
+        params.write(ROOT / "build" / "model" / "params" / f"{corner}.txt", corner, p, source)
         return
 
     rounded = params.read(parameter_file)
