@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_figures, read_wrdata  # noqa: E402
 from measure.netlist import flatten, read_subcircuits  # noqa: E402
 
 RECORDS = ROOT / "doc" / "records"
@@ -216,18 +216,6 @@ def results():
 SUPPLIES = ["1.08", "1.2", "1.32"]
 SUPPLY_CORNERS = ["tt", "ss_hot", "ss_cold"]
 POINTS = {"3g1": 3.1e9, "4g0": 4.0e9, "4g8": 4.8e9}
-
-
-def read_figures(path):
-    """name -> value of every `name = value` line a post script printed."""
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        sys.exit(f"{path} holds no figure")
-    return figures
 
 
 def chain(folder):

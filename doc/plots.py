@@ -13,7 +13,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import (MeasureError, available_power_dbm, compression_point,  # noqa: E402
-                     differential_impedance, fundamental, noise_figure_db, read_wrdata, s11_db)
+                     differential_impedance, fundamental, noise_figure_db, read_figures,
+                     read_wrdata, s11_db)
 
 RUN = ROOT / "build" / "signoff" / "touwave" / "spec"
 PLOTS = ROOT / "doc" / "plots"
@@ -40,13 +41,10 @@ def read(path, names):
 
 
 def figures(path):
-    """name -> value of the `name = value` lines in a post.log."""
-    found = {}
-    for line in (path / "post.log").read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name.strip()] = float(value)
-    return found
+    try:
+        return read_figures(path)
+    except MeasureError as error:
+        sys.exit(str(error))
 
 
 def stamp():
@@ -87,7 +85,7 @@ def gain_and_s11():
         freq = data["frequency"].real
 
         # the least-gain row takes the lower of two gains, which is the EMF one here
-        printed = figures(path)
+        printed = figures(path / "post.log")
         if printed["gain_min_db"] != printed["gain_emf_min_db"]:
             sys.exit(f"{path}: the least gain is not the EMF-referred one, the plot would mislead")
         gain[corner] = (freq, 20 * np.log10(np.abs(data["outd"] / (0.5 * data["emf"]))))

@@ -1,7 +1,9 @@
-"""Picking the worst sample and printing figures for the sign-off tool."""
+"""Picking the worst sample, and printing figures for the sign-off tool and reading them back."""
 
 import math
 import numbers
+import re
+from pathlib import Path
 
 from .errors import MeasureError
 
@@ -25,6 +27,22 @@ def worst(values, mode):
     pick = min if mode == "min" else max
     name = pick(numbers, key=numbers.__getitem__)
     return name, numbers[name]
+
+
+def read_figures(path):
+    """name -> value of every `name = value` line in a log that emit wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise MeasureError(f"{path} holds no figure")
+    return figures
 
 
 def emit(name, value, digits=6):

@@ -13,16 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import decks  # noqa: E402
 import params  # noqa: E402
-from measure import (MeasureError, available_power_dbm, compression_point, emit,  # noqa: E402
-                     fundamental, noise_figure_db, read_wrdata)
+from measure import (MeasureError, available_power_dbm, compression_point, emf_peak_from_dbm,  # noqa: E402
+                     emit, fundamental, noise_figure_db, read_wrdata)
+from post_function import TONE_HZ, tone_gains  # noqa: E402
 
-TONE_HZ = 4e9
-TONE_START = 3e-6
-# the function bench's measurement window
-WINDOW = (TONE_START + 10e-9, TONE_START + 20e-9)
 TONE_DBM = -40
 SEED = 1
 
@@ -43,23 +41,12 @@ def spice(folder, name, text):
         raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
 
 
-def complex_columns(path, names):
-    """Columns of a wrdata file of complex vectors (real and imaginary per name)."""
-    raw = np.loadtxt(path, skiprows=1, ndmin=2)
-    if raw.shape[1] != 1 + 2 * len(names):
-        raise BenchError(f"{path}: {raw.shape[1]} columns, expected {1 + 2 * len(names)}")
-    out = {"frequency": raw[:, 0]}
-    for index, name in enumerate(names):
-        out[name] = raw[:, 1 + 2 * index] + 1j * raw[:, 2 + 2 * index]
-    return out
-
-
 def block_runs(folder, header, netlist):
     """ac sweep, .noise and the compression sweep of the core at this corner."""
     spice(folder, "small_signal", decks.small_signal(header, netlist))
     spice(folder, "compression", decks.compression(header, netlist))
 
-    ac = complex_columns(folder / "model_ac.txt", ["emf", "outd"])
+    ac = read_wrdata(folder / "model_ac.txt", ["frequency", "emf", "outd"])
     noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     sweep = read_wrdata(folder / "model_compression.txt", ["time", "emf", "outd"])
 
@@ -73,7 +60,7 @@ def block_runs(folder, header, netlist):
         amplitudes.append(abs(emf) / 2)
         gains.append(20 * math.log10(abs(out / (emf / 2))))
     return {
-        "ac": (ac["frequency"], ac["outd"] / (ac["emf"] / 2)),
+        "ac": (ac["frequency"].real, ac["outd"] / (ac["emf"] / 2)),
         "noise": (noise["frequency"], noise["inoise_spectrum"]),
         "compression": (np.array(powers), np.array(amplitudes), np.array(gains)),
     }
@@ -86,7 +73,7 @@ def fit(runs):
     p["noise_v_rthz"] = params.fit_noise(*runs["noise"])
     powers, amplitudes, gains = runs["compression"]
     icp_dbm = compression_point(powers, gains)
-    icp_amplitude = decks.emf_peak(icp_dbm) / 2
+    icp_amplitude = float(emf_peak_from_dbm(icp_dbm)) / 2
     p["comp_hz"] = decks.COMPRESSION_HZ
     p["vsat_v"], p["rapp_p"], p["cubic_per_v2"] = params.fit_compression(amplitudes, gains, icp_amplitude)
     return p, {"fit_residual_db": gain_residual, "icp_transistor_dbm": icp_dbm}
@@ -95,8 +82,10 @@ def fit(runs):
 # the model in Icarus
 
 def model_run(folder, parameter_file, samples, noise):
-    """Output samples of the model for the input samples, one a clock."""
-    build = folder / f"drive_noise{int(noise)}.vvp"
+    """Output samples of the model for the input samples, one a clock. The
+    parameter file is built into the compiled model, so each file and noise
+    setting has its own."""
+    build = folder / f"drive_{Path(parameter_file).stem}_noise{int(noise)}.vvp"
     if not build.exists():
         command = ["iverilog", "-g2012", f"-Pdrive_touwave.PARAMS=\"{parameter_file}\"",
                    f"-Pdrive_touwave.NOISE={int(noise)}", f"-Pdrive_touwave.SEED={SEED}",
@@ -142,12 +131,9 @@ def model_noise_density(folder, parameter_file, block=256, blocks=1024):
 
 def transistor_tone_gain(folder, header, netlist):
     """The function stimulus: power-up, then the -40 dBm tone; 4 GHz gain
-    against half the EMF."""
+    against half the EMF, measured as the function bench measures it."""
     spice(folder, "function", decks.function(header, netlist))
-    data = read_wrdata(folder / "function.txt", ["time", "emf", "pkgd", "outd"])
-    emf = fundamental(data["time"], data["emf"], TONE_HZ, *WINDOW)
-    out = fundamental(data["time"], data["outd"], TONE_HZ, *WINDOW)
-    return 20 * math.log10(abs(out / (emf / 2)))
+    return tone_gains(folder / "function.txt")[1]
 
 
 def main():
@@ -172,8 +158,7 @@ def main():
         params.write(ROOT / "build" / "model" / "params" / f"{corner}.txt", corner, p, source)
         return
 
-    rounded = params.read(parameter_file)
-    matched = decks.emf_peak(TONE_DBM) / 2
+    matched = float(emf_peak_from_dbm(TONE_DBM)) / 2
     model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, TONE_HZ, matched)))
     transistor_gain = transistor_tone_gain(folder, header, netlist)
     emit("model_gain_db", model_gain)
@@ -191,8 +176,8 @@ def main():
 
     # compression at the sweep's frequency, over the same available powers
     powers = np.array(decks.COMPRESSION_DBM, dtype=float)
-    gains = [20 * math.log10(abs(tone_gain(folder, parameter_file, rounded["comp_hz"],
-                                           decks.emf_peak(power) / 2)))
+    gains = [20 * math.log10(abs(tone_gain(folder, parameter_file, p["comp_hz"],
+                                           float(emf_peak_from_dbm(power)) / 2)))
              for power in powers]
     icp_model = compression_point(powers, np.array(gains))
     emit("icp_model_dbm", icp_model)

@@ -1,9 +1,12 @@
 """ngspice decks of the model bench, around the core that signoff hands over."""
 
 import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import emf_peak_from_dbm  # noqa: E402
 
 # compression sweep: a tone away from the 4 GHz comparison point, its
 # amplitude stepped every 2 ns (seven whole periods, so every step starts in
@@ -58,11 +61,6 @@ wrdata model_compression.txt emf outd
 """
 
 
-def emf_peak(power_dbm):
-    """Peak EMF of a 100 ohm source whose available power is power_dbm."""
-    return (800e-3 * 10 ** (power_dbm / 10)) ** 0.5
-
-
 def extracted(netlist):
     """True when the core in `netlist` is one flat subcircuit (extracted), so
     inner nets are named xhp_g1 rather than xhp.g1."""
@@ -95,7 +93,7 @@ def small_signal(header, netlist):
 def compression(header, netlist):
     """Stepped tone from the operating point: series SIN sources, each adding
     the next step's amplitude at its start time."""
-    amplitudes = [emf_peak(power) for power in COMPRESSION_DBM]
+    amplitudes = [float(emf_peak_from_dbm(power)) for power in COMPRESSION_DBM]
     sources, node, last = [], "emf", 0.0
     for index, amplitude in enumerate(amplitudes):
         lower = "0" if index == len(amplitudes) - 1 else f"step{index}"

@@ -3,8 +3,13 @@ compression sweep, in the model's input quantity (the matched differential
 voltage, half the source EMF)."""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import measure  # noqa: E402
 
 # 64 GS/s keeps the third harmonics of the band under Nyquist and folds no
 # odd harmonic up to the seventh back into it; 4 GHz is fs/16
@@ -15,8 +20,6 @@ FIT_SPAN_HZ = (1e9, 10e9)
 COMPARE_HZ = 4e9
 COMPARE_GUARD_HZ = 50e6
 SOURCE_OHM = 100.0
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 
 NAMES = ["fs_hz", "gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz",
          "noise_v_rthz", "comp_hz", "vsat_v", "rapp_p", "cubic_per_v2"]
@@ -130,9 +133,9 @@ def fit_noise(freq, emf_density):
 
 
 def noise_figure_db(matched_density):
-    """NF from an input-referred density in the matched quantity (V^2/Hz): the
-    source's own is k T0 R there, a quarter of 4 k T0 R at the EMF."""
-    return 10 * math.log10(1 + matched_density / (BOLTZMANN * T0 * SOURCE_OHM))
+    """NF from an input-referred density in the matched quantity (V^2/Hz), four
+    times smaller than the EMF-referred density that measure takes."""
+    return float(measure.noise_figure_db(4 * matched_density, SOURCE_OHM))
 
 
 # compression

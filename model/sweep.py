@@ -15,9 +15,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
-import decks  # noqa: E402
 import params  # noqa: E402
-from measure import compression_point  # noqa: E402
+from measure import MeasureError, compression_point, emf_peak_from_dbm, read_figures  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FREQUENCIES_HZ = [3.1e9 + 0.1e9 * k for k in range(18)]
@@ -41,14 +40,14 @@ def bin_amplitude(out, freq):
 def compression_dbm(parameter_file, freq):
     """Stepped tone, one record a power, the gain of each against the matched input."""
     n = np.arange(SETTLE + RECORD)
-    segments = [decks.emf_peak(power) / 2 * np.sin(2 * math.pi * freq * n / params.FS_HZ)
+    segments = [float(emf_peak_from_dbm(power)) / 2 * np.sin(2 * math.pi * freq * n / params.FS_HZ)
                 for power in POWERS_DBM]
     out = bench.model_run(FOLDER, parameter_file, np.concatenate(segments), noise=False)
     gains = []
     for index, power in enumerate(POWERS_DBM):
         start = index * n.size + SETTLE
         amplitude = bin_amplitude(out[start:start + RECORD], freq)
-        gains.append(20 * math.log10(amplitude / (decks.emf_peak(power) / 2)))
+        gains.append(20 * math.log10(amplitude / (float(emf_peak_from_dbm(power)) / 2)))
     return compression_point(np.array(POWERS_DBM), np.array(gains)), gains[0]
 
 
@@ -56,7 +55,7 @@ def iip3_dbm(parameter_file, freq):
     """Two tones at freq and freq + 20 MHz, each TWO_TONE_DBM; IIP3 from the
     lower third-order product."""
     n = np.arange(SETTLE + TWO_TONE_RECORD)
-    amplitude = decks.emf_peak(TWO_TONE_DBM) / 2
+    amplitude = float(emf_peak_from_dbm(TWO_TONE_DBM)) / 2
     drive = amplitude * (np.sin(2 * math.pi * freq * n / params.FS_HZ)
                          + np.sin(2 * math.pi * (freq + SPACING_HZ) * n / params.FS_HZ))
     out = bench.model_run(FOLDER, parameter_file, drive, noise=False)[SETTLE:]
@@ -86,12 +85,11 @@ def transistor_iip3():
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    figures = {}
     log = ROOT / "build" / "signoff" / "touwave.sim.twotone" / "spec" / "twotone" / "tt" / "post.log"
-    for line in log.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
+    try:
+        figures = read_figures(log)
+    except MeasureError as error:
+        raise SystemExit(str(error)) from None
     if "iip3_dbm" not in figures:
         raise SystemExit(f"no iip3_dbm in {log.relative_to(ROOT)}")
     return figures["iip3_dbm"], " ".join(command)
@@ -103,8 +101,6 @@ def main():
     for corner in CORNERS:
         parameter_file = ROOT / "model" / "params" / f"{corner}.txt"
         params.read(parameter_file)
-        for build in FOLDER.glob("*.vvp"):
-            build.unlink()
         for freq in FREQUENCIES_HZ:
             icp, gain = compression_dbm(parameter_file, freq)
             rows.append((corner, freq, gain, icp, iip3_dbm(parameter_file, freq)))

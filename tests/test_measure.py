@@ -11,8 +11,8 @@ import pytest
 
 from measure import (BOLTZMANN, MeasureError, NotSettledError, available_power_dbm,
                      band_stats, compression_point, differential_impedance, emf_peak_from_dbm,
-                     emit, fundamental, least_mu, mixed_mode, noise_figure_db, read_wrdata,
-                     s11_db, settling_time, stability_mu, worst, z_to_s)
+                     emit, fundamental, least_mu, mixed_mode, noise_figure_db, read_figures,
+                     read_wrdata, s11_db, settling_time, stability_mu, worst, z_to_s)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -432,6 +432,23 @@ def test_emit_refuses_non_finite(value, capsys):
     with pytest.raises(MeasureError, match="noise.nf_max_db"):
         emit("noise.nf_max_db", value)
     assert capsys.readouterr().out == ""
+
+
+def test_read_figures_reads_back_what_emit_printed(tmp_path, capsys):
+    emit("gain_db", 21.3139)
+    emit("icp_dbm", -14.0536)
+    log = tmp_path / "post.log"
+    log.write_text("Note: a line of ngspice\n" + capsys.readouterr().out + "done\n")
+    assert read_figures(log) == {"gain_db": 21.3139, "icp_dbm": -14.0536}
+
+
+def test_read_figures_refuses_a_log_without_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("Note: nothing printed\n")
+    with pytest.raises(MeasureError, match="holds no figure"):
+        read_figures(log)
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_figures(tmp_path / "missing.log")
 
 
 def test_emit_refuses_bad_names():

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import decks  # noqa: E402
 import params  # noqa: E402
-from measure import noise_figure_db  # noqa: E402
+from measure import BOLTZMANN, T0, emf_peak_from_dbm, noise_figure_db  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 KNOWN = {"fs_hz": 64e9, "gain": -12.0, "tank1_hz": 3.1e9, "tank1_q": 1.0, "tank2_hz": 4.9e9,
@@ -59,7 +59,7 @@ def test_noise_is_referred_to_half_the_emf():
 
 
 def test_nf_of_a_matched_quantity_at_the_source_noise_is_3_db():
-    source = params.BOLTZMANN * params.T0 * params.SOURCE_OHM
+    source = BOLTZMANN * T0 * params.SOURCE_OHM
     assert params.noise_figure_db(source) == pytest.approx(10 * math.log10(2))
 
 
@@ -82,7 +82,7 @@ def test_compressive_cubic_never_folds_back():
 
 
 def test_compression_fit_holds_the_one_db_point_and_follows_the_sweep():
-    amplitude = decks.emf_peak(np.array(decks.COMPRESSION_DBM, dtype=float)) / 2
+    amplitude = emf_peak_from_dbm(np.array(decks.COMPRESSION_DBM, dtype=float)) / 2
     truth = 20 * np.log10(params.describing_gain(amplitude, 0.07, 3.0, 15.0))
     low, high = 0.01, 0.2
     for _ in range(50):
@@ -140,6 +140,6 @@ def test_compression_steps_start_in_phase_and_add_up():
     for index, words in enumerate(sources):
         amplitude, freq, delay = (float(words[6]), float(words[7]), float(words[8].rstrip(")")))
         total += amplitude
-        assert total == pytest.approx(decks.emf_peak(decks.COMPRESSION_DBM[index]), rel=1e-6)
+        assert total == pytest.approx(emf_peak_from_dbm(decks.COMPRESSION_DBM[index]), rel=1e-6)
         assert (freq * delay) == pytest.approx(round(freq * delay), abs=1e-9)
     assert sources[-1][2] == "0"
