@@ -1,9 +1,13 @@
 Touwave bias reference: output currents into the replica diodes, supply current, compliance
 .include ../cells/bias_ref.spice
+.include ../cells/mode_pins.spice
 
 * reference loaded as in the core, each output through a 0 V sense source
 vdd vdd 0 {vdd}
-xref a1p a1n a2p a2n a3p a3n vdd 0 bias_ref
+xref a1p a1n a2p a2n a3p a3n en en_b vdd 0 bias_ref
+* enable through the core's own pin inverters, from 1 kohm
+renable vdd enable 1k
+xpins enable 0 0 en en_b lg lg_b fs fs_b vdd 0 mode_pins
 v1p a1p d1p 0
 v1n a1n d1n 0
 v2p a2p d2p 0
@@ -19,7 +23,9 @@ xmb3n d3n d3n 0 0 sg13_lv_nmos w=8u l=0.26u ng=4
 
 * second copy for the output compliance: ib1p held at a swept voltage
 vddc vddc 0 {vdd}
-xrefc c1p c1n c2p c2n c3p c3n vddc 0 bias_ref
+xrefc c1p c1n c2p c2n c3p c3n enc enc_b vddc 0 bias_ref
+renablec vddc enablec 1k
+xpinsc enablec 0 0 enc enc_b lgc lgc_b fsc fsc_b vddc 0 mode_pins
 vout c1p 0 0.6
 vc1n c1n 0 0.6
 vc2p c2p 0 0.6

@@ -43,3 +43,11 @@ xrpb ifpb vss vss rppd w=1u l=7.5u
 xrna ifna vss vss rppd w=1u l=7.5u
 xrnb ifnb vss vss rppd w=1u l=7.5u
 .ends tw_mixer_load
+
+* Mode pins for high gain: enable on vdd, so the IP still starts with the
+* supply ramp, the other two on vss, each through 1 kohm as from a logic cell
+.subckt tw_pins_hg enable low_gain fast_settle vdd vss
+renable vdd enable 1k
+rlow low_gain vss 1k
+rfast fast_settle vss 1k
+.ends tw_pins_hg

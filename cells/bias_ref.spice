@@ -2,7 +2,7 @@
 
 * The loop holds gm of MN1 near 1/RREF. Every replica diode in the halves
 * is fed from it, so each stage's gm follows the same rppd as its load.
-.subckt bias_ref ib1p ib1n ib2p ib2n ib3p ib3n vdd vss
+.subckt bias_ref ib1p ib1n ib2p ib2n ib3p ib3n en en_b vdd vss
 
 * core pair, MN2 four times MN1 as separate instances
 * l = 1 um keeps the Vds difference between the two branches small
@@ -25,8 +25,9 @@ xmp2 vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xcgp vgp vdd cap_cmim w=40u l=40u
 
 * start-up: XPW pulls stb high while the loop is off, and XINJ then pulls
-* vgp down until MN1 conducts and XSENSE releases stb
-xpw stb vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+* vgp down until MN1 conducts and XSENSE releases stb. XPW's gate is en_b,
+* so with enable low it draws nothing and stb is held low.
+xpw stb en_b vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 xsense stb n1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * source on n1, so the injector is held off (Vgs below zero) once the loop runs
 xinj vgp stb n1 vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -38,4 +39,9 @@ xo2p ib2p vgp vdd vdd sg13_lv_pmos w=110u l=1u ng=11
 xo2n ib2n vgp vdd vdd sg13_lv_pmos w=110u l=1u ng=11
 xo3p ib3p vgp vdd vdd sg13_lv_pmos w=170u l=1u ng=17
 xo3n ib3n vgp vdd vdd sg13_lv_pmos w=170u l=1u ng=17
+
+* power-down: loop held at its zero-current state, start-up held off
+xoffvgp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoffn1 n1 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoffstb stb en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bias_ref

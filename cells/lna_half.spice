@@ -4,7 +4,7 @@
 * bias reference's resistor, which holds each stage's gm near a fixed
 * multiple of 1/R. The stage gains are then resistor ratios that track over
 * process, supply and temperature.
-.subckt lna_half in out d1 d2 ib1 ib2 ib3 vdd vss
+.subckt lna_half in out d1 d2 ib1 ib2 ib3 en_b lg lg_b fs fs_b vdd vss
 
 * stage 1
 * 3.75 pF: under 13 ohm at 3.1 GHz, absorbed in the match
@@ -35,6 +35,10 @@ xrb1 ib1 g1 vss rhigh w=0.5u l=4.5u
 xmb1 ib1 ib1 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=3
 * diode-node MIM, against 1/gm of MB1 near 400 ohm
 xcb1 ib1 vss cap_cmim w=30u l=30u
+* RB1 bypass while fast_settle is high; both devices, since ib1 and g1 start
+* from vss at wake-up and reach about 0.65 V
+xbyn ib1 fs g1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xbyp ib1 fs_b g1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * interstage coupling, 2.2 pF against RB2
 xcc2 d1 g2 cap_cmim w=38u l=38u
 
@@ -75,4 +79,23 @@ xcb3 ib3 vss cap_cmim w=30u l=30u
 xrl3 vdd d3 vss rppd w=2u l=0.8u
 xcout d3 out cap_cmim w=40u l=40u
 
+
+* low gain: a load branch on d1 and a second feedback path from nf
+* The MIM is a tilt element, not a DC block: near 0.5 pF it loads d1 more at
+* the top of the band, which keeps the low-gain ripple near the high-gain one.
+xclg d1 lgm cap_cmim w=26u l=26u
+xrlg lgm lgs vss rppd w=8u l=0.6u
+xswlg lgs lg vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* holds the switch node at vss while it is open
+xrhold lgs vss vss rhigh w=0.5u l=10u
+* Rf in parallel with RFB and the switch gives about 120 ohm. nf and d1 both
+* sit at vdd, so the pMOS has full overdrive and carries no DC. The resistor
+* sits on the nf side to keep the switch's junctions away from g1.
+xrfb nf fbs vss rppd w=4u l=0.5u
+xswfb fbs lg_b d1 vdd sg13_lv_pmos w=25u l=0.13u ng=5
+
+* power-down: replica nodes to vss, so the RF gates follow through RBx
+xoff1 ib1 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoff2 ib2 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoff3 ib3 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends lna_half

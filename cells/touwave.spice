@@ -1,7 +1,7 @@
 * Touwave top: drawn core and the four tank inductors
 
-.subckt touwave inp inn outp outn vdd vss
-xcore inp inn outp outn d1p d1n d2p d2n vdd vss touwave_core
+.subckt touwave inp inn outp outn enable low_gain fast_settle vdd vss
+xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd vss touwave_core
 xtanks vdd d1p d1n d2p d2n vss touwave_tanks
 .ends touwave
 

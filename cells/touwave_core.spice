@@ -1,11 +1,13 @@
 * Touwave core: both halves, the bias reference and supply decoupling
 .include lna_half.spice
 .include bias_ref.spice
+.include mode_pins.spice
 
-.subckt touwave_core inp inn outp outn d1p d1n d2p d2n vdd vss
-xhp inp outp d1p d2p ib1p ib2p ib3p vdd vss lna_half
-xhn inn outn d1n d2n ib1n ib2n ib3n vdd vss lna_half
-xbias ib1p ib1n ib2p ib2n ib3p ib3n vdd vss bias_ref
+.subckt touwave_core inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd vss
+xhp inp outp d1p d2p ib1p ib2p ib3p en_b lg lg_b fs fs_b vdd vss lna_half
+xhn inn outn d1n d2n ib1n ib2n ib3n en_b lg lg_b fs fs_b vdd vss lna_half
+xbias ib1p ib1n ib2p ib2n ib3p ib3n en en_b vdd vss bias_ref
+xpins enable low_gain fast_settle en en_b lg lg_b fs fs_b vdd vss mode_pins
 
 * decoupling, 27 pF in the free area of each half and over the bias strip
 xdec1p vdd vss cap_cmim w=58.4u l=50u
