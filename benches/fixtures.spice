@@ -44,10 +44,12 @@ xrna ifna vss vss rppd w=1u l=7.5u
 xrnb ifnb vss vss rppd w=1u l=7.5u
 .ends tw_mixer_load
 
-* Mode pins for high gain: enable on vdd, so the IP still starts with the
-* supply ramp, the other two on vss, each through 1 kohm as from a logic cell
-.subckt tw_pins_hg enable low_gain fast_settle vdd vss
+* Mode pins, each through 1 kohm as from a logic cell: enable on vdd, so the
+* IP still starts with the supply ramp, fast_settle on vss, and low_gain at
+* low times vdd (0 for high gain, 1 for low gain)
+.subckt tw_pins enable low_gain fast_settle vdd vss low=0
 renable vdd enable 1k
-rlow low_gain vss 1k
+elow lowdrive vss vdd vss {low}
+rlow lowdrive low_gain 1k
 rfast fast_settle vss 1k
-.ends tw_pins_hg
+.ends tw_pins

@@ -1,4 +1,4 @@
-"""Input 1 dB compression at 4 GHz from the p1db bench's amplitude sweep."""
+"""Input 1 dB compression at 4 GHz from the p1db bench's stepped amplitude sweep."""
 
 import os
 import sys
@@ -11,17 +11,19 @@ from measure import (available_power_dbm, compression_point, emit, fundamental, 
                      read_wrdata)
 
 TONE_HZ = 4e9
-WINDOW = (4e-9, 10e-9)
-POWERS_DBM = [-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
+POWERS_DBM = [-40, -30, -26, -22, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0, 2]
+STEP_S = 2.5e-9
+# the first 1 ns of each step is left for the amplitude step to settle
+SETTLE_S = 1e-9
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "p1db.txt", ["time", "emf", "pkgd", "outd"])
     available, gain = [], []
-    for power in POWERS_DBM:
-        data = read_wrdata(folder / f"p1db_{power}.txt", ["time", "emf", "pkgd", "outd"])
-        emf = fundamental(data["time"], data["emf"], TONE_HZ, *WINDOW)
-        out = fundamental(data["time"], data["outd"], TONE_HZ, *WINDOW)
+    for index in range(len(POWERS_DBM)):
+        window = (index * STEP_S + SETTLE_S, (index + 1) * STEP_S)
+        emf = fundamental(data["time"], data["emf"], TONE_HZ, *window)
+        out = fundamental(data["time"], data["outd"], TONE_HZ, *window)
         available.append(available_power_dbm(abs(emf)))
         gain.append(20 * np.log10(abs(out / (0.5 * emf))))
     emit("small_signal_gain_db", gain[0])

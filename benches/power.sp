@@ -9,7 +9,7 @@ vsrc emf 0 dc 0
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
-xpins enable low_gain fast_settle vdd 0 tw_pins_hg
+xpins enable low_gain fast_settle vdd 0 tw_pins
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 

@@ -17,7 +17,7 @@ vport3 outp 0 dc 0 ac 0 portnum 3 z0 50
 vport4 outn 0 dc 0 ac 0 portnum 4 z0 50
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
-xpins enable low_gain fast_settle vdd 0 tw_pins_hg
+xpins enable low_gain fast_settle vdd 0 tw_pins
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 
 .control

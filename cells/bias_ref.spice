@@ -29,8 +29,10 @@ xcgp vgp vdd cap_cmim w=40u l=40u
 * so with enable low it draws nothing and stb is held low.
 xpw stb en_b vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 xsense stb n1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* source on n1, so the injector is held off (Vgs below zero) once the loop runs
-xinj vgp stb n1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+* Source on vss for full drive at wake-up: with its source on n1 the MN1
+* diode held its Vgs near threshold, and vgp took 0.4 us to come down at
+* ss_cold. Once the loop runs, XSENSE holds stb within 20 mV of vss.
+xinj vgp stb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * outputs in 10 uA units of the mirror
 xo1p ib1p vgp vdd vdd sg13_lv_pmos w=220u l=1u ng=22

@@ -94,12 +94,47 @@ def settling_time(t, signals, t_ref, targets, tolerance=0.02):
             unsettled.append(f"{name} ends at {values[-1]:.4g}, {abs(error[-1]) / abs(target):.3g} "
                              f"of its target {target:.4g} away (tolerance {tolerance:g})")
             continue
-        outside = np.flatnonzero(np.abs(error) > band)
-        if outside.size:
-            i = int(outside[-1])
-            edge = math.copysign(band, error[i])
-            entry = times[i] + (edge - error[i]) / (error[i + 1] - error[i]) * (times[i + 1] - times[i])
-            settled = max(settled, float(entry))
+        settled = max(settled, _band_entry(times, error, -band, band))
     if unsettled:
         raise NotSettledError("not settled: " + "; ".join(unsettled))
     return settled - t_ref
+
+
+def _band_entry(times, values, low, high):
+    """Time of the last entry into [low, high] of values that end inside it,
+    interpolated linearly; times[0] if they never leave it."""
+    outside = np.flatnonzero((values < low) | (values > high))
+    if not outside.size:
+        return float(times[0])
+    i = int(outside[-1])
+    edge = high if values[i] > high else low
+    return float(times[i] + (edge - values[i]) / (values[i + 1] - values[i]) * (times[i + 1] - times[i]))
+
+
+def time_in_band(t, v, low, high, t_ref):
+    """Time after t_ref from which v stays within [low, high] up to the end of
+    the record, the entry interpolated linearly. A record that ends outside the
+    band raises NotSettledError."""
+    t, v = _record(t, v, "signal")
+    if not low < high:
+        raise MeasureError(f"band {low:g} to {high:g} is empty")
+    if not t[0] <= t_ref < t[-1]:
+        raise MeasureError(f"t_ref {t_ref:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    after = t > t_ref
+    times = np.concatenate(([t_ref], t[after]))
+    values = np.concatenate(([np.interp(t_ref, t, v)], v[after]))
+    if not low <= values[-1] <= high:
+        raise NotSettledError(f"not settled: ends at {values[-1]:.4g}, outside {low:.4g} to {high:.4g}")
+    return _band_entry(times, values, low, high) - t_ref
+
+
+def tone_envelope(t, v, freq, start, stop, width):
+    """Amplitude of the tone at freq in windows of `width` that slide from start
+    to stop by a quarter of their width. Returns the window ends and the peak
+    amplitudes, so a change shows at the end of the first window that holds it."""
+    if not width > 0 or not stop - start >= width:
+        raise MeasureError(f"no window of {width:g} s fits from {start:g} to {stop:g} s")
+    count = int((stop - start - width) / (width / 4) + 1e-9) + 1
+    ends = start + width + np.arange(count) * width / 4
+    amplitudes = np.array([abs(fundamental(t, v, freq, end - width, end)) for end in ends])
+    return ends, amplitudes

@@ -12,7 +12,8 @@ import pytest
 from measure import (BOLTZMANN, MeasureError, NotSettledError, available_power_dbm,
                      band_stats, compression_point, differential_impedance, emf_peak_from_dbm,
                      emit, fundamental, least_mu, mixed_mode, noise_figure_db, read_figures,
-                     read_wrdata, s11_db, settling_time, stability_mu, worst, z_to_s)
+                     read_wrdata, s11_db, settling_time, stability_mu, time_in_band,
+                     tone_envelope, worst, z_to_s)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -400,6 +401,44 @@ def test_settling_refuses_bad_targets():
         settling_time(T_SETTLE, sig, 0.5, {})
     with pytest.raises(MeasureError, match="outside the record"):
         settling_time(T_SETTLE, sig, 6.0, {"a": 1.0})
+
+
+def test_time_in_band_last_entry_from_either_side():
+    # falls from 5 into [0, 1] at t = 1.5 (from above), rises from -1 at 3.5 (from below)
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    from_above = np.array([5.0, 3.0, -1.0, 0.5, 0.5, 0.5])
+    # leaves at 2, back in between t = 2 (-1) and 3 (0.5): 2 + 1 / 1.5
+    assert time_in_band(t, from_above, 0.0, 1.0, 0.0) == pytest.approx(2 + 1 / 1.5)
+    from_below = np.array([-1.0, -1.0, -1.0, -1.0, 1.0, 0.8])
+    assert time_in_band(t, from_below, 0.0, 1.0, 0.5) == pytest.approx(3.5 - 0.5)
+    # inside from t_ref on
+    assert time_in_band(t, from_above, -2.0, 1.0, 2.5) == 0.0
+
+
+def test_time_in_band_refusals():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(NotSettledError, match="ends at 2"):
+        time_in_band(t, np.array([0.0, 0.5, 2.0]), 0.0, 1.0, 0.0)
+    with pytest.raises(MeasureError, match="empty"):
+        time_in_band(t, np.zeros(3), 1.0, 1.0, 0.0)
+    with pytest.raises(MeasureError, match="outside the record"):
+        time_in_band(t, np.zeros(3), -1.0, 1.0, 3.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        time_in_band(t, np.array([0.0, np.nan, 0.0]), -1.0, 1.0, 0.0)
+
+
+def test_tone_envelope_follows_a_step_in_amplitude():
+    # 1 GHz tone of 1 V that steps to 0.5 V at 10 ns, windows of 2 ns
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where(t < 10e-9, 1.0, 0.5) * np.sin(2 * np.pi * 1e9 * t)
+    ends, amplitudes = tone_envelope(t, v, 1e9, 0.0, 20e-9, 2e-9)
+    assert ends[0] == pytest.approx(2e-9)
+    assert np.diff(ends) == pytest.approx(np.full(ends.size - 1, 0.5e-9))
+    before, after = ends <= 10e-9 + 1e-15, ends >= 12e-9 - 1e-15
+    assert amplitudes[before] == pytest.approx(np.ones(before.sum()), abs=1e-3)
+    assert amplitudes[after] == pytest.approx(np.full(after.sum(), 0.5), abs=1e-3)
+    with pytest.raises(MeasureError, match="no window"):
+        tone_envelope(t, v, 1e9, 0.0, 1e-9, 2e-9)
 
 
 # ---------------------------------------------------------------- worst and emit
