@@ -8,7 +8,7 @@ TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref i
 SIM_DIR := build/signoff/touwave.sim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices
+.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns
 
 # Python packages the post scripts and tests import
 deps:
@@ -78,6 +78,11 @@ crossings psr300 startup300 results supply: deps layout
 
 # operating points on a fresh extraction of the core
 headroom: deps layout
+	$(SIGNOFF) extract signoff/touwave_core.toml touwave_core
+	$(PYTHON) benches/record.py $@
+
+# each stage's estimated source return in series on a copy of the extraction
+returns: deps layout
 	$(SIGNOFF) extract signoff/touwave_core.toml touwave_core
 	$(PYTHON) benches/record.py $@
 

@@ -583,6 +583,150 @@ def headroom():
     write("headroom.md", lines)
 
 
+# source returns in series on a copy of the extraction
+RETURN_GATES = {"1": "g1", "2": "g2", "3": "g3"}
+RETURN_FINGERS = {"1": 50, "2": 16, "3": 20}
+RETURN_BENCHES = {"ac": ["gain_min_db", "gain_ripple_db", "s11_max_db"], "noise": ["nf_max_db"]}
+RETURN_TITLES = {"gain_min_db": "least gain (dB)", "gain_ripple_db": "ripple (dB)",
+                 "s11_max_db": "worst S11 (dB)", "nf_max_db": "worst NF (dB)"}
+
+
+def estimated_returns():
+    """Stage -> ohms, as layout/returns.py estimates them from the GDS."""
+    command = [sys.executable, "layout/returns.py", "build/gds/touwave_core.gds"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    found = dict(re.findall(r"^return_m(\d)_ohm = (\S+)$", result.stdout, re.MULTILINE))
+    if set(found) != set(RETURN_GATES):
+        sys.exit(f"{' '.join(command)} printed no return for every stage:\n{result.stdout}")
+    return {stage: float(value) for stage, value in found.items()}, result.stdout
+
+
+def with_returns(core, ohms):
+    """The extracted core with the vss terminal of every M1, M2 and M3 finger moved onto
+    a node per stage and half, and a resistor from that node to vss."""
+    lines, moved = [], {}
+    for line in core.splitlines():
+        words = line.split()
+        if line.startswith(".ends"):
+            lines += [f"rret{stage}{half} ret{stage}{half} vss {ohms[stage]:g}"
+                      for stage in RETURN_GATES for half in "pn"]
+        elif words and words[0].lower().startswith("x") and words[5:6] == ["sg13_lv_nmos"]:
+            match = re.fullmatch(r"xh([pn])_g([123])", words[2])
+            if match and "rfmode=1" in words:
+                half, stage = match.groups()
+                if words[1] == "vss" and words[3] == "vss":
+                    sys.exit(f"finger {words[0]} has vss on both channel ends")
+                channel = 1 if words[1] == "vss" else 3
+                if words[channel] != "vss":
+                    sys.exit(f"finger {words[0]} has no channel end on vss")
+                words[channel] = f"ret{stage}{half}"
+                moved[(stage, half)] = moved.get((stage, half), 0) + 1
+                line = " ".join(words)
+        lines.append(line)
+    for stage, count in RETURN_FINGERS.items():
+        for half in "pn":
+            if moved.get((stage, half)) != count:
+                sys.exit(f"M{stage} ({half.upper()}): {moved.get((stage, half), 0)} fingers "
+                         f"moved, expected {count}")
+    return "\n".join(lines) + "\n"
+
+
+def run_copy(bench, label, cells):
+    """ngspice and the post script of one bench at tt on a copy of signoff's run folder
+    with another core; the figures the post script printed."""
+    source = ROOT / "build" / "signoff" / f"touwave.sim.{bench}" / "spec" / bench / "tt"
+    folder = ROOT / "build" / "records" / "returns" / f"{bench}_{label}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(source / "run.sp", folder / "run.sp")
+    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+                / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "cells.spice").write_text(cells)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed in {folder}, see run.log")
+    post = subprocess.run([sys.executable, f"benches/post_{bench}.py"], cwd=ROOT,
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        sys.exit(f"post_{bench}.py failed in {folder}, see post.log")
+    return read_figures(folder / "post.log")
+
+
+def returns(given=None):
+    if given:
+        ohms, estimate = dict(zip(RETURN_GATES, given)), None
+    else:
+        ohms, estimate = estimated_returns()
+
+    # signoff's own runs leave the decks and check the extraction is the current one
+    commands, signoff_figures = [], {}
+    for bench in RETURN_BENCHES:
+        rows, command, _ = simulate(MAIN, bench, "tt")
+        commands.append(command)
+        if {row["netlist"] for row in rows} != {"extracted"}:
+            sys.exit(f"{command} did not simulate the extracted core")
+        figures = read_figures(ROOT / "build" / "signoff" / f"touwave.sim.{bench}" / "spec"
+                               / bench / "tt" / "post.log")
+        signoff_figures.update({name: figures[name] for name in RETURN_BENCHES[bench]})
+        cells = (ROOT / "build" / "signoff" / f"touwave.sim.{bench}" / "spec" / bench / "tt"
+                 / "cells.spice").read_text()
+        if EXTRACTED.read_text().strip() not in cells:
+            sys.exit(f"{EXTRACTED} is not the core that {command} simulated: extract again")
+
+    # both copies of both benches, two runs at a time
+    core = EXTRACTED.read_text()
+    copies = {"extracted": core, "returns": with_returns(core, ohms)}
+    jobs = [(bench, label) for bench in RETURN_BENCHES for label in copies]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(jobs, pool.map(
+            lambda job: run_copy(job[0], job[1], "* touwave_core, extracted by Magic, copy\n"
+                                 + copies[job[1]]), jobs)))
+    figures = {label: {} for label in copies}
+    for (bench, label), found in results.items():
+        figures[label].update({name: found[name] for name in RETURN_BENCHES[bench]})
+
+    # the unmodified copy must give signoff's own figures
+    for name, value in signoff_figures.items():
+        if abs(figures["extracted"][name] - value) > 1e-3:
+            sys.exit(f"{name}: the unmodified copy gives {figures['extracted'][name]:.4f}, "
+                     f"signoff {value:.4f}")
+
+    layout = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/touwave_core.py"],
+                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "layout/touwave_core.py"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    name = "returns_review.md" if given else "returns.md"
+    generator = ("python3 benches/record.py returns --ohms " + " ".join(f"{value:g}" for value in given)
+                 if given else "make returns")
+    lines = header("Source returns on the extracted core", generator)
+    lines += [f"Both copies are the extracted layout (build/extracted/touwave_core.spice from "
+              f"`signoff extract signoff/touwave_core.toml touwave_core`) of "
+              f"layout/touwave_core.py at {layout}{' with local changes' if dirty else ''}. "
+              "The returns copy moves the vss end of every M1, M2 and M3 finger of each half "
+              "onto a node of its own per stage and half, with the resistor below from that "
+              "node to vss. The bulk stays on vss. Each copy runs the ac and noise decks at tt "
+              "that " + " and ".join(f"`{command}`" for command in commands) + " wrote, in "
+              "build/records/returns/, with the benches' own post scripts. The unmodified copy "
+              "gives the same figures as signoff's runs.", "",
+              "| stage | return per half (ohm) |", "|---|---|"]
+    lines += [f"| M{stage} | {ohms[stage]:.3f} |" for stage in RETURN_GATES]
+    lines += ["", "| figure at tt | extracted | with returns | change |", "|---|---|---|---|"]
+    for bench, names in RETURN_BENCHES.items():
+        for item in names:
+            before, after = figures["extracted"][item], figures["returns"][item]
+            lines.append(f"| {RETURN_TITLES[item]} | {before:.3f} | {after:.3f} | {after - before:+.3f} |")
+    if estimate:
+        lines += ["", "## Estimate", "",
+                  "The returns come from `python3 layout/returns.py build/gds/touwave_core.gds`, "
+                  "which printed:", "", "```", estimate.rstrip(), "```"]
+    write(name, lines)
+
+
 def write(name, lines):
     RECORDS.mkdir(parents=True, exist_ok=True)
     (RECORDS / name).write_text("\n".join(lines) + "\n")
@@ -592,9 +736,14 @@ def write(name, lines):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["crossings", "psr300", "startup300", "results",
-                                           "supply", "headroom"])
-    record = parser.parse_args().record
-    if record == "crossings":
+                                           "supply", "headroom", "returns"])
+    parser.add_argument("--ohms", type=float, nargs=3, metavar=("M1", "M2", "M3"),
+                        help="returns: these resistances per half instead of the estimate")
+    arguments = parser.parse_args()
+    record = arguments.record
+    if record == "returns":
+        returns(arguments.ohms)
+    elif record == "crossings":
         crossings()
     elif record == "supply":
         supply()

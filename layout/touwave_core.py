@@ -161,6 +161,9 @@ WIRES = {
     "decap_vdd": (201.0, 205.0),
 }
 
+# Metal4 on vss keeps this far from the vdd rail (Mn.f for sheets over 10 um)
+RETURN_RAIL_GAP = RAIL_TOP + 0.7
+
 # row cross-section, local y with the active area at 0..wf
 BAR = (0.18, 0.87)
 BAR_M1 = (0.25, 0.85)
@@ -172,6 +175,13 @@ TRACK_GAP = 0.6
 # Pads on the source and drain strips hold one via with its end caps along the
 # strip. We keep them 0.21 um wide so they stay clear of the gate fingers.
 PAD = 0.105
+
+# source bus and pads as a fraction of the finger width
+SOURCE_REACH = 0.65
+
+# A single column of vias may keep the V1.b and V2.b space; only arrays of more
+# than three rows and columns need the 0.29 um of V1.b1.
+COLUMN_SPACE = 0.22
 
 
 def port_labels():
@@ -206,9 +216,9 @@ class Frame:
     def vias(self, x1, y1, x2, y2, lower, upper):
         self.draw.vias(self.x(x1), self.y(y1), self.x(x2), self.y(y2), lower, upper)
 
-    def cuts(self, cut, x1, y1, x2, y2):
+    def cuts(self, cut, x1, y1, x2, y2, space=0.29):
         y1, y2 = sorted((self.y(y1), self.y(y2)))
-        self.draw.cut_array(cut, self.x(x1), y1, self.x(x2), y2, 0.19, 0.29)
+        self.draw.cut_array(cut, self.x(x1), y1, self.x(x2), y2, 0.19, space)
 
     def contact(self, xc, y1, y2):
         self.draw.rect("Cont", self.x(xc - 0.08), self.y(y1), self.x(xc + 0.08), self.y(y2))
@@ -258,11 +268,12 @@ def gate_bar(frame, dx, geometry, side, metal_x=None):
 
 def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25, track=2.0,
              track_metals=("Metal3",), track_gap=TRACK_GAP, diode_track=1.0, gate_x=(0.0, 0.0),
-             source_x=(0.0, 0.0), ptap=True):
+             source_x=(0.0, 0.0), ptap=True, source_sheet=False, pad_reach=SOURCE_REACH):
     """A row of nmos PCells with every source on a Metal3/Metal4 bus over the outer half.
 
     Gates of the rf devices land on a Metal2 bus on the outer side, and their drains rise
-    on Metal2 from the inner half to a track beyond the row. Diodes close the gate on an
+    on Metal2 from the inner half to a track beyond the row. A source sheet joins the
+    source pads on Metal2 as well, so Via2 becomes an array. Diodes close the gate on an
     inner bar and run to a second track further out. Dummies tie everything to vss.
     A double row also contacts the inner finger ends and straps them to the bus in the
     gaps between facing sources, so no strap runs beside a drain."""
@@ -287,7 +298,8 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
     track_hi = track_lo + track
     diode_lo = track_hi + TRACK_GAP
     diode_hi = diode_lo + diode_track
-    source_top, drain_bottom = 0.5 * wf, 0.7 * wf
+    source_top, drain_bottom = SOURCE_REACH * wf, 0.7 * wf
+    pad_top = max(source_top, pad_reach * wf)
     source_bus = (0.3, source_top)
     left, right = -source_x[0], row_end + source_x[1]
     bus_left, bus_right = -gate_x[0], row_end + gate_x[1]
@@ -312,10 +324,12 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         for xc, role in geometry["strips"]:
             xs = dx + xc
             if role == "s" or kind == "dummy":
-                frame.rect("Metal1", xs - PAD, 0.0, xs + PAD, source_top)
-                frame.rect("Metal2", xs - PAD, 0.05, xs + PAD, source_top)
-                frame.cuts("Via1", xs - 0.095, 0.15, xs + 0.095, source_top - 0.1)
-                frame.cuts("Via2", xs - 0.095, source_bus[0] + 0.06, xs + 0.095, source_bus[1] - 0.06)
+                frame.rect("Metal1", xs - PAD, 0.0, xs + PAD, pad_top)
+                frame.rect("Metal2", xs - PAD, 0.05, xs + PAD, pad_top)
+                frame.cuts("Via1", xs - 0.095, 0.1, xs + 0.095, pad_top - 0.05, COLUMN_SPACE)
+                if not source_sheet:
+                    frame.cuts("Via2", xs - 0.095, source_bus[0] + 0.06, xs + 0.095,
+                               source_bus[1] - 0.06, COLUMN_SPACE)
                 continue
             top = track_hi if kind == "rf" else diode_hi
             frame.rect("Metal1", xs - PAD, drain_bottom, xs + PAD, wf)
@@ -342,6 +356,8 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         frame.rect("Metal1", straps[0], wf + BAR_M1[0], straps[-1] + width, wf + BAR_M1[1])
 
     # source bus and substrate ties
+    if source_sheet:
+        frame.vias(left, 0.05, right, min(source_top, drain_bottom - 0.25), "Metal2", "Metal3")
     frame.vias(left, source_bus[0], right, source_bus[1], "Metal3", "Metal4")
     if ptap:
         frame.pcell("ptap1", {"w": f"{row_end:.2f}u", "l": "1u"}, 0.0, -PTAP[1])
@@ -446,6 +462,12 @@ def draw_stage1(draw, mims, resistors):
     draw.rect("Metal3", vss[0], 0.0, vss[1], cb1["plate"][1] + 1.0)
     draw.vias(vss[0], cb1["plate"][1] - 1.0, vss[1], cb1["plate"][1] + 1.0, "Metal3", "Metal5")
 
+    # Metal4 on the strap, between the source buses' own via arrays
+    lower, upper = rows[0]["source"], rows[1]["source"]
+    for y1, y2 in ((RETURN_RAIL_GAP, lower[0] - 0.3), (lower[1] + 0.3, upper[0] - 0.3),
+                   (upper[1] + 0.3, cb1["plate"][1] - 1.3)):
+        draw.vias(vss[0], y1, vss[1], y2, "Metal3", "Metal4")
+
     # d1 to Rf, R1 and Cc2
     strap = (rows[0]["track"][0], rows[1]["track"][1])
     riser = (cc2["mim"][0] + 1.0, cc2["mim"][0] + 5.0)
@@ -504,7 +526,7 @@ def draw_stage1(draw, mims, resistors):
 def draw_stage2(draw, mims, resistors):
     spec = ROWS["m2"]
     row = nmos_row(draw, spec["x"], spec["y"], spec["flip"], spec["devices"],
-                   gate_x=(0.0, 4.0), source_x=(2.4, 0.0))
+                   gate_x=(0.0, 4.0), source_x=(2.4, 0.0), source_sheet=True)
     cc2, cb2, cc3 = mims["cc2"], mims["cb2"], mims["cc3"]
     rb2_bottom, rb2_top = resistors["rb2"]
     r2_bottom, r2_top = resistors["r2"]
@@ -527,8 +549,17 @@ def draw_stage2(draw, mims, resistors):
     draw.vias(*island, "Metal2", "TopMetal1")
     draw.rect("TopMetal1", island[0], cb2["top"][3] - 1.0, island[2], island[3])
 
-    # vss down the left side
+    # vss down the left side, and a sheet below the tracks down to the rail, joined
+    # to the Cb2 plate on Metal5. It keeps 0.6 um (Mn.f) from the d2 track and the ib2 island.
     draw.rect("Metal3", row["x"][0], 0.0, row["x"][0] + 1.8, row["ptap"][1])
+    strap = (row["x"][0] - 0.7, row["rf_drains"][0] - PAD - 0.6)
+    sheet = (strap[0], BIAS_X["ib2"] - 1.6, row["track"][0] - 0.6)
+    draw.rect("Metal3", strap[0], 0.0, strap[1], row["source"][1])
+    draw.rect("Metal4", strap[0], RETURN_RAIL_GAP, strap[1], row["source"][1])
+    draw.rect("Metal3", sheet[0], 0.0, sheet[1], sheet[2])
+    draw.rect("Metal4", sheet[0], RETURN_RAIL_GAP, sheet[1], sheet[2])
+    draw.vias(sheet[0], RAIL_TOP + 4.6, sheet[1], sheet[2], "Metal3", "Metal5")
+    draw.vias(strap[0], sheet[2] + 0.35, strap[1], row["source"][0] - 0.35, "Metal3", "Metal5")
 
     # d2 to R2, Cc3 and the port
     track = row["track"]
@@ -555,7 +586,7 @@ def draw_stage2(draw, mims, resistors):
 def draw_stage3(draw, mims, resistors):
     spec = ROWS["m3"]
     row = nmos_row(draw, spec["x"], spec["y"], spec["flip"], spec["devices"],
-                   gate_x=(5.0, 3.0), source_x=(0.0, 3.0))
+                   gate_x=(5.0, 3.0), source_x=(0.0, 3.0), source_sheet=True, pad_reach=1.0)
     cc3, cb3, cout = mims["cc3"], mims["cb3"], mims["cout"]
     rb3_bottom, rb3_top = resistors["rb3"]
     rl3_bottom, rl3_top = resistors["rl3"]
@@ -583,8 +614,15 @@ def draw_stage3(draw, mims, resistors):
     draw.vias(plate[2] - 12.0, RAIL_TOP + 1.0, plate[2] - 4.0, RAIL_TOP + 4.0, "Metal3", "Metal5")
     draw.rect("Metal3", plate[2] - 12.0, 0.0, plate[2] - 4.0, RAIL_TOP + 4.0)
 
-    # vss down the right side
+    # vss down the right side, and a sheet under the whole row onto the rail and
+    # the decap2 plate; Metal3 crosses the g3 bus to reach the source bus
     draw.rect("Metal3", row["x"][1] - 3.0, 0.0, row["x"][1], row["source"][1])
+    draw.rect("Metal3", row["x"][0], 0.0, row["x"][1], row["source"][1])
+    draw.rect("Metal4", row["x"][0], RETURN_RAIL_GAP, row["x"][1], row["source"][1])
+    draw.vias(row["x"][0], RETURN_RAIL_GAP + 0.2, row["x"][1], mims["decap2"]["plate"][3] - 0.8,
+              "Metal3", "Metal5")
+    draw.vias(row["x"][0], mims["decap2"]["plate"][3] - 0.45, row["x"][1], row["ptap"][0] - 0.35,
+              "Metal3", "Metal4")
 
     # d3 to RL3 and Cout
     track = row["track"]

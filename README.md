@@ -160,6 +160,7 @@ klayout Python module) and runs `make check`. Other targets:
 | `make results` | the last signoff run beside fresh schematic runs, into `doc/records/results.md` |
 | `make supply` | least gain and ripple at 1.08, 1.2 and 1.32 V at tt, ss_hot and ss_cold, into `doc/records/supply.md` |
 | `make headroom` | stage currents, Vds against Vdsat at 1.08 V and device sizes, into `doc/records/headroom.md` |
+| `make returns` | each stage's estimated source return (`layout/returns.py`) in series on a copy of the extraction, ac and noise at tt, into `doc/records/returns.md` |
 | `make params` | the model's parameter files of every corner, into `build/model/params` (copy to `model/params` when they change) |
 | `make model-test`, `make model-test-verilator` | the model's known-answer testbench in Icarus or Verilator |
 | `make model-sweep` | the model's ICP and IIP3 across the band at every corner, with spot checks on the transistors, into `doc/records/model_sweep.md` |
