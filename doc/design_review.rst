@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reading it against the
 specification and the kit's model files. Nine faults were found, each with a
 case that fails a row of the specification. A second reading added three cases
-(10 to 12), and a review of the first cut two more (13 and 14). The table
+(10 to 12), a review of the first cut two more (13 and 14), and a review of the
+drawn core's ground returns one more (15). The table
 keeps each case, how bad it is, what was changed, and the run or test that now
 covers it.
 
@@ -200,6 +201,33 @@ Records of the runs outside CI are in ``doc/records``.
        worst of the 30 samples of the own row. ``make startup300``: 1.35 us
        at worst over 300 samples at ss_cold. The schematic read 1.24 us at
        ss_cold (``signoff sim``, 2026-12-24).
+   * - 15
+     - Ground returns of the drawn core, which a capacitance-only extraction
+       hides. Each stage's source bus and substrate tie reached the vss rail
+       through one narrow Metal3 strap. ``python3 layout/returns.py GDS
+       --before`` on the earlier drawing estimates 0.34, 2.24 and 2.64 ohm
+       per half for M1, M2 and M3, of which the vias on the source strips
+       are 0.30, 0.34 and 1.13 ohm. With 0.34, 2.2 and 1.6 ohm in series with
+       the sources on a copy of that extraction, the least gain fell from
+       20.09 to 19.11 dB and NF rose from 3.33 to 3.51 dB at tt
+       (``doc/records/returns_review.md``).
+     - Medium (gain margin and the model's budget overstated)
+     - Source pads and their Via1 columns reach 0.65 of the finger (all of it
+       on M3), with single via columns at the V1.b space. The M2 and M3 rows
+       join their sources on a Metal2 sheet over a Via2 array. M2 returns
+       through a 4.7 um strap and a sheet on Metal3 to Metal5 onto the rail
+       and the Cb2 plate, M3 through a Metal3 to Metal5 sheet under the whole
+       row onto the rail and the decap2 plate, and M1's strap gains Metal4.
+       The estimate is now 0.21, 0.27 and 0.26 ohm per half, and the via
+       columns on the source strips are its largest terms (0.19, 0.09 and
+       0.15 ohm). The MIMs are unchanged (27 pF of decoupling).
+     - ``make returns`` on the extracted layout at tt, 2026-12-24
+       (``doc/records/returns.md``): with the estimates in series the least
+       gain falls from 20.03 to 19.84 dB, the ripple and S11 move by less
+       than 0.02 dB and NF rises from 3.34 to 3.40 dB. The least gain still
+       moves by more than the 0.1 dB aimed for, so this case stays open.
+       Reaching it needs about 0.1 ohm on M1 and M2, more than the Via1
+       columns on the source strips allow.
 
 Budgets changed by the first cut
 --------------------------------

@@ -127,3 +127,16 @@ took 85.8 CPU-minutes against the 90-minute budget, and the p1db sweep alone
 ran 1,051 s. The p1db bench now runs at reltol=1e-3 instead of 1e-4: 542 s at
 tt on its own instead of 838 s, with the compression point at -14.574 dBm
 instead of -14.564 dBm.
+
+## Narrow ground returns
+The extraction holds capacitance only, so nothing showed that each stage's
+sources reached the vss rail through one narrow Metal3 strap and a single via
+column on every source strip. From the drawn geometry the returns were 0.34,
+2.2 and 2.6 ohm per half for M1, M2 and M3 (`layout/returns.py --before`), and
+in series with the sources on a copy of the extraction they cost 0.98 dB of
+least gain at tt (`doc/records/returns_review.md`). The source pads now run
+further along the fingers, the M2 and M3 rows join their sources on a Metal2
+sheet, and wide Metal3 to Metal5 sheets carry M2 and M3 down to the rail and
+the MIM bottom plates. The estimate is 0.21, 0.27 and 0.26 ohm, which still
+costs 0.2 dB (`doc/records/returns.md`), mostly in the Via1 columns on the
+source strips.
