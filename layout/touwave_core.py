@@ -147,8 +147,9 @@ MIMS = {
     "cc3": (11.0, 11.0, 147.6, 34.6),
     "cb3": (30.0, 30.0, 218.4, 1.2),
     "cout": (40.0, 40.0, 208.2, 48.4),
-    "decap1": (58.4, 50.0, 147.6, 48.4),
+    "decap1": (27.8, 50.0, 178.2, 48.4),
     "decap2": (69.6, 30.0, 145.2, 1.2),
+    "clg": (26.0, 26.0, 150.0, 72.4),
 }
 
 # spans of the port wires and long vertical runs
@@ -412,6 +413,7 @@ def draw_half(layout):
     draw_stage2(draw, mims, resistors)
     draw_stage3(draw, mims, resistors)
     draw_decoupling(draw, mims)
+    draw_modes(draw, mims)
     return draw.cell
 
 
@@ -623,6 +625,225 @@ def draw_decoupling(draw, mims):
     draw.vias(plate[0] + 6.0, RAIL_TOP + 1.0, plate[0] + 14.0, RAIL_TOP + 4.0, "Metal3", "Metal5")
     draw.rect("Metal3", plate[0] + 6.0, 0.0, plate[0] + 14.0, RAIL_TOP + 4.0)
 
+# ---- mode switches of each half: RB1 bypass, low-gain branches, power-down pull-downs
+
+BYPASS_N = {"w": "2u", "l": "0.13u", "ng": "1"}
+BYPASS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
+SWITCH_LG = {"w": "20u", "l": "0.13u", "ng": "4"}
+SWITCH_FB = {"w": "25u", "l": "0.13u", "ng": "5"}
+PULL_DOWN = {"w": "1u", "l": "0.13u", "ng": "1"}
+
+# kind, w, l, lower left corner of the body
+MODE_RESISTORS = {
+    "rfb": ("rppd", 4.0, 0.5, 87.7, 27.2),
+    "rlg": ("rppd", 8.0, 0.6, 150.0, 70.2),
+    "rhold": ("rhigh", 0.5, 10.0, 159.5, 59.3),
+}
+
+# lower left corner of each transistor's active area
+MODE_DEVICES = {"byn": (38.0, 11.0), "byp": (38.0, 14.6), "swfb": (88.0, 20.0), "swlg": (151.0, 62.0)}
+
+# control wires entering the half from the strip, Metal2 at these x
+CONTROL_X = {"fs_b": 32.0, "fs": 34.0, "lg_b": 92.3, "lg": 148.3}
+
+# a pull-down sits left of each ib wire, its en_b wire this far left of the ib wire
+PULL_DOWN_EN = 4.0
+
+# d1 to the low-gain MIM above Cc2, under the d2 riser on Metal5
+LG_SPUR = (89.0, 92.0)
+LG_BRIDGE = (137.0, 148.7)
+
+
+def switch(draw, kind, params, x, y, side):
+    """A kit transistor with its fingers joined by a contacted gate bar below ('outer') or
+    above ('inner') the active area. Returns the strip centres and the bar's via point."""
+    frame = Frame(draw, x, y)
+    geometry = finger_geometry(params)
+    frame.pcell(kind, params, 0.0, 0.0)
+    left, right = gate_bar(frame, 0.0, geometry, side)
+    wf = geometry["wf"]
+    via_y = -0.55 if side == "outer" else wf + 0.55
+    return {"strips": [x + xs for xs, _ in geometry["strips"]], "top": y + wf,
+            "gate": (x + (left + right) / 2, y + via_y), "bar": (x + left, x + right)}
+
+
+def via1(draw, x, y):
+    draw.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def pad_via(draw, x, y):
+    """Via1 on a source/drain strip with its Metal1 and Metal2 pads."""
+    draw.rect("Metal1", x - PAD, y - 0.2, x + PAD, y + 0.2)
+    draw.rect("Metal2", x - PAD, y - 0.2, x + PAD, y + 0.2)
+    via1(draw, x, y)
+
+
+def d1_strap():
+    """y span of the d1 strap between the two M1 rows, as draw_stage1 draws it."""
+    track_lo = finger_geometry(M1_PARAMS)["wf"] + BAR_M1[1] + M1_BLOCK["track_gap"]
+    return M1_BLOCK["y"] + track_lo, M1_BLOCK["y"] + track_lo + 2.0
+
+
+def draw_modes(draw, mims):
+    resistors = {name: resistor(draw, *entry) for name, entry in MODE_RESISTORS.items()}
+    draw_bypass(draw)
+    draw_feedback_switch(draw, resistors)
+    draw_low_gain_load(draw, mims, resistors)
+    for name in ("ib1", "ib2", "ib3"):
+        draw_pull_down(draw, BIAS_X[name])
+
+
+def draw_bypass(draw):
+    """RB1 bypass between the ib1 wire and the g1 spine, so the g1 stub stays a few um long."""
+    spine_x = M1_BLOCK["x"] - M1_BLOCK["spine"]
+    ib1_x = BIAS_X["ib1"]
+    nmos = switch(draw, "nmos", BYPASS_N, *MODE_DEVICES["byn"], "outer")
+    pmos = switch(draw, "pmos", BYPASS_P, *MODE_DEVICES["byp"], "inner")
+    bottom, top = MODE_DEVICES["byn"][1], MODE_DEVICES["byp"][1]
+
+    # ib1 on the left strips, g1 on the right
+    ib1, g1 = nmos["strips"]
+    draw.rect("Metal1", ib1 - 0.08, nmos["top"] - 0.1, ib1 + 0.08, top + 0.1)
+    draw.rect("Metal1", g1 - 0.08, nmos["top"] - 0.1, g1 + 0.08, top + 0.1)
+    link = (bottom + nmos["top"]) / 2
+    draw.rect("Metal1", ib1_x - 0.25, link - 0.15, ib1 + 0.08, link + 0.15)
+    via1(draw, ib1_x, link)
+    stub = (nmos["top"] + top) / 2
+    pad_via(draw, g1, stub)
+    draw.rect("Metal2", g1 - PAD, stub - 0.2, spine_x + 0.2, stub + 0.2)
+
+    # pMOS well and its tie
+    tap_x = pmos["strips"][-1] + 1.05
+    draw.pcell("ntap1", {"w": "1u", "l": "2u"}, tap_x, top)
+    draw.rect("NWell", MODE_DEVICES["byp"][0] - 0.4, top - 0.4, tap_x + 1.3, pmos["top"] + 0.4)
+    supply = (tap_x + 0.2, tap_x + 1.0)
+    draw.rect("Metal4", supply[0], 0.0, supply[1], RAIL_TOP + 2.0)
+    draw.vias(supply[0], RAIL_TOP + 0.6, supply[1], RAIL_TOP + 2.0, "Metal1", "Metal4")
+    draw.rect("Metal1", tap_x + 0.3, RAIL_TOP + 0.6, tap_x + 0.7, top + 0.1)
+
+    # fs to the nMOS gate, fs_b to the pMOS gate
+    for net, device in (("fs", nmos), ("fs_b", pmos)):
+        x = CONTROL_X[net]
+        gx, gy = device["gate"]
+        draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.2)
+        draw.rect("Metal2", x - 0.15, gy - 0.2, gx + 0.22, gy + 0.2)
+        via1(draw, gx, gy)
+
+
+def draw_feedback_switch(draw, resistors):
+    """RFB from Rf's top (nf) and the pMOS switch down to the d1 strap, right of Rf."""
+    rf = RESISTORS["rf"]
+    fbs, nf = resistors["rfb"]
+    x0, y0 = MODE_DEVICES["swfb"]
+    pmos = switch(draw, "pmos", SWITCH_FB, x0, y0, "outer")
+
+    # nf: RFB's upper terminal beside Rf's
+    draw.rect("Metal1", rf[3] + rf[1] - 0.1, nf[1], nf[0] + 0.1, nf[3])
+
+    # fbs strips up to RFB, d1 strips down to the strap on Metal2
+    strap_top = d1_strap()[1]
+    for index, xs in enumerate(pmos["strips"]):
+        if index % 2 == 0:
+            draw.rect("Metal1", xs - 0.08, pmos["top"] - 0.1, xs + 0.08, fbs[3])
+        else:
+            pad_via(draw, xs, y0 + 0.35)
+            draw.rect("Metal2", xs - PAD, strap_top - 0.2, xs + PAD, y0 + 0.55)
+
+    # well tie up to vdd on Metal4
+    tap_x = pmos["strips"][-1] + 0.9
+    wf = finger_geometry(SWITCH_FB)["wf"]
+    draw.pcell("ntap1", {"w": "1u", "l": f"{wf:g}u"}, tap_x, y0)
+    draw.rect("NWell", x0 - 0.4, y0 - 0.4, tap_x + 1.4, pmos["top"] + 0.4)
+    supply = (tap_x + 0.3, tap_x + 1.1)
+    draw.vias(supply[0], pmos["top"] - 2.2, supply[1], pmos["top"] - 0.4, "Metal1", "Metal4")
+    draw.rect("Metal4", supply[0], 0.0, supply[1], pmos["top"] - 0.4)
+
+    # lg_b under the d1 strap on Metal1
+    x = CONTROL_X["lg_b"]
+    gx, gy = pmos["gate"]
+    turn = RESISTORS["r1"][4] + 1.5
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, turn + 0.25)
+    via1(draw, x, turn)
+    draw.rect("Metal1", x - 0.15, turn - 0.25, x + 0.15, gy + 0.3)
+    draw.rect("Metal1", pmos["bar"][1] - 0.1, gy - 0.3, x + 0.15, gy + 0.3)
+
+
+def draw_low_gain_load(draw, mims, resistors):
+    """CLG above the stage-3 row, with RLG, the switch and RHOLD under its lower edge.
+    The switch's source goes to the bottom plate of decap1 (vss)."""
+    clg, decap = mims["clg"], mims["decap1"]
+    rlg_bottom, rlg_top = resistors["rlg"]
+    hold_bottom, hold_top = resistors["rhold"]
+    x0, y0 = MODE_DEVICES["swlg"]
+    nmos = switch(draw, "nmos", SWITCH_LG, x0, y0, "outer")
+
+    # d1 spur from the d1 wire to the top plate
+    draw.rect("TopMetal1", WIRES["d1"][0], LG_SPUR[0], LG_BRIDGE[0] + 2.0, LG_SPUR[1])
+    draw.vias(LG_BRIDGE[0], LG_SPUR[0], LG_BRIDGE[0] + 2.0, LG_SPUR[1], "Metal5", "TopMetal1")
+    draw.rect("Metal5", LG_BRIDGE[0], LG_SPUR[0], LG_BRIDGE[1], LG_SPUR[1])
+    draw.vias(LG_BRIDGE[1] - 2.0, LG_SPUR[0], LG_BRIDGE[1], LG_SPUR[1], "Metal5", "TopMetal1")
+    draw.rect("TopMetal1", LG_BRIDGE[1] - 2.0, LG_SPUR[0], clg["top"][0] + 1.0, LG_SPUR[1])
+
+    # lgm: bottom plate down to RLG
+    stack = (rlg_top[0] + 1.0, clg["plate"][1] - 0.5, rlg_top[0] + 5.0, clg["plate"][1] + 1.5)
+    draw.vias(*stack, "Metal1", "Metal5")
+    draw.rect("Metal1", stack[0], rlg_top[1], stack[2], stack[1])
+
+    # lgs: switch drains, RLG and RHOLD
+    for index, xs in enumerate(nmos["strips"]):
+        if index % 2 == 1:
+            draw.rect("Metal1", xs - 0.08, nmos["top"] - 0.1, xs + 0.08, rlg_bottom[3])
+    draw.rect("Metal1", rlg_bottom[2] - 0.5, hold_top[1], hold_top[2], rlg_bottom[3])
+
+    # vss: sources, tie and RHOLD on a Metal2 bar into decap1's bottom plate
+    bar = (y0 + 0.1, y0 + 0.7)
+    for index, xs in enumerate(nmos["strips"]):
+        if index % 2 == 0:
+            pad_via(draw, xs, sum(bar) / 2)
+    tap_x = nmos["strips"][-1] + 1.0
+    wf = finger_geometry(SWITCH_LG)["wf"]
+    draw.pcell("ptap1", {"w": "1u", "l": f"{wf:g}u"}, tap_x, y0)
+    via1(draw, tap_x + 0.5, sum(bar) / 2)
+    end = decap["plate"][0] + 3.5
+    draw.rect("Metal2", x0 - 0.1, bar[0], end, bar[1])
+    draw.vias(end - 2.0, bar[0] - 0.7, end, bar[1] + 0.7, "Metal2", "Metal5")
+    foot = hold_bottom[1] - 0.5
+    draw.rect("Metal1", hold_bottom[0], foot - 0.2, hold_bottom[2], hold_bottom[3])
+    via1(draw, (hold_bottom[0] + hold_bottom[2]) / 2, foot)
+    draw.rect("Metal2", hold_bottom[0], foot - 0.2, hold_bottom[2], bar[1])
+
+    # lg to the gate bar
+    x = CONTROL_X["lg"]
+    gx, gy = nmos["gate"]
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
+    via1(draw, x, gy)
+    draw.rect("Metal1", x - 0.15, gy - 0.3, nmos["bar"][0] + 0.1, gy + 0.3)
+
+
+def draw_pull_down(draw, ib_x):
+    """nMOS from an ib wire to vss, gate on en_b, with its own substrate tie."""
+    en_x = ib_x - PULL_DOWN_EN
+    nmos = switch(draw, "nmos", PULL_DOWN, ib_x - 2.9, RAIL_TOP + 2.0, "outer")
+    source, drain = nmos["strips"]
+
+    # drain to the ib wire
+    pad_via(draw, drain, nmos["top"] - 0.45)
+    draw.rect("Metal2", drain - PAD, nmos["top"] - 0.65, ib_x, nmos["top"] - 0.25)
+
+    # gate to the en_b wire
+    gx, gy = nmos["gate"]
+    draw.rect("Metal2", en_x - 0.15, 0.0, en_x + 0.15, gy + 0.3)
+    via1(draw, en_x, gy)
+    draw.rect("Metal1", en_x - 0.15, gy - 0.3, nmos["bar"][1], gy + 0.3)
+
+    # source and tie to the vss rail
+    tap = (ib_x - 6.2, nmos["top"] - 0.3)
+    draw.pcell("ptap1", {"w": "1.5u", "l": "1u"}, *tap)
+    draw.rect("Metal1", tap[0] + 0.3, tap[1] + 0.6, source + 0.08, tap[1] + 0.9)
+    draw.rect("Metal1", source - 0.08, nmos["top"] - 0.1, source + 0.08, tap[1] + 0.9)
+    draw.vias(tap[0], RAIL_TOP - 1.4, tap[0] + 1.5, RAIL_TOP - 0.1, "Metal1", "Metal3")
+    draw.rect("Metal1", tap[0] + 0.3, RAIL_TOP - 0.2, tap[0] + 1.2, tap[1] + 0.5)
+
 # ---- bias reference strip (cell bias_ref) on the axis
 
 CORE_WIDTH, STRIP_HEIGHT = 250.0, 50.0
@@ -692,6 +913,35 @@ VGP_ISLAND = (179.8, 29.64, 181.6, 31.44)
 VIA = 0.19
 STRIP_PAD = 0.29
 
+# mode pins: two inverters a pin in the lower band at the left end, nMOS below, pMOS above
+# (nMOS, pMOS) of the first and of the second inverter
+PIN_INVERTERS = {
+    "enable": ("en_b", "en", ({"w": "1u", "l": "0.13u", "ng": "1"}, {"w": "2u", "l": "0.13u", "ng": "1"}),
+               ({"w": "2u", "l": "0.13u", "ng": "1"}, {"w": "4u", "l": "0.13u", "ng": "1"})),
+    "low_gain": ("lg_b", "lg", ({"w": "1u", "l": "0.13u", "ng": "1"}, {"w": "2u", "l": "0.13u", "ng": "1"}),
+                 ({"w": "2u", "l": "0.13u", "ng": "1"}, {"w": "4u", "l": "0.13u", "ng": "1"})),
+    "fast_settle": ("fs_b", "fs", ({"w": "1u", "l": "0.13u", "ng": "1"}, {"w": "2u", "l": "0.13u", "ng": "1"}),
+                    ({"w": "2u", "l": "0.13u", "ng": "1"}, {"w": "4u", "l": "0.13u", "ng": "1"})),
+}
+# x of each inverter pair, clear of the vdd strap at x = 10
+PIN_COLUMNS = {"enable": (2.8, 4.8), "low_gain": (6.8, 11.2), "fast_settle": (13.2, 15.2)}
+# y of each pin's Metal2 wire from the left edge
+PIN_Y = {"enable": 8.3, "low_gain": 7.7, "fast_settle": 7.1}
+INVERTER_N_Y, INVERTER_P_Y, INVERTER_GATE_Y = 7.0, 12.5, 10.7
+PIN_PTAP = (2.0, 5.6, 17.5)
+
+# control tracks on Metal1 in the upper band, and the x where each net drops to the halves
+TRACK_Y = {"en_b": 33.2, "en": 34.0, "lg": 34.8, "lg_b": 35.6, "fs": 36.4, "fs_b": 37.2}
+DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92.3], "lg": [148.3]}
+
+# power-down devices: lower left corners of their active areas
+OFF_UNIT = {"w": "1u", "l": "0.13u", "ng": "1"}
+OFF_N1 = (158.0, 14.2)
+OFF_STB = (164.5, 12.5)
+OFF_VGP = (173.0, 27.0)
+EN_B_RISER = 169.5
+EN_RISER = 174.5
+
 
 def unit_width(unit):
     return int(unit["ng"]) * 1.38 + 0.3
@@ -699,6 +949,31 @@ def unit_width(unit):
 
 def mim_params(w, l):
     return {"w": f"{w:.2f}u", "l": f"{l:.2f}u"}
+
+
+def inverter(draw, nparams, pparams, x):
+    """An inverter column of the mode pins: nMOS below, pMOS above, gates joined in poly and
+    contacted left of the devices. Returns the output's x."""
+    n_top = INVERTER_N_Y + microns(nparams["w"])
+    p_top = INVERTER_P_Y + microns(pparams["w"])
+    draw.pcell("nmos", nparams, x, INVERTER_N_Y)
+    draw.pcell("pmos", pparams, x, INVERTER_P_Y)
+    geometry = finger_geometry(nparams)
+    gate, half = x + geometry["gates"][0], geometry["l"] / 2
+    source, drain = (x + xs for xs, _ in geometry["strips"])
+
+    # gate
+    y = INVERTER_GATE_Y
+    draw.rect("GatPoly", gate - half, n_top, gate + half, INVERTER_P_Y)
+    draw.rect("GatPoly", x - 0.75, y - 0.18, gate + half, y + 0.18)
+    draw.rect("Cont", x - 0.58, y - 0.08, x - 0.42, y + 0.08)
+    draw.rect("Metal1", x - 0.75, y - 0.7, x - 0.25, y + 0.2)
+
+    # sources to the ties, drains joined
+    draw.rect("Metal1", source - 0.08, PIN_PTAP[1] + 0.5, source + 0.08, INVERTER_N_Y + 0.1)
+    draw.rect("Metal1", source - 0.08, p_top - 0.1, source + 0.08, NTAP_Y[0] + 0.5)
+    draw.rect("Metal1", drain - 0.08, n_top - 0.1, drain + 0.08, INVERTER_P_Y + 0.1)
+    return drain
 
 
 class Bias:
@@ -822,6 +1097,7 @@ class Bias:
         self.draw_core(drains["lower"][0], drains["upper"][0])
         self.draw_startup()
         self.draw_mims()
+        self.draw_modes()
         return d.cell
 
     def draw_core(self, mp1_drain, mp2_drain):
@@ -903,7 +1179,7 @@ class Bias:
         self.cut("Via1", SENSE_X + 1.5, stb)
         d.rect("GatPoly", CORE_VSS - 0.3, PULL_Y + 0.68, CORE_VSS + 0.3, PULL_Y + 1.6)
         d.rect("Cont", CORE_VSS - 0.08, PULL_Y + 1.22, CORE_VSS + 0.08, PULL_Y + 1.38)
-        d.vias(CORE_VSS - 0.3, PULL_Y + 1.0, CORE_VSS + 0.3, PULL_Y + 1.6, "Metal1", "Metal3")
+        d.rect("Metal1", CORE_VSS - 0.3, PULL_Y + 1.0, CORE_VSS + 0.3, PULL_Y + 1.6)
 
     def draw_mims(self):
         d = self.d
@@ -939,6 +1215,103 @@ class Bias:
         d.rect("TopMetal1", first[0] + first[2] - 1.0, y1, second[0] + 1.0, y2)
         d.rect("TopMetal1", third[0] + third[2] - 1.0, y1, VDD_ISLANDS[1] + ISLAND, y2)
 
+    def draw_modes(self):
+        outputs = self.draw_pins()
+        self.draw_tracks(outputs)
+        self.draw_power_down()
+
+    def draw_pins(self):
+        """Two inverters a pin; each output rises on Metal3 to its track. Returns the risers' x."""
+        d = self.d
+        outputs = {}
+        for pin, (first_net, second_net, first, second) in PIN_INVERTERS.items():
+            first_x, second_x = PIN_COLUMNS[pin]
+            first_out = inverter(d, *first, first_x)
+            second_out = inverter(d, *second, second_x)
+            outputs[first_net], outputs[second_net] = first_out, second_out
+            d.rect("Metal1", first_out - 0.08, INVERTER_GATE_Y - 0.15, second_x - 0.25, INVERTER_GATE_Y + 0.15)
+
+            # pin wire from the left edge
+            pad = first_x - 0.5
+            y = PIN_Y[pin]
+            d.rect("Metal2", 0.0, y - 0.15, pad + 0.15, y + 0.15)
+            d.rect("Metal2", pad - 0.15, y - 0.15, pad + 0.15, INVERTER_GATE_Y - 0.3)
+            self.cut("Via1", pad, INVERTER_GATE_Y - 0.5)
+
+        # ties and the well over the pMOS, joined to the row's well and its tap
+        x, y, length = PIN_PTAP
+        self.device("ptap1", {"w": f"{length:.2f}u", "l": "1u"}, x, y)
+        d.rect("Metal1", x + length - 0.5, y + 0.03, VSS_STRAPS[0] + 0.5, y + 0.97)
+        d.vias(VSS_STRAPS[0] - 0.5, y + 0.1, VSS_STRAPS[0] + 0.5, y + 0.9, "Metal1", "Metal3")
+        d.rect("NWell", x, INVERTER_P_Y - 0.6, max(max(PIN_COLUMNS.values())) + 1.4, NWELL[1] + 0.2)
+
+        # risers to the upper band
+        for net, xo in outputs.items():
+            d.vias(xo - 0.24, INVERTER_GATE_Y + 0.6, xo + 0.24, INVERTER_GATE_Y + 1.08, "Metal1", "Metal3")
+            d.rect("Metal3", xo - 0.21, INVERTER_GATE_Y + 0.6, xo + 0.21, TRACK_Y[net] + 0.3)
+            d.vias(xo - 0.24, TRACK_Y[net] - 0.3, xo + 0.24, TRACK_Y[net] + 0.3, "Metal1", "Metal3")
+        return outputs
+
+    def draw_tracks(self, outputs):
+        """Control tracks along the strip, dropping on Metal3 to both edges and on Metal2
+        under the rails into the halves."""
+        d = self.d
+        risers = {"en_b": [EN_B_RISER], "en": [EN_RISER]}
+        for net, y in TRACK_Y.items():
+            drops = DROPS.get(net, [])
+            end = max(drops + risers.get(net, [])) + 0.3
+            d.rect("Metal1", outputs[net] - 0.24, y - 0.15, end, y + 0.15)
+            for x in drops:
+                d.vias(x - 0.3, y - 0.3, x + 0.3, y + 0.3, "Metal1", "Metal3")
+                d.rect("Metal3", x - 0.21, RAIL + 0.3, x + 0.21, STRIP_HEIGHT - RAIL - 0.3)
+                for y1 in (RAIL + 0.3, STRIP_HEIGHT - RAIL - 0.9):
+                    d.vias(x - 0.3, y1, x + 0.3, y1 + 0.6, "Metal2", "Metal3")
+                d.rect("Metal2", x - 0.15, 0.0, x + 0.15, RAIL + 0.9)
+                d.rect("Metal2", x - 0.15, STRIP_HEIGHT - RAIL - 0.9, x + 0.15, STRIP_HEIGHT)
+
+    def draw_power_down(self):
+        """XOFFN1 and XOFFSTB beside the start-up, XOFFVGP in the row well, XPW's gate on en_b."""
+        d = self.d
+        n1 = switch(d, "nmos", OFF_UNIT, *OFF_N1, "inner")
+        stb = switch(d, "nmos", OFF_UNIT, *OFF_STB, "inner")
+        vgp = switch(d, "pmos", OFF_UNIT, *OFF_VGP, "outer")
+        ptap_top = CORE_PTAP[1] + 0.9
+        line = (n1["top"] + BAR_M1[0], n1["top"] + BAR_M1[1])
+
+        # en_b from its track down to the three gates
+        x = EN_B_RISER
+        d.rect("Metal3", x - 0.21, line[0], x + 0.21, TRACK_Y["en_b"] + 0.3)
+        for y1, y2 in (line, (PULL_Y + 1.0, PULL_Y + 1.6), (TRACK_Y["en_b"] - 0.3, TRACK_Y["en_b"] + 0.3)):
+            d.vias(x - 0.3, y1, x + 0.3, y2, "Metal1", "Metal3")
+        d.rect("Metal1", n1["bar"][0], line[0], x + 0.3, line[1])
+        d.rect("Metal1", CORE_VSS - 0.3, PULL_Y + 1.0, x + 0.3, PULL_Y + 1.6)
+        gx = stb["gate"][0]
+        d.rect("Metal1", gx - 0.155, stb["top"] + 0.8, gx + 0.155, line[0] + 0.1)
+
+        # n1 and stb drains, sources to the core's tie
+        source, drain = n1["strips"]
+        pad_via(d, drain, n1["top"] - 0.75)
+        d.rect("Metal2", drain - PAD, N1_BUS - 0.17, drain + PAD, n1["top"] - 0.55)
+        d.rect("Metal2", INJECT_X + 0.4, N1_BUS - 0.17, drain + PAD, N1_BUS + 0.17)
+        d.rect("Metal1", source - 0.08, ptap_top - 0.1, source + 0.08, n1["top"] - 0.9)
+        source, drain = stb["strips"]
+        pad_via(d, drain, stb["top"] - 0.75)
+        d.rect("Metal2", drain - PAD, STB_LINE[0] - 0.1, drain + PAD, stb["top"] - 0.55)
+        d.rect("Metal1", source - 0.08, ptap_top - 0.6, source + 0.08, stb["top"] - 0.9)
+        d.rect("Metal1", CORE_PTAP[0] + CORE_PTAP[2] - 0.3, ptap_top - 0.6, source + 0.08, ptap_top)
+
+        # XOFFVGP: source to the row's tap, drain to the vgp jumper, gate to en
+        source, drain = vgp["strips"]
+        d.rect("Metal1", source - 0.08, vgp["top"] - 0.1, source + 0.08, NTAP_Y[1] + 0.3)
+        pad_via(d, drain, vgp["top"] - 0.5)
+        d.rect("Metal2", drain - PAD, vgp["top"] - 0.7, drain + PAD, ROW_Y + sum(TOP_BAR_METAL) / 2 + 0.1)
+        x = EN_RISER
+        gy = vgp["gate"][1]
+        d.rect("Metal1", vgp["bar"][0], gy - 0.3, x + 0.3, gy + 0.3)
+        d.vias(x - 0.3, gy - 0.3, x + 0.3, gy + 0.3, "Metal1", "Metal3")
+        d.rect("Metal3", x - 0.21, gy - 0.3, x + 0.21, TRACK_Y["en"] + 0.3)
+        d.vias(x - 0.3, TRACK_Y["en"] - 0.3, x + 0.3, TRACK_Y["en"] + 0.3, "Metal1", "Metal3")
+
 
 def draw_bias(layout):
     return Bias(layout).draw()
@@ -963,6 +1336,8 @@ def draw_core(layout):
         if name in CORE_PORTS:
             core.label(layer, f"{CORE_PORTS[name]}p", x, top + y)
             core.label(layer, f"{CORE_PORTS[name]}n", x, HALF_HEIGHT - y)
+    for pin, y in PIN_Y.items():
+        core.label("Metal2", pin, 0.3, HALF_HEIGHT + y)
     core.label("Metal4", "vdd", CORE_WIDTH / 2, HALF_HEIGHT + RAIL / 2)
     core.label("Metal3", "vss", CORE_WIDTH / 2, HALF_HEIGHT + RAIL / 2)
     return core.cell
