@@ -760,7 +760,7 @@ def draw_feedback_switch(draw, resistors):
 
     # lg_b under the d1 strap on Metal1
     x = CONTROL_X["lg_b"]
-    gx, gy = pmos["gate"]
+    gy = pmos["gate"][1]
     turn = RESISTORS["r1"][4] + 1.5
     draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, turn + 0.25)
     via1(draw, x, turn)
@@ -814,7 +814,7 @@ def draw_low_gain_load(draw, mims, resistors):
 
     # lg to the gate bar
     x = CONTROL_X["lg"]
-    gx, gy = nmos["gate"]
+    gy = nmos["gate"][1]
     draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
     via1(draw, x, gy)
     draw.rect("Metal1", x - 0.15, gy - 0.3, nmos["bar"][0] + 0.1, gy + 0.3)
@@ -831,7 +831,7 @@ def draw_pull_down(draw, ib_x):
     draw.rect("Metal2", drain - PAD, nmos["top"] - 0.65, ib_x, nmos["top"] - 0.25)
 
     # gate to the en_b wire
-    gx, gy = nmos["gate"]
+    gy = nmos["gate"][1]
     draw.rect("Metal2", en_x - 0.15, 0.0, en_x + 0.15, gy + 0.3)
     via1(draw, en_x, gy)
     draw.rect("Metal1", en_x - 0.15, gy - 0.3, nmos["bar"][1], gy + 0.3)

@@ -115,11 +115,11 @@ and joins them with rectangles and vias into `build/gds/touwave_core.gds`
 (250 um by 250 um). The P half sits above the bias strip and the N half is
 its mirror image below, inputs on the left edge, outputs on the right, the
 tank ports d1 and d2 on the outer edges. vss and vdd run as Metal3 and Metal4
-rails along both sides of the strip, and 27 pF of MIM decoupling fills the
+rails along both sides of the strip, and 22.7 pF of MIM decoupling fills the
 free area. `signoff/touwave_core.toml` holds the core's DRC, LVS and
 extraction, its least gain, and our own measurement of LU.b and the wide-metal
-spacing (`layout/rules.py`): in the run of 2026-12-24 the farthest N+ point
-lies 7.3 um from a substrate tie and no wide-metal space breaks a rule.
+spacing (`layout/rules.py`): with the mode devices drawn, the farthest N+
+point lies 14.2 um from a substrate tie and no wide-metal space breaks a rule.
 
 ![Drawn core](doc/touwave_core_layout.png)
 
@@ -129,6 +129,11 @@ lies 7.3 um from a substrate tie and no wide-metal space breaks a rule.
 | M3, MB3 | one row per half, dummy, M3, MB3, M3, MB3, MB3, M3, MB3, M3, dummy |
 | Bias outputs | each p/n pair interleaved in one row in units of one or two fingers, dummies at the ends |
 | Substrate | one net (vss), a ptap1 strip beside every transistor row |
+| Mode pins | two inverters a pin at the left end of the bias strip, under the decoupling; enable, low_gain and fast_settle enter on Metal2 at the left edge |
+| Control nets | Metal1 tracks along the strip's upper band, dropping on Metal3 and entering each half on Metal2 as the ib wires do |
+| RB1 bypass | between the ib1 wire and the g1 spine, joined to the spine by a 5 um Metal2 stub |
+| Low gain | RFB beside Rf's nf end and the feedback pMOS on the d1 strap; CLG where decap1 was trimmed, on a d1 spur that passes under the d2 riser on Metal5 |
+| Power-down | a pull-down with its own tie beside each ib wire; XOFFN1 and XOFFSTB by the start-up, XOFFVGP in the output rows' well |
 
 `make devices` extracts the core and compares its transistors with the
 schematic's fingers: the 172 RF fingers of the schematic come out as 172

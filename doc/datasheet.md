@@ -179,7 +179,7 @@ Per half, from the schematic; resistor values are the kit model's at tt and
 | Reference | MN1 4 um / 1 um, MN2 four of 4 um / 1 um; RREF 5.08 kohm rppd; MP1, MP2 20 um / 1 um; Cgp 2.41 pF |
 | Start-up | XPW 0.5 um / 10 um pMOS, XSENSE and XINJ 2 um / 0.5 um |
 | Mirror outputs | XO1 220 um, XO2 110 um, XO3 170 um, all / 1 um, one per half and stage |
-| Decoupling | 27 pF of MIM between vdd and vss |
+| Decoupling | 22.7 pF of MIM between vdd and vss |
 
 ## Layout
 

@@ -127,3 +127,9 @@ took 85.8 CPU-minutes against the 90-minute budget, and the p1db sweep alone
 ran 1,051 s. The p1db bench now runs at reltol=1e-3 instead of 1e-4: 542 s at
 tt on its own instead of 838 s, with the compression point at -14.574 dBm
 instead of -14.564 dBm.
+
+## rhigh terminal too short for a via
+The rhigh PCell gives each terminal only 0.26 um of Metal1, so the layout
+script found no room for a Via1 on the lower terminal of RHOLD. The Metal1 now
+runs 0.7 um past the terminal and the via sits on that extension, as RB1's
+connection to the ib1 track already did.
