@@ -140,3 +140,9 @@ sheet, and wide Metal3 to Metal5 sheets carry M2 and M3 down to the rail and
 the MIM bottom plates. The estimate is 0.21, 0.27 and 0.26 ohm, which still
 costs 0.2 dB (`doc/records/returns.md`), mostly in the Via1 columns on the
 source strips.
+
+## rhigh terminal too short for a via
+The rhigh PCell gives each terminal only 0.26 um of Metal1, so the layout
+script found no room for a Via1 on the lower terminal of RHOLD. The Metal1 now
+runs 0.7 um past the terminal and the via sits on that extension, as RB1's
+connection to the ib1 track already did.
