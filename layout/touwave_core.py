@@ -1199,11 +1199,14 @@ class Bias:
         self.device("nmos", STARTUP_UNIT, INJECT_X, STARTUP_Y)
         d.rect("Metal1", SENSE_X + 0.07, CORE_PTAP[1] + 0.5, SENSE_X + 0.23, STARTUP_Y)
         d.rect("Metal1", SENSE_X + 0.95, STB_LINE[0], SENSE_X + 1.11, STARTUP_Y)
-        d.rect("Metal1", SENSE_X + 0.95, STB_LINE[0], INJECT_X + 0.9, STB_LINE[1])
+        # XINJ's gate runs left on poly under its own source to the stb
+        # contact, so its source strip drops on Metal1 to the tie like XSENSE's
+        stb, tab = sum(STB_LINE) / 2, INJECT_X - 0.5
+        d.rect("Metal1", SENSE_X + 0.95, STB_LINE[0], tab + 0.13, STB_LINE[1])
+        d.rect("GatPoly", tab - 0.25, STB_LINE[0] - 0.2, INJECT_X + 0.84, STB_LINE[1] + 0.15)
         d.rect("GatPoly", INJECT_X + 0.34, STB_LINE[0] - 0.2, INJECT_X + 0.84, STARTUP_Y)
-        stb = sum(STB_LINE) / 2
-        d.rect("Cont", INJECT_X + 0.51, stb - 0.08, INJECT_X + 0.67, stb + 0.08)
-        self.strip_via(INJECT_X + 0.15, N1_BUS)
+        d.rect("Cont", tab - 0.08, stb - 0.08, tab + 0.08, stb + 0.08)
+        d.rect("Metal1", INJECT_X + 0.07, CORE_PTAP[1] + 0.5, INJECT_X + 0.23, STARTUP_Y)
         self.strip_via(INJECT_X + 1.03, VGP_BUS)
 
         # XPW
