@@ -22,7 +22,11 @@ ALONG = 1 / 3
 # Source pickups: the vias counted in the drawn GDS on the rf devices' source strips over
 # the y span of their pads, every cut carrying an equal share.
 # Devices: left edge, finger pitch, fingers, turned over. Segments: (name, layers, box,
-# direction, factor) for metal and (name, cut layer, box) for a via array.
+# direction, factor) for metal, (name, cut layer, box) for a via array and
+# ("source pickups", devices, span, cut layers) for the pickups of one row.
+# A stage is its branches in parallel, each a list of segments in series, then its
+# common segments. The older form, with "pickups" of every row in parallel ahead of the
+# branches, is kept for the drawing before widening.
 M1_DEVICES = [(56.2, 0.51, 5, False), (59.55, 0.51, 5, True), (63.65, 0.51, 5, False),
               (67.0, 0.51, 5, True), (71.1, 0.51, 5, False)]
 M2_DEVICES = [(x, 0.51, 4, False) for x in (102.61, 105.75, 108.89, 112.03)]
@@ -31,22 +35,26 @@ STRIP = 0.105
 STRAP_LAYERS = ("Metal3", "Metal4")
 SHEET_LAYERS = ("Metal3", "Metal4", "Metal5")
 
+# The upper M1 row reaches the rail along its bus and down the strap at the right end;
+# the lower row drops straight onto the rail under the whole row.
 STAGES = {
     "m1": {
-        "pickups": [(M1_DEVICES, (10.0, 12.925), ("Via1", "Via2")),
-                    (M1_DEVICES, (22.175, 25.1), ("Via1", "Via2"))],
         "branches": [
-            [("lower source bus", STRAP_LAYERS, (56.2, 10.3, 74.85, 12.925), "x", ALONG)],
-            [("upper source bus", STRAP_LAYERS, (56.2, 22.175, 74.85, 24.8), "x", ALONG),
-             ("strap between the rows", STRAP_LAYERS, (74.85, 12.925, 79.85, 22.175), "y", 1.0)],
+            [("source pickups", M1_DEVICES, (10.0, 12.925), ("Via1",)),
+             ("Via2 under the source sheets", "Via2", (56.2, 10.0, 79.85, 12.95)),
+             ("lower source bus", STRAP_LAYERS, (56.2, 10.3, 79.85, 12.925), "y", ALONG)],
+            [("source pickups", M1_DEVICES, (22.175, 25.1), ("Via1",)),
+             ("Via2 under the source sheets", "Via2", (56.2, 22.15, 79.85, 25.1)),
+             ("upper source bus", SHEET_LAYERS, (56.2, 22.175, 74.85, 24.8), "x", ALONG),
+             ("strap between the rows", SHEET_LAYERS, (74.85, 12.925, 79.85, 22.175), "y", 1.0)],
         ],
-        "common": [("strap to the rail", STRAP_LAYERS, (74.85, 5.0, 79.85, 10.3), "y", 1.0)],
+        "common": [("sheet to the rail", STRAP_LAYERS, (56.2, 5.0, 79.85, 10.3), "y", 1.0)],
     },
     "m2": {
         "pickups": [(M2_DEVICES, (41.35, 44.6), ("Via1",))],
         "common": [
             ("Via2 under the source sheet", "Via2", (98.6, 41.35, 114.37, 44.55)),
-            ("source sheet and bus", ("Metal2",) + STRAP_LAYERS, (102.565, 41.35, 114.37, 44.3), "x", ALONG),
+            ("source sheet and bus", ("Metal2",) + SHEET_LAYERS, (102.565, 41.35, 114.37, 44.3), "x", ALONG),
             ("strap past the d2 track", SHEET_LAYERS, (97.9, 35.55, 102.565, 41.35), "y", 1.0),
             ("sheet to the rail", SHEET_LAYERS, (97.9, 5.0, 123.4, 35.55), "fan", 1.0),
         ],
@@ -155,6 +163,10 @@ def pickup(cell, devices, span, layers):
 
 
 def segment(cell, item):
+    if len(item) == 4:
+        _, devices, span, layers = item
+        ohms, counts = pickup(cell, devices, span, layers)
+        return ohms, ", ".join(f"{n} x {k}" for k, n in counts.items())
     if len(item) == 3:
         name, layer, box = item
         count = cuts(cell, layer, box)
@@ -179,11 +191,13 @@ def series(cell, items, lines):
 
 def stage(cell, path, lines):
     total = 0.0
-    for devices, span, layers in path["pickups"]:
-        ohms, counts = pickup(cell, devices, span, layers)
-        lines.append(f"  {'source pickups':<28} {', '.join(f'{n} x {k}' for k, n in counts.items()):<36} {ohms:.4f}")
-        total += 1 / ohms
-    total = 1 / total
+    if "pickups" in path:
+        conductance = 0.0
+        for devices, span, layers in path["pickups"]:
+            ohms, counts = pickup(cell, devices, span, layers)
+            lines.append(f"  {'source pickups':<28} {', '.join(f'{n} x {k}' for k, n in counts.items()):<36} {ohms:.4f}")
+            conductance += 1 / ohms
+        total = 1 / conductance
     if "branches" in path:
         conductance = sum(1 / series(cell, branch, lines) for branch in path["branches"])
         lines.append(f"  {'both rows in parallel':<65} {1 / conductance:.4f}")

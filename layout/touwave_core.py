@@ -345,11 +345,11 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
                 diode_drains.append(xs)
 
     # gate bus, on Metal1 too where the inner bars are strapped
+    width = strap_gap - 0.51
     if any(kind == "rf" for kind, _, _, _ in placed):
         frame.rect("Metal2", bus_left, -BUS[0], bus_right, -BUS[1])
     if double:
         frame.vias(bus_left, -BUS[1], bus_right, -BUS[0], "Metal1", "Metal2")
-        width = strap_gap - 0.51
         for strap in straps:
             frame.vias(strap, 0.1, strap + width, wf + BAR_M1[1], "Metal1", "Metal2")
             frame.rect("Metal1", strap, -BUS[0], strap + width, 0.1)
@@ -357,8 +357,17 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         frame.rect("Metal1", straps[0], wf + BAR_M1[0], straps[-1] + width, wf + BAR_M1[1])
 
     # source bus and substrate ties
+    # In a double row the gate straps cross the source sheet on Metal2, so the
+    # sheet breaks at every strap and keeps the Mn.e space from it.
     if source_sheet:
-        frame.vias(left, 0.05, right, min(source_top, drain_bottom - 0.25), "Metal2", "Metal3")
+        spans, start = [], left
+        for strap in straps:
+            if strap - 0.3 > start:
+                spans.append((start, strap - 0.3))
+            start = max(start, strap + width + 0.3)
+        spans.append((start, right))
+        for x1, x2 in spans:
+            frame.vias(x1, 0.05, x2, min(source_top, drain_bottom - 0.25), "Metal2", "Metal3")
     frame.vias(left, source_bus[0], right, source_bus[1], "Metal3", "Metal4")
     if ptap:
         frame.pcell("ptap1", {"w": f"{row_end:.2f}u", "l": "1u"}, 0.0, -PTAP[1])
@@ -443,7 +452,8 @@ def draw_stage1(draw, mims, resistors):
     # M1 rows, drain strap shared between them
     options = {"gap": block["gap"], "strap_gap": block["strap_gap"], "double": True, "track": 1.0,
                "track_metals": ("Metal2", "Metal3"), "track_gap": block["track_gap"],
-               "gate_x": (block["strap_gap"] + 1.0, 0.0), "source_x": (0.0, block["vss"] + 0.9)}
+               "gate_x": (block["strap_gap"] + 1.0, 0.0), "source_x": (0.0, block["vss"] + 0.9),
+               "source_sheet": True}
     rows = [nmos_row(draw, bx, by, False, devices, **options),
             nmos_row(draw, bx, by + 2 * middle, True, devices, **options)]
     end = rows[0]["end"]
@@ -464,11 +474,21 @@ def draw_stage1(draw, mims, resistors):
     draw.rect("Metal3", vss[0], 0.0, vss[1], cb1["plate"][1] + 1.0)
     draw.vias(vss[0], cb1["plate"][1] - 1.0, vss[1], cb1["plate"][1] + 1.0, "Metal3", "Metal5")
 
-    # Metal4 on the strap, between the source buses' own via arrays
+    # Metal4 on the strap between the source buses' own via arrays, and Metal5 on the
+    # upper bus and down the strap
+    # The upper row returns only through this strap. A Metal4 and Metal5 sheet across the
+    # d1 track would shorten its path, but it adds about 5 fF on d1 and 0.04 dB of gain
+    # loss, several times what the shorter return saves.
     lower, upper = rows[0]["source"], rows[1]["source"]
-    for y1, y2 in ((RETURN_RAIL_GAP, lower[0] - 0.3), (lower[1] + 0.3, upper[0] - 0.3),
-                   (upper[1] + 0.3, cb1["plate"][1] - 1.3)):
-        draw.vias(vss[0], y1, vss[1], y2, "Metal3", "Metal4")
+    draw.vias(vss[0], lower[1] + 0.3, vss[1], upper[0] - 0.3, "Metal3", "Metal5")
+    draw.vias(vss[0], upper[1] + 0.3, vss[1], cb1["plate"][1] - 1.3, "Metal3", "Metal4")
+    draw.vias(bx, upper[0], vss[1], upper[1], "Metal4", "Metal5")
+    draw.rect("Metal5", vss[0], upper[0] - 0.5, vss[1], upper[0])
+
+    # lower sources straight down to the rail under the whole row, over the g1 bus
+    draw.vias(bx, RETURN_RAIL_GAP, vss[1], lower[0] - 0.3, "Metal3", "Metal4")
+    draw.rect("Metal3", bx, 0.0, vss[1], lower[0])
+    draw.rect("Metal4", bx, RETURN_RAIL_GAP, vss[1], lower[0])
 
     # d1 to Rf, R1 and Cc2
     strap = (rows[0]["track"][0], rows[1]["track"][1])
@@ -562,6 +582,12 @@ def draw_stage2(draw, mims, resistors):
     draw.rect("Metal4", sheet[0], RETURN_RAIL_GAP, sheet[1], sheet[2])
     draw.vias(sheet[0], RAIL_TOP + 4.6, sheet[1], sheet[2], "Metal3", "Metal5")
     draw.vias(strap[0], sheet[2] + 0.35, strap[1], row["source"][0] - 0.35, "Metal3", "Metal5")
+
+    # Metal5 on the source bus, joined to the strap's
+    # We keep Metal4 and Metal5 off the d2 track. Every fF on d2 costs about 0.01 dB of
+    # gain, more than a bridge to the sheet below would save.
+    draw.vias(strap[0], row["source"][0], row["x"][1], row["source"][1], "Metal4", "Metal5")
+    draw.rect("Metal5", strap[0], row["source"][0] - 0.5, strap[1], row["source"][0])
 
     # d2 to R2, Cc3 and the port
     track = row["track"]
