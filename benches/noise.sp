@@ -4,13 +4,16 @@ Touwave noise bench: noise figure at the pkg nodes from .noise
 .include fixtures.spice
 .include bias_nodeset.spice
 
+* low = 1 runs the low-gain mode
+.param low=0
+
 vdd vdd 0 {vdd}
 vlo vlo 0 {vdd}
 vsrc emf 0 dc 0 ac 1
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
-xpins enable low_gain fast_settle vdd 0 tw_pins
+xpins enable low_gain fast_settle vdd 0 tw_pins low={low}
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 

@@ -78,20 +78,29 @@ xcb3 ib3 vss cap_cmim w=30u l=30u
 * 0.14 V drop leaves M3 its headroom at 1.08 V
 xrl3 vdd d3 vss rppd w=2u l=0.8u
 xcout d3 out cap_cmim w=40u l=40u
+* low gain: RL3LG and the pMOS in parallel with RL3 take about 3.5 dB off
+* stage 3. The switch sits on vdd for full overdrive, and the smaller drop
+* on RL3 only adds headroom.
+xrl3lg l3s d3 vss rppd w=2u l=0.6u
+xswl3 l3s lg_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 
-* low gain: a load branch on d1 and a second feedback path from nf
-* The MIM is a tilt element, not a DC block: near 0.5 pF it loads d1 more at
+* low gain: about 8 dB from a load branch on d1 and a second feedback path
+* from nf, the rest from a second load on d3. Taking the whole step at stage 1
+* left the later stages' noise behind 3 dB of stage-1 gain (low-gain NF 11.3 dB
+* at ss_cold); taking a part at stage 3 costs little noise and still leaves
+* about 6 dB of compression margin.
+* The MIM is a tilt element, not a DC block: near 0.3 pF it loads d1 more at
 * the top of the band, which keeps the low-gain ripple near the high-gain one.
-xclg d1 lgm cap_cmim w=26u l=26u
+xclg d1 lgm cap_cmim w=20u l=20u
 xrlg lgm lgs vss rppd w=8u l=0.6u
 xswlg lgs lg vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * holds the switch node at vss while it is open
 xrhold lgs vss vss rhigh w=0.5u l=10u
-* Rf in parallel with RFB and the switch gives about 120 ohm. nf and d1 both
-* sit at vdd, so the pMOS has full overdrive and carries no DC. The resistor
-* sits on the nf side to keep the switch's junctions away from g1.
-xrfb nf fbs vss rppd w=4u l=0.5u
+* RFB and the switch in parallel with Rf hold the low-gain match. nf and d1
+* both sit at vdd, so the pMOS has full overdrive and carries no DC. The
+* resistor sits on the nf side to keep the switch's junctions away from g1.
+xrfb nf fbs vss rppd w=4u l=3u
 xswfb fbs lg_b d1 vdd sg13_lv_pmos w=25u l=0.13u ng=5
 
 * power-down: replica nodes to vss, so the RF gates follow through RBx

@@ -149,7 +149,7 @@ MIMS = {
     "cout": (40.0, 40.0, 208.2, 48.4),
     "decap1": (27.8, 50.0, 178.2, 48.4),
     "decap2": (69.6, 30.0, 145.2, 1.2),
-    "clg": (26.0, 26.0, 150.0, 72.4),
+    "clg": (20.0, 20.0, 150.0, 72.4),
 }
 
 # spans of the port wires and long vertical runs
@@ -669,20 +669,23 @@ BYPASS_N = {"w": "2u", "l": "0.13u", "ng": "1"}
 BYPASS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
 SWITCH_LG = {"w": "20u", "l": "0.13u", "ng": "4"}
 SWITCH_FB = {"w": "25u", "l": "0.13u", "ng": "5"}
+SWITCH_L3 = {"w": "20u", "l": "0.13u", "ng": "4"}
 PULL_DOWN = {"w": "1u", "l": "0.13u", "ng": "1"}
 
 # kind, w, l, lower left corner of the body
 MODE_RESISTORS = {
-    "rfb": ("rppd", 4.0, 0.5, 87.7, 27.2),
+    "rfb": ("rppd", 4.0, 3.0, 87.7, 27.2),
     "rlg": ("rppd", 8.0, 0.6, 150.0, 70.2),
     "rhold": ("rhigh", 0.5, 10.0, 159.5, 59.3),
+    "rl3lg": ("rppd", 2.0, 0.6, 222.0, 37.8),
 }
 
 # lower left corner of each transistor's active area
-MODE_DEVICES = {"byn": (38.0, 11.0), "byp": (38.0, 14.6), "swfb": (88.0, 20.0), "swlg": (151.0, 62.0)}
+MODE_DEVICES = {"byn": (38.0, 11.0), "byp": (38.0, 14.6), "swfb": (88.0, 20.0), "swlg": (151.0, 62.0),
+                "swl3": (226.0, 36.0)}
 
 # control wires entering the half from the strip, Metal2 at these x
-CONTROL_X = {"fs_b": 32.0, "fs": 34.0, "lg_b": 92.3, "lg": 148.3}
+CONTROL_X = {"fs_b": 32.0, "fs": 34.0, "lg_b": 92.3, "lg": 148.3, "lg_b3": 224.8}
 
 # a pull-down sits left of each ib wire, its en_b wire this far left of the ib wire
 PULL_DOWN_EN = 4.0
@@ -727,6 +730,7 @@ def draw_modes(draw, mims):
     draw_bypass(draw)
     draw_feedback_switch(draw, resistors)
     draw_low_gain_load(draw, mims, resistors)
+    draw_stage3_switch(draw, resistors)
     for name in ("ib1", "ib2", "ib3"):
         draw_pull_down(draw, BIAS_X[name])
 
@@ -858,6 +862,48 @@ def draw_low_gain_load(draw, mims, resistors):
     draw.rect("Metal1", x - 0.15, gy - 0.3, nmos["bar"][0] + 0.1, gy + 0.3)
 
 
+def draw_stage3_switch(draw, resistors):
+    """RL3LG and its pMOS right of Cb3's riser, from the d3 track to vdd."""
+    l3s, d3 = resistors["rl3lg"]
+    x0, y0 = MODE_DEVICES["swl3"]
+    pmos = switch(draw, "pmos", SWITCH_L3, x0, y0, "outer")
+    strips = pmos["strips"]
+
+    # d3 track on to RL3LG's upper terminal
+    draw.rect("Metal3", 213.0, 40.45, d3[2], 42.45)
+    draw.rect("Metal1", d3[0], d3[1], d3[2], 42.3)
+    draw.vias(d3[0], 40.6, d3[2], 42.3, "Metal1", "Metal3")
+
+    # l3s: lower terminal and the drain strips on a Metal2 bar
+    bar = (y0 + 0.15, y0 + 0.55)
+    draw.rect("Metal1", l3s[0], bar[0] - 0.15, l3s[2], l3s[3])
+    via1(draw, (l3s[0] + l3s[2]) / 2, sum(bar) / 2)
+    draw.rect("Metal2", l3s[0], bar[0], strips[-2] + PAD, bar[1])
+    for xs in strips[1::2]:
+        pad_via(draw, xs, sum(bar) / 2)
+
+    # sources and the well tie on a Metal1 bar above, down to the vdd rail on Metal4
+    wf = finger_geometry(SWITCH_L3)["wf"]
+    tap_x = strips[-1] + 0.9
+    draw.pcell("ntap1", {"w": "1u", "l": f"{wf:g}u"}, tap_x, y0)
+    draw.rect("NWell", x0 - 0.4, y0 - 0.4, tap_x + 1.4, pmos["top"] + 0.4)
+    top = pmos["top"]
+    for xs in strips[0::2]:
+        draw.rect("Metal1", xs - 0.08, top - 0.1, xs + 0.08, top + 0.8)
+    draw.rect("Metal1", strips[0] - 0.08, top + 0.3, tap_x + 0.8, top + 0.8)
+    draw.rect("Metal1", tap_x + 0.2, top - 0.5, tap_x + 0.8, top + 0.8)
+    supply = (tap_x + 0.3, tap_x + 1.1)
+    draw.vias(supply[0], top - 2.2, supply[1], top - 0.4, "Metal1", "Metal4")
+    draw.rect("Metal4", supply[0], 0.0, supply[1], top - 0.4)
+
+    # lg_b from the strip to the gate bar
+    x = CONTROL_X["lg_b3"]
+    gy = pmos["gate"][1]
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
+    via1(draw, x, gy)
+    draw.rect("Metal1", x - 0.15, gy - 0.3, pmos["bar"][0] + 0.1, gy + 0.3)
+
+
 def draw_pull_down(draw, ib_x):
     """nMOS from an ib wire to vss, gate on en_b, with its own substrate tie."""
     en_x = ib_x - PULL_DOWN_EN
@@ -970,7 +1016,7 @@ PIN_PTAP = (2.0, 5.6, 17.5)
 
 # control tracks on Metal1 in the upper band, and the x where each net drops to the halves
 TRACK_Y = {"en_b": 33.2, "en": 34.0, "lg": 34.8, "lg_b": 35.6, "fs": 36.4, "fs_b": 37.2}
-DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92.3], "lg": [148.3]}
+DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92.3, 224.8], "lg": [148.3]}
 
 # power-down devices: lower left corners of their active areas
 OFF_UNIT = {"w": "1u", "l": "0.13u", "ng": "1"}
