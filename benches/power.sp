@@ -1,4 +1,4 @@
-Touwave power bench: supply power after power-up from 0 V
+Touwave power bench: supply power after power-up from 0 V, in high and then low gain
 .include ../cells/touwave.spice
 .include ../cells/ind_q10.spice
 .include fixtures.spice
@@ -9,9 +9,15 @@ vsrc emf 0 dc 0
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
-xpins enable low_gain fast_settle vdd 0 tw_pins
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
+
+* mode pins through 1 kohm, enable on vdd so the IP starts with the ramp, and
+* low_gain rising after the high-gain reading
+renable vdd enable 1k
+rfast fast_settle 0 1k
+vlg lgdrive 0 pwl(0 0 3.05u 0 3.0501u {vdd})
+rlg lgdrive low_gain 1k
 
 * only what the figures need, to keep the extracted runs small
 .save i(vdd) v(vdd)
@@ -20,12 +26,17 @@ xload outp outn vlo 0 tw_mixer_load
 .control
 set num_threads=1
 
-* 3 us in at most 2 ns steps
-tran 2n 3u 0 2n
+* high gain up to 3 us, low gain after 3.05 us, in at most 2 ns steps
+tran 2n 3.5u 0 2n
 meas tran supply_a avg i(vdd) from=2.9u to=3u
 meas tran supply_v avg v(vdd) from=2.9u to=3u
 let power_mw = -supply_a*supply_v*1000
 let idd_ma = -supply_a*1000
 print power_mw idd_ma
+
+meas tran lg_supply_a avg i(vdd) from=3.4u to=3.5u
+meas tran lg_supply_v avg v(vdd) from=3.4u to=3.5u
+let lg_power_ratio = (lg_supply_a*lg_supply_v)/(supply_a*supply_v)
+print lg_power_ratio
 .endc
 .end
