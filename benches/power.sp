@@ -36,7 +36,12 @@ print power_mw idd_ma
 
 meas tran lg_supply_a avg i(vdd) from=3.4u to=3.5u
 meas tran lg_supply_v avg v(vdd) from=3.4u to=3.5u
-let lg_power_ratio = (lg_supply_a*lg_supply_v)/(supply_a*supply_v)
+let lg_power_mw = -lg_supply_a*lg_supply_v*1000
+print lg_power_mw
+
+* Neither low-gain branch carries DC, so the two powers differ only in the
+* solver's error. The ratio is rounded to 1e-4, what reltol resolves.
+let lg_power_ratio = floor(lg_power_mw/power_mw*1e4 + 0.5)/1e4
 print lg_power_ratio
 .endc
 .end

@@ -78,11 +78,16 @@ xcb3 ib3 vss cap_cmim w=30u l=30u
 * 0.14 V drop leaves M3 its headroom at 1.08 V
 xrl3 vdd d3 vss rppd w=2u l=0.8u
 xcout d3 out cap_cmim w=40u l=40u
-* low gain: RL3LG and the pMOS in parallel with RL3 take about 3.5 dB off
-* stage 3. The switch sits on vdd for full overdrive, and the smaller drop
+* low gain: RL3LG and the pMOS in parallel with RL3, with XST3 below, take
+* about 4 dB off stage 3. The switch sits on vdd for full overdrive, and the smaller drop
 * on RL3 only adds headroom.
-xrl3lg l3s d3 vss rppd w=2u l=0.6u
+xrl3lg l3s d3 vss rppd w=2u l=0.8u
 xswl3 l3s lg_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* XST3 and RST3 take part of MB3's current to vss in low gain, so M3 runs
+* lower. Without them the higher d3 raised M3's current through its output
+* conductance, and low gain drew 0.2 % more power than high gain.
+xst3 ib3 lg st3 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrst3 st3 vss vss rhigh w=0.5u l=3.5u
 
 
 * low gain: about 8 dB from a load branch on d1 and a second feedback path

@@ -670,6 +670,7 @@ BYPASS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
 SWITCH_LG = {"w": "20u", "l": "0.13u", "ng": "4"}
 SWITCH_FB = {"w": "25u", "l": "0.13u", "ng": "5"}
 SWITCH_L3 = {"w": "20u", "l": "0.13u", "ng": "4"}
+STEAL_L3 = {"w": "1u", "l": "0.13u", "ng": "1"}
 PULL_DOWN = {"w": "1u", "l": "0.13u", "ng": "1"}
 
 # kind, w, l, lower left corner of the body
@@ -677,15 +678,16 @@ MODE_RESISTORS = {
     "rfb": ("rppd", 4.0, 3.0, 87.7, 27.2),
     "rlg": ("rppd", 8.0, 0.6, 150.0, 70.2),
     "rhold": ("rhigh", 0.5, 10.0, 159.5, 59.3),
-    "rl3lg": ("rppd", 2.0, 0.6, 222.0, 37.8),
+    "rl3lg": ("rppd", 2.0, 0.8, 222.0, 37.8),
+    "rst3": ("rhigh", 0.5, 3.5, 236.5, 34.0),
 }
 
 # lower left corner of each transistor's active area
 MODE_DEVICES = {"byn": (38.0, 11.0), "byp": (38.0, 14.6), "swfb": (88.0, 20.0), "swlg": (151.0, 62.0),
-                "swl3": (226.0, 36.0)}
+                "swl3": (226.0, 36.0), "st3": (232.0, 38.0)}
 
 # control wires entering the half from the strip, Metal2 at these x
-CONTROL_X = {"fs_b": 32.0, "fs": 34.0, "lg_b": 92.3, "lg": 148.3, "lg_b3": 224.8}
+CONTROL_X = {"fs_b": 32.0, "fs": 34.0, "lg_b": 92.3, "lg": 148.3, "lg_b3": 224.8, "lg3": 234.5}
 
 # a pull-down sits left of each ib wire, its en_b wire this far left of the ib wire
 PULL_DOWN_EN = 4.0
@@ -731,6 +733,7 @@ def draw_modes(draw, mims):
     draw_feedback_switch(draw, resistors)
     draw_low_gain_load(draw, mims, resistors)
     draw_stage3_switch(draw, resistors)
+    draw_stage3_steal(draw, resistors)
     for name in ("ib1", "ib2", "ib3"):
         draw_pull_down(draw, BIAS_X[name])
 
@@ -904,6 +907,42 @@ def draw_stage3_switch(draw, resistors):
     draw.rect("Metal1", x - 0.15, gy - 0.3, pmos["bar"][0] + 0.1, gy + 0.3)
 
 
+def draw_stage3_steal(draw, resistors):
+    """XST3 and RST3 right of the stage-3 switch, from the ib3 track to the vss rail."""
+    bottom, top = resistors["rst3"]
+    x0, y0 = MODE_DEVICES["st3"]
+    nmos = switch(draw, "nmos", STEAL_L3, x0, y0, "outer")
+    ib3, node = nmos["strips"]
+
+    # ib3 track on to the drain
+    track = (43.05, 44.05)
+    draw.rect("Metal2", BIAS_X["ib3"], track[0], ib3 + 0.35, track[1])
+    draw.rect("Metal1", ib3 - 0.08, nmos["top"] - 0.1, ib3 + 0.08, sum(track) / 2 + 0.2)
+    pad_via(draw, ib3, sum(track) / 2)
+
+    # source over to RST3's upper terminal
+    turn = (nmos["top"] + 0.7, nmos["top"] + 1.0)
+    draw.rect("Metal1", node - 0.08, nmos["top"] - 0.1, node + 0.08, turn[1])
+    draw.rect("Metal1", node - 0.08, turn[0], top[2], turn[1])
+    draw.rect("Metal1", top[0], top[1], top[2], turn[1])
+
+    # lower terminal and a tie down to the vss rail on Metal3
+    strap = (bottom[0] - 0.25, bottom[2] + 0.25)
+    foot = (bottom[1] - 1.4, bottom[1] - 0.4)
+    draw.rect("Metal1", strap[0], foot[0], strap[1], bottom[3])
+    draw.vias(strap[0], foot[0], strap[1], foot[1], "Metal1", "Metal3")
+    draw.rect("Metal3", strap[0], 0.0, strap[1], foot[1])
+    draw.pcell("ptap1", {"w": "1u", "l": "1u"}, strap[1] + 0.4, foot[0])
+    draw.rect("Metal1", strap[1] - 0.1, foot[0] + 0.2, strap[1] + 1.2, foot[0] + 0.8)
+
+    # lg from the strip to the gate bar
+    x = CONTROL_X["lg3"]
+    gy = nmos["gate"][1]
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
+    via1(draw, x, gy)
+    draw.rect("Metal1", nmos["bar"][0], gy - 0.3, x + 0.15, gy + 0.3)
+
+
 def draw_pull_down(draw, ib_x):
     """nMOS from an ib wire to vss, gate on en_b, with its own substrate tie."""
     en_x = ib_x - PULL_DOWN_EN
@@ -1016,7 +1055,7 @@ PIN_PTAP = (2.0, 5.6, 17.5)
 
 # control tracks on Metal1 in the upper band, and the x where each net drops to the halves
 TRACK_Y = {"en_b": 33.2, "en": 34.0, "lg": 34.8, "lg_b": 35.6, "fs": 36.4, "fs_b": 37.2}
-DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92.3, 224.8], "lg": [148.3]}
+DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92.3, 224.8], "lg": [148.3, 234.5]}
 
 # power-down devices: lower left corners of their active areas
 OFF_UNIT = {"w": "1u", "l": "0.13u", "ng": "1"}
