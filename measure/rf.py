@@ -1,5 +1,5 @@
 """Small-signal and power figures: gain over the band, noise figure, S-parameters,
-mixed-mode S, stability, available power and compression."""
+mixed-mode S, stability, available power, compression and intercept."""
 
 import numpy as np
 
@@ -180,3 +180,23 @@ def compression_point(power_dbm, gain_db, drop_db=1.0):
     k = int(below[0])
     fraction = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
     return float(power[k - 1] + fraction * (power[k] - power[k - 1]))
+
+
+def iip3_dbm(tone_dbm, fundamentals, products):
+    """Input third-order intercept of a two-tone test at tone_dbm a tone.
+
+    fundamentals are the output amplitudes at f1 and f2 (f1 < f2), products
+    those at 2 f1 - f2 and 2 f2 - f1. Each side gives tone_dbm + 10 log10
+    |fundamental / product| with its own neighbour, and the two are averaged
+    in dB, so a gain slope across the tones cancels.
+    """
+    tone_dbm = float(finite_array(tone_dbm, "tone power"))
+    fundamentals = finite_vector(fundamentals, "fundamentals", complex)
+    products = finite_vector(products, "products", complex)
+    if fundamentals.size != 2 or products.size != 2:
+        raise MeasureError(f"{fundamentals.size} fundamentals and {products.size} products, "
+                           "expected 2 of each")
+    if np.any(fundamentals == 0) or np.any(products == 0):
+        raise MeasureError("a fundamental or a product is zero")
+    sides = tone_dbm + 10.0 * np.log10(np.abs(fundamentals / products))
+    return float(sides.mean())

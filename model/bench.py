@@ -1,5 +1,5 @@
 """The model benches: fit the corner's parameters from the core's runs, and
-(model) compare the model's 4 GHz gain with the transistors' transient gain."""
+(model) compare the model with transistor runs that the fit never saw."""
 
 import math
 import os
@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import decks  # noqa: E402
 import params  # noqa: E402
 from measure import (MeasureError, available_power_dbm, compression_point, emf_peak_from_dbm,  # noqa: E402
-                     emit, fundamental, noise_figure_db, read_wrdata)
+                     emit, fundamental, iip3_dbm, noise_figure_db, read_wrdata)
 from post_function import TONE_HZ, tone_gains  # noqa: E402
 
 TONE_DBM = -40
@@ -41,28 +41,66 @@ def spice(folder, name, text):
         raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
 
 
+def sweep_gains(path, freq, powers):
+    """Available power, matched amplitude and gain of each step of a stepped
+    compression sweep, and its step count."""
+    sweep = read_wrdata(path, ["time", "emf", "outd"])
+    measured, amplitudes, gains = [], [], []
+    for index in range(len(powers)):
+        start = index * decks.step_s(freq) + decks.settle_s(freq)
+        stop = (index + 1) * decks.step_s(freq)
+        emf = fundamental(sweep["time"], sweep["emf"], freq, start, stop)
+        out = fundamental(sweep["time"], sweep["outd"], freq, start, stop)
+        measured.append(available_power_dbm(abs(emf)))
+        amplitudes.append(abs(emf) / 2)
+        gains.append(20 * math.log10(abs(out / (emf / 2))))
+    return np.array(measured), np.array(amplitudes), np.array(gains), sweep["time"].size
+
+
+def two_tone_record(path, tones, window_s):
+    """Tone power, matched amplitudes, output tones and third-order products
+    (2 f1 - f2, 2 f2 - f1) of a two-tone run, and its step count. The source
+    is ideal, so its set power is used. Measured on the 10 ps steps it reads
+    about 0.05 dB low, which would bias the intercept by as much."""
+    data = read_wrdata(path, ["time", "emf", "outd"])
+    window = (decks.TWO_TONE_SETTLE_S, decks.TWO_TONE_SETTLE_S + window_s)
+    low, high = tones
+    emf = np.array([fundamental(data["time"], data["emf"], freq, *window) for freq in tones])
+    measured = available_power_dbm(abs(emf))
+    if np.any(abs(measured - decks.TWO_TONE_DBM) > 0.2):
+        raise BenchError(f"{path.name}: tones of {measured[0]:.2f} and {measured[1]:.2f} dBm, "
+                         f"set to {decks.TWO_TONE_DBM} dBm")
+    outputs = [fundamental(data["time"], data["outd"], freq, *window) for freq in tones]
+    products = [fundamental(data["time"], data["outd"], freq, *window)
+                for freq in (2 * low - high, 2 * high - low)]
+    amplitude = float(emf_peak_from_dbm(decks.TWO_TONE_DBM)) / 2
+    return {"tone_dbm": float(decks.TWO_TONE_DBM), "amplitudes": np.array([amplitude, amplitude]),
+            "outputs": outputs, "products": products, "steps": data["time"].size}
+
+
+def label(freq):
+    """3.5e9 -> 3g5"""
+    return f"{freq / 1e9:.1f}".replace(".", "g")
+
+
 def block_runs(folder, header, netlist):
-    """ac sweep, .noise and the compression sweep of the core at this corner."""
+    """ac sweep, .noise, the compression sweep and the two-tone runs that the fit uses."""
     spice(folder, "small_signal", decks.small_signal(header, netlist))
     spice(folder, "compression", decks.compression(header, netlist))
+    two_tones = []
+    for tones in decks.FIT_TONE_PAIRS_HZ:
+        name = f"fit_twotone_{label(sum(tones) / 2)}"
+        spice(folder, name, decks.two_tone(header, netlist, tones, decks.FIT_WINDOW_S, f"{name}.txt"))
+        two_tones.append(two_tone_record(folder / f"{name}.txt", tones, decks.FIT_WINDOW_S))
 
     ac = read_wrdata(folder / "model_ac.txt", ["frequency", "emf", "outd"])
     noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
-    sweep = read_wrdata(folder / "model_compression.txt", ["time", "emf", "outd"])
-
-    powers, amplitudes, gains = [], [], []
-    for index, power in enumerate(decks.COMPRESSION_DBM):
-        start = index * decks.STEP_S + decks.SETTLE_S
-        stop = (index + 1) * decks.STEP_S
-        emf = fundamental(sweep["time"], sweep["emf"], decks.COMPRESSION_HZ, start, stop)
-        out = fundamental(sweep["time"], sweep["outd"], decks.COMPRESSION_HZ, start, stop)
-        powers.append(available_power_dbm(abs(emf)))
-        amplitudes.append(abs(emf) / 2)
-        gains.append(20 * math.log10(abs(out / (emf / 2))))
     return {
         "ac": (ac["frequency"].real, ac["outd"] / (ac["emf"] / 2)),
         "noise": (noise["frequency"], noise["inoise_spectrum"]),
-        "compression": (np.array(powers), np.array(amplitudes), np.array(gains)),
+        "compression": sweep_gains(folder / "model_compression.txt", decks.COMPRESSION_HZ,
+                                   decks.COMPRESSION_DBM),
+        "two_tones": two_tones,
     }
 
 
@@ -71,12 +109,32 @@ def fit(runs):
     p, gain_residual = params.fit_gain(*runs["ac"])
     p["fs_hz"] = params.FS_HZ
     p["noise_v_rthz"] = params.fit_noise(*runs["noise"])
-    powers, amplitudes, gains = runs["compression"]
+    p["comp_hz"] = decks.COMPRESSION_HZ
+    figures = {"fit_residual_db": gain_residual}
+
+    # The transistors' IIP3 moves by up to 3 dB between 3.5 and 4.5 GHz,
+    # falling at ss_hot and rising at the other corners, which no single cubic
+    # term follows. The geometric mean of the two pairs' cubic terms puts the
+    # model's IIP3 near 4 GHz halfway between the transistors' at the two.
+    sizes = []
+    for tones, run in zip(decks.FIT_TONE_PAIRS_HZ, runs["two_tones"]):
+        sizes.append(params.fit_cubic(tones, run["amplitudes"], run["outputs"], run["products"], p))
+        centre = label(sum(tones) / 2)
+        figures[f"fit_iip3_transistor_{centre}_dbm"] = iip3_dbm(run["tone_dbm"], run["outputs"], run["products"])
+        figures[f"fit_twotone_{centre}_steps"] = run["steps"]
+    cubic_size = math.sqrt(sizes[0] * sizes[1])
+
+    powers, amplitudes, gains, steps = runs["compression"]
     icp_dbm = compression_point(powers, gains)
     icp_amplitude = float(emf_peak_from_dbm(icp_dbm)) / 2
-    p["comp_hz"] = decks.COMPRESSION_HZ
-    p["vsat_v"], p["rapp_p"], p["cubic_per_v2"] = params.fit_compression(amplitudes, gains, icp_amplitude)
-    return p, {"fit_residual_db": gain_residual, "icp_transistor_dbm": icp_dbm}
+    two_tone_amplitude = float(runs["two_tones"][0]["amplitudes"][0])
+    p["vsat_v"], p["rapp_p"], p["cubic_per_v2"] = params.fit_compression(
+        amplitudes, gains, icp_amplitude, cubic_size, two_tone_amplitude)
+    figures["fit_icp_transistor_dbm"] = icp_dbm
+    figures["fit_compression_steps"] = steps
+    figures["saturation_im3_db"] = params.saturation_im3_db(two_tone_amplitude, p["vsat_v"], p["rapp_p"],
+                                                            p["cubic_per_v2"])
+    return p, figures
 
 
 # the model in Icarus
@@ -106,9 +164,10 @@ def model_run(folder, parameter_file, samples, noise):
     return out
 
 
-def tone_gain(folder, parameter_file, freq, amplitude, settle=1024, measure=2048):
-    """Complex gain of the model at freq for a matched input amplitude. Both
-    lengths are multiples of 128 samples, whole periods of 3.5 and 4 GHz."""
+def tone_gain(folder, parameter_file, freq, amplitude, settle=1024, measure=2560):
+    """Complex gain of the model at freq for a matched input amplitude. 2560
+    samples hold whole periods of every multiple of 25 MHz, 3.1 to 4.8 GHz
+    among them."""
     n = np.arange(settle + measure)
     drive = amplitude * np.sin(2 * math.pi * freq * n / params.FS_HZ)
     out = model_run(folder, parameter_file, drive, noise=False)
@@ -116,24 +175,38 @@ def tone_gain(folder, parameter_file, freq, amplitude, settle=1024, measure=2048
     return (out[settle:] @ basis) / (drive[settle:] @ basis)
 
 
-def model_noise_density(folder, parameter_file, block=256, blocks=1024):
-    """One-sided output density of the model at 4 GHz with no input: Hann
-    windowed blocks, their 4 GHz bins averaged."""
+def model_two_tone(folder, parameter_file, tones, amplitude, settle=640, measure=6400):
+    """Output tones and third-order products of the model for two tones of a
+    matched amplitude each. 6400 samples hold whole periods of every multiple
+    of 10 MHz."""
+    n = np.arange(settle + measure)
+    drive = amplitude * sum(np.sin(2 * math.pi * freq * n / params.FS_HZ) for freq in tones)
+    out = model_run(folder, parameter_file, drive, noise=False)[settle:]
+    low, high = tones
+
+    def amplitude_at(freq):
+        return 2 * (out @ np.exp(-2j * math.pi * freq * n[settle:] / params.FS_HZ)) / measure
+
+    return ([amplitude_at(freq) for freq in tones],
+            [amplitude_at(freq) for freq in (2 * low - high, 2 * high - low)])
+
+
+def model_noise_density(folder, parameter_file, frequencies, block=640, blocks=512):
+    """One-sided output density of the model at each frequency with no input:
+    Hann windowed blocks overlapping by half, each frequency's bin averaged.
+    640 samples put every multiple of 100 MHz on a bin."""
     settle = block
-    out = model_run(folder, parameter_file, np.zeros(settle + block * blocks), noise=True)
+    out = model_run(folder, parameter_file, np.zeros(settle + block * blocks), noise=True)[settle:]
+    starts = np.arange(0, out.size - block + 1, block // 2)
+    records = np.stack([out[start:start + block] for start in starts])
     window = np.hanning(block)
     n = np.arange(block)
-    basis = window * np.exp(-2j * math.pi * TONE_HZ * n / params.FS_HZ)
-    records = out[settle:].reshape(blocks, block)
-    power = np.mean(abs(records @ basis) ** 2)
-    return 2 * power / (params.FS_HZ * (window @ window))
-
-
-def transistor_tone_gain(folder, header, netlist):
-    """The function stimulus: power-up, then the -40 dBm tone; 4 GHz gain
-    against half the EMF, measured as the function bench measures it."""
-    spice(folder, "function", decks.function(header, netlist))
-    return tone_gains(folder / "function.txt")[1]
+    densities = []
+    for freq in frequencies:
+        basis = window * np.exp(-2j * math.pi * freq * n / params.FS_HZ)
+        power = np.mean(abs(records @ basis) ** 2)
+        densities.append(2 * power / (params.FS_HZ * (window @ window)))
+    return densities
 
 
 def main():
@@ -148,41 +221,72 @@ def main():
 
     runs = block_runs(folder, header, netlist)
     kind = "extracted core" if decks.extracted(netlist) else "schematic core"
-    source = f"the {kind}'s ac, noise and compression runs"
+    source = f"the {kind}'s ac, noise, compression and two-tone runs"
     p, figures = fit(runs)
     parameter_file = folder / f"{corner}.txt"
     params.write(parameter_file, corner, p, source)
-    emit("fit_residual_db", figures["fit_residual_db"])
+    for name, value in figures.items():
+        emit(name, value)
 
     if mode == "params":
         params.write(ROOT / "build" / "model" / "params" / f"{corner}.txt", corner, p, source)
         return
 
+    # gain at 4 GHz after the function bench's power-up
     matched = float(emf_peak_from_dbm(TONE_DBM)) / 2
     model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, TONE_HZ, matched)))
-    transistor_gain = transistor_tone_gain(folder, header, netlist)
+    spice(folder, "function", decks.function(header, netlist))
+    transistor_gain = tone_gains(folder / "function.txt")[1]
+    emit("function_steps", read_wrdata(folder / "function.txt", ["time", "emf", "pkgd", "outd"])["time"].size)
     emit("model_gain_db", model_gain)
     emit("transistor_gain_db", transistor_gain)
     emit("gain_error_db", abs(model_gain - transistor_gain))
 
-    # noise at 4 GHz, both referred to the matched input
-    density = model_noise_density(folder, parameter_file) / 10 ** (model_gain / 10)
-    nf_model = params.noise_figure_db(density)
+    # NF at the band edges, both referred to the matched input
+    edges = params.BAND_HZ
+    densities = model_noise_density(folder, parameter_file, edges)
     freq, emf_density = runs["noise"]
-    nf_transistor = noise_figure_db(np.interp(TONE_HZ, freq, emf_density))
-    emit("nf_model_db", nf_model)
-    emit("nf_transistor_db", nf_transistor)
-    emit("nf_error_db", abs(nf_model - nf_transistor))
+    errors = []
+    for edge, density in zip(edges, densities):
+        gain = abs(tone_gain(folder, parameter_file, edge, matched)) ** 2
+        nf_model = params.noise_figure_db(density / gain)
+        at_edge = np.flatnonzero(abs(freq - edge) < 1e3)
+        if at_edge.size != 1:
+            raise BenchError(f"the .noise run holds no point at {edge / 1e9:g} GHz")
+        nf_transistor = noise_figure_db(emf_density[at_edge[0]])
+        errors.append(abs(nf_model - nf_transistor))
+        emit(f"nf_model_{label(edge)}_db", nf_model)
+        emit(f"nf_transistor_{label(edge)}_db", nf_transistor)
+        emit(f"nf_error_{label(edge)}_db", errors[-1])
+    emit("nf_error_db", max(errors))
 
-    # compression at the sweep's frequency, over the same available powers
-    powers = np.array(decks.COMPRESSION_DBM, dtype=float)
-    gains = [20 * math.log10(abs(tone_gain(folder, parameter_file, p["comp_hz"],
-                                           float(emf_peak_from_dbm(power)) / 2)))
-             for power in powers]
-    icp_model = compression_point(powers, np.array(gains))
+    # compression at 4 GHz, over the same available powers
+    spice(folder, "compare_compression", decks.compression(
+        header, netlist, decks.COMPARE_HZ, decks.COMPARE_DBM, "compare_compression.txt"))
+    powers, _, gains, steps = sweep_gains(folder / "compare_compression.txt", decks.COMPARE_HZ,
+                                          decks.COMPARE_DBM)
+    icp_transistor = compression_point(powers, gains)
+    model_gains = [20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ,
+                                                 float(emf_peak_from_dbm(power)) / 2)))
+                   for power in powers]
+    icp_model = compression_point(powers, np.array(model_gains))
+    emit("compression_steps", steps)
     emit("icp_model_dbm", icp_model)
-    emit("icp_transistor_dbm", figures["icp_transistor_dbm"])
-    emit("icp_error_db", abs(icp_model - figures["icp_transistor_dbm"]))
+    emit("icp_transistor_dbm", icp_transistor)
+    emit("icp_error_db", abs(icp_model - icp_transistor))
+
+    # IIP3 at 4 GHz
+    spice(folder, "twotone", decks.two_tone(header, netlist, decks.COMPARE_TONES_HZ, decks.COMPARE_WINDOW_S,
+                                            "twotone.txt"))
+    two_tone = two_tone_record(folder / "twotone.txt", decks.COMPARE_TONES_HZ, decks.COMPARE_WINDOW_S)
+    iip3_transistor = iip3_dbm(two_tone["tone_dbm"], two_tone["outputs"], two_tone["products"])
+    outputs, products = model_two_tone(folder, parameter_file, decks.COMPARE_TONES_HZ,
+                                       two_tone["amplitudes"][0])
+    iip3_model = iip3_dbm(two_tone["tone_dbm"], outputs, products)
+    emit("twotone_steps", two_tone["steps"])
+    emit("iip3_model_dbm", iip3_model)
+    emit("iip3_transistor_dbm", iip3_transistor)
+    emit("iip3_error_db", abs(iip3_model - iip3_transistor))
 
 
 if __name__ == "__main__":

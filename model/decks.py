@@ -8,13 +8,39 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import emf_peak_from_dbm  # noqa: E402
 
-# compression sweep: a tone away from the 4 GHz comparison point, its
-# amplitude stepped every 2 ns (seven whole periods, so every step starts in
-# phase), the last four periods of each step measured
+# compression sweeps: a tone stepped in amplitude every five periods, so every
+# step starts in phase, and measured over the last three (within 0.01 dB of
+# two-nanosecond steps at tt). The fit sweeps at 3.5 GHz to -8 dBm, 6 dB past
+# the compression point. The 4 GHz comparison brackets the compression point
+# of every corner with as few steps as it can.
 COMPRESSION_HZ = 3.5e9
-COMPRESSION_DBM = [-30, -20, -17, -14, -11, -8, -5]
-STEP_S = 2e-9
-SETTLE_S = 3 / COMPRESSION_HZ
+COMPARE_HZ = 4e9
+COMPRESSION_DBM = [-30, -20, -17, -14, -11, -8]
+COMPARE_DBM = [-30, -16, -13, -11]
+STEP_PERIODS = 5
+SETTLE_PERIODS = 2
+
+
+def step_s(freq):
+    return STEP_PERIODS / freq
+
+
+def settle_s(freq):
+    return SETTLE_PERIODS / freq
+
+
+# two tones 200 MHz apart, -30 dBm each. The fit takes one pair either side of
+# 4 GHz, 3.4 and 3.6 GHz (products at 3.2 and 3.8 GHz) and 4.4 and 4.6 GHz
+# (4.2 and 4.8 GHz), whole periods in 5 ns. The comparison takes 3.9 and
+# 4.1 GHz (3.7 and 4.3 GHz), whole periods in 10 ns. The same spacing keeps the
+# difference tone's share of the products alike in all three. Each window
+# follows 1 ns for the tanks (0.03 dB from a window 6 ns later).
+FIT_TONE_PAIRS_HZ = [(3.4e9, 3.6e9), (4.4e9, 4.6e9)]
+FIT_WINDOW_S = 5e-9
+COMPARE_TONES_HZ = (3.9e9, 4.1e9)
+COMPARE_WINDOW_S = 10e-9
+TWO_TONE_DBM = -30
+TWO_TONE_SETTLE_S = 1e-9
 
 TOP = """\
 vdd vdd 0 {vdd_source}
@@ -44,19 +70,21 @@ wrdata model_noise.txt inoise_spectrum onoise_spectrum
 .endc
 """
 
-# reltol=1e-3 halves the run against 1e-4 and moves no gain of the sweep by
-# more than 0.05 dB at tt
-COMPRESSION = """\
+# reltol=1e-3 halves a sweep against 1e-4 and moves none of its gains by more
+# than 0.05 dB at tt. The two tones take 5 ps steps. At 10 ps the step varies
+# and its error lands on the products, -60 dBc: the intercept at tt moved by
+# 1.3 dB between reltol=1e-3 and 1e-4, and at 5 ps by 0.002 dB.
+TRANSIENT = """\
 .save v(emf) v(outp) v(outn)
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop} 0 10p
+tran {step} {stop} 0 {step}
 let emf = v(emf)
 let outd = v(outp) - v(outn)
-wrdata model_compression.txt emf outd
+wrdata {data} emf outd
 .endc
 """
 
@@ -90,22 +118,35 @@ def small_signal(header, netlist):
             + SMALL_SIGNAL + ".end\n")
 
 
-def compression(header, netlist):
+def compression(header, netlist, freq=COMPRESSION_HZ, powers=COMPRESSION_DBM, data="model_compression.txt"):
     """Stepped tone from the operating point: series SIN sources, each adding
     the next step's amplitude at its start time."""
-    amplitudes = [float(emf_peak_from_dbm(power)) for power in COMPRESSION_DBM]
+    amplitudes = [float(emf_peak_from_dbm(power)) for power in powers]
     sources, node, last = [], "emf", 0.0
     for index, amplitude in enumerate(amplitudes):
         lower = "0" if index == len(amplitudes) - 1 else f"step{index}"
         name = "vsrc" if index == 0 else f"vstep{index}"
         sources.append(f"{name} {node} {lower} dc 0 sin(0 {amplitude - last:.6e} "
-                       f"{COMPRESSION_HZ:g} {index * STEP_S:g})")
+                       f"{freq:g} {index * step_s(freq):.10g})")
         node, last = lower, amplitude
-    stop = len(amplitudes) * STEP_S
-    return (head("Touwave model bench: stepped compression sweep", header, netlist)
+    stop = len(amplitudes) * step_s(freq)
+    return (head(f"Touwave model bench: stepped compression sweep at {freq / 1e9:g} GHz", header, netlist)
             + nodeset(netlist)
             + TOP.format(vdd_source="{vdd}", source="\n".join(sources))
-            + COMPRESSION.format(stop=f"{stop:g}") + ".end\n")
+            + TRANSIENT.format(step="10p", stop=f"{stop:.10g}", data=data) + ".end\n")
+
+
+def two_tone(header, netlist, tones, window, data):
+    """Two tones of TWO_TONE_DBM each from the operating point, in series."""
+    amplitude = float(emf_peak_from_dbm(TWO_TONE_DBM))
+    sources = [f"vsrc emf tone2 dc 0 sin(0 {amplitude:.6e} {tones[0]:g} 0)",
+               f"vtone2 tone2 0 dc 0 sin(0 {amplitude:.6e} {tones[1]:g} 0)"]
+    stop = TWO_TONE_SETTLE_S + window
+    title = f"Touwave model bench: two tones at {tones[0] / 1e9:g} and {tones[1] / 1e9:g} GHz"
+    return (head(title, header, netlist)
+            + nodeset(netlist)
+            + TOP.format(vdd_source="{vdd}", source="\n".join(sources))
+            + TRANSIENT.format(step="5p", stop=f"{stop:g}", data=data) + ".end\n")
 
 
 def function(header, netlist):

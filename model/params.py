@@ -1,5 +1,5 @@
-"""Touwave model parameters from one corner's ac sweep, .noise run and
-compression sweep, in the model's input quantity (the matched differential
+"""Touwave model parameters from one corner's ac sweep, .noise run, compression
+sweep and two-tone run, in the model's input quantity (the matched differential
 voltage, half the source EMF)."""
 
 import math
@@ -16,10 +16,16 @@ import measure  # noqa: E402
 FS_HZ = 64e9
 BAND_HZ = (3.1e9, 4.8e9)
 FIT_SPAN_HZ = (1e9, 10e9)
-# the transient comparison point; the fits never see it
+# the transient comparison point and the band edges, where the model's NF is
+# compared; the fits never see them
 COMPARE_HZ = 4e9
 COMPARE_GUARD_HZ = 50e6
+EDGE_GUARD_HZ = 10e6
 SOURCE_OHM = 100.0
+# Rapp orders the compression fit may choose, and how far below the cubic's
+# own the saturation's IM3 must stay at the two-tone level
+RAPP_ORDERS = np.arange(1.0, 12.01, 0.5)
+SATURATION_IM3_MAX_DB = -40.0
 
 NAMES = ["fs_hz", "gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz",
          "noise_v_rthz", "comp_hz", "vsat_v", "rapp_p", "cubic_per_v2"]
@@ -54,8 +60,12 @@ def highpass(freq, corner_hz, fs_hz=FS_HZ):
 def response(freq, p):
     """The model's discrete-time gain at freq for parameters p."""
     fs = p.get("fs_hz", FS_HZ)
-    return (p["gain"] * bandpass(freq, p["tank1_hz"], p["tank1_q"], fs)
-            * bandpass(freq, p["tank2_hz"], p["tank2_q"], fs) * highpass(freq, p["hp_hz"], fs))
+    return first_response(freq, p) * bandpass(freq, p["tank2_hz"], p["tank2_q"], fs) * highpass(freq, p["hp_hz"], fs)
+
+
+def first_response(freq, p):
+    """Gain from the model's input to its cubic term: the gain and the first tank."""
+    return p["gain"] * bandpass(freq, p["tank1_hz"], p["tank1_q"], p.get("fs_hz", FS_HZ))
 
 
 # gain
@@ -122,11 +132,12 @@ def _levenberg_marquardt(residual, x, iterations=300):
 # noise
 
 def fit_noise(freq, emf_density):
-    """Input-referred noise density in the model's input quantity: the band's
-    mean of .noise's EMF-referred density (V^2/Hz), over four."""
+    """Input-referred noise density in the model's input quantity: the mean of
+    .noise's EMF-referred density (V^2/Hz) inside the band, its edges left out
+    for the comparison, over four."""
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(emf_density, dtype=float)
-    in_band = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1])
+    in_band = (freq > BAND_HZ[0] + EDGE_GUARD_HZ) & (freq < BAND_HZ[1] - EDGE_GUARD_HZ)
     if in_band.sum() < 10 or not np.all(np.isfinite(density[in_band])) or np.any(density[in_band] <= 0):
         raise FitError(f"{in_band.sum()} usable noise points in the band")
     return math.sqrt(density[in_band].mean() / 4)
@@ -160,6 +171,52 @@ def describing_gain(amplitude, vsat, p, cubic):
     return 2 * (nonlinearity(drive, vsat, p, cubic) * np.sin(phase)).mean(axis=-1) / amplitude
 
 
+def two_tone_products(amplitude, vsat, p, cubic, grid=64):
+    """(fundamental, lower third-order product) of the nonlinearity driven by
+    two tones of the given amplitude each, from its values over a grid of both
+    tones' phases. Products above order grid - 1 would alias."""
+    phase = 2 * math.pi * np.arange(grid) / grid
+    first, second = np.meshgrid(phase, phase, indexing="ij")
+    out = nonlinearity(amplitude * (np.sin(first) + np.sin(second)), vsat, p, cubic)
+    fundamental = 2 * np.mean(out * np.exp(-1j * first))
+    product = 2 * np.mean(out * np.exp(-1j * (2 * first - second)))
+    return abs(fundamental), abs(product)
+
+
+def saturation_im3_db(amplitude, vsat, p, cubic):
+    """The saturation curve's own lower product at a two-tone amplitude, in dB
+    against the cubic term's, (3/4) |cubic| A^3."""
+    _, product = two_tone_products(amplitude, vsat, p, 0.0)
+    return 20 * math.log10(max(product, 1e-300) / (0.75 * abs(cubic) * amplitude ** 3))
+
+
+def fit_cubic(tones_hz, amplitudes, outputs, products, p):
+    """Size of the cubic coefficient (1/V^2, referred to the input at comp_hz)
+    that gives the model the two-tone run's third-order products, the
+    geometric mean of both sides. The cubic term sits behind the gain G and the
+    first tank and ahead of the rest, K, so either side's product against its
+    tone is (3/4) c A1 A2 |G1 G2| |K(product)| / |K(tone)|, with c referred
+    through |G(comp_hz)|^2. The sign is left to the compression fit, because the
+    products' phase carries the transistors' memory."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    outputs = np.asarray(outputs, dtype=complex)
+    products = np.asarray(products, dtype=complex)
+    if (amplitudes.size != 2 or outputs.size != 2 or products.size != 2
+            or not np.all(np.isfinite(outputs)) or not np.all(np.isfinite(products))
+            or np.any(amplitudes <= 0) or np.any(outputs == 0) or np.any(products == 0)):
+        raise FitError("the two-tone run gives no usable tones and products")
+    low, high = tones_hz
+    ratio = math.sqrt(abs(products[0] / outputs[0]) * abs(products[1] / outputs[1]))
+
+    def rest(freq):
+        return abs(response(freq, p) / first_response(freq, p))
+
+    spread = math.sqrt(rest(2 * low - high) * rest(2 * high - low) / (rest(low) * rest(high)))
+    first = abs(first_response(np.array([low, high]), p)).prod()
+    comp = abs(first_response(p["comp_hz"], p))
+    return float(4 / 3 * ratio * comp ** 2 / (first * spread * amplitudes.prod()))
+
+
 def _saturation_for(icp_amplitude, p, cubic):
     """vsat that puts the 1 dB point on icp_amplitude."""
     target = 10 ** (-1 / 20)
@@ -173,27 +230,30 @@ def _saturation_for(icp_amplitude, p, cubic):
     return math.sqrt(low * high)
 
 
-def fit_compression(amplitude, gain_db, icp_amplitude):
-    """vsat, p and the cubic coefficient (1/V^2) from a sweep of matched input
-    amplitudes and gains. The 1 dB point is held on the sweep's own, and p (1
-    to 8 in steps of 0.5) and the cubic term are chosen to follow the other
-    points best. The cubic term's range is twice what the largest change of
-    gain below 0.5 dB would need on its own."""
+def fit_compression(amplitude, gain_db, icp_amplitude, cubic_size, two_tone_amplitude):
+    """vsat, p and the signed cubic coefficient from a sweep of matched input
+    amplitudes and gains, with the cubic's size already set by the two-tone run.
+    The 1 dB point is held on the sweep's own. Of the Rapp orders whose own IM3
+    stays SATURATION_IM3_MAX_DB below the cubic's at the two-tone amplitude,
+    the order and the sign that follow the other points best are chosen."""
     amplitude = np.asarray(amplitude, dtype=float)
     drop = np.asarray(gain_db, dtype=float) - gain_db[0]
-    small = np.flatnonzero((abs(drop) < 0.5) & (np.arange(drop.size) > 0))
-    top = 0.0
-    if small.size:
-        k = small[np.argmax(abs(drop[small]))]
-        top = 4 / 3 * abs(10 ** (drop[k] / 20) - 1) / amplitude[k] ** 2
     best = None
-    for p in np.arange(1.0, 8.01, 0.5):
-        for cubic in np.linspace(-2 * top, 2 * top, 41):
+    for sign in (1.0, -1.0):
+        cubic = sign * cubic_size
+        for p in RAPP_ORDERS:
             vsat = _saturation_for(icp_amplitude, p, cubic)
+            at_icp = 20 * math.log10(describing_gain(icp_amplitude, vsat, p, cubic)[0])
+            if abs(at_icp + 1) > 0.01:
+                continue
+            if saturation_im3_db(two_tone_amplitude, vsat, p, cubic) > SATURATION_IM3_MAX_DB:
+                continue
             error = 20 * np.log10(describing_gain(amplitude, vsat, p, cubic)) - drop
             cost = float(error @ error)
             if best is None or cost < best[0]:
                 best = (cost, vsat, float(p), float(cubic))
+    if best is None:
+        raise FitError("no Rapp order holds the 1 dB point with a negligible IM3 of its own")
     return best[1], best[2], best[3]
 
 

@@ -1,7 +1,7 @@
 """Input compression point and two-tone IIP3 of the model across the band at
-every corner, from the committed parameter files, into doc/records/model_sweep.md."""
+every corner, from the committed parameter files, with spot checks on the
+transistors, into doc/records/model_sweep.md."""
 
-import csv
 import datetime
 import math
 import subprocess
@@ -64,39 +64,41 @@ def iip3_dbm(parameter_file, freq):
     return TWO_TONE_DBM + 10 * math.log10(fundamental / product)
 
 
-def last_p1db():
-    """The transistors' IP1dB at tt from the last whole signoff run, and the
-    time its values were written."""
-    values = ROOT / "build" / "signoff" / "touwave" / "spec" / "values.csv"
-    if values.exists():
-        with open(values) as handle:
-            for row in csv.DictReader(handle):
-                if row["row"] == "ip1db_dbm" and row["where"] == "tt":
-                    written = datetime.datetime.fromtimestamp(values.stat().st_mtime)
-                    return float(row["value"]), written.strftime("%Y-%m-%d %H:%M")
-    raise SystemExit(f"no ip1db_dbm at tt in {values.relative_to(ROOT)}: "
-                     "run signoff run signoff/touwave.toml first")
+def start_transistor_runs():
+    """The twotone bench at every corner (tones at 4.00 and 4.02 GHz, -30 dBm
+    each) and the p1db bench at tt, both on the extracted core, one ngspice
+    run each at a time. They run beside the model's sweep."""
+    runs = []
+    for bench, corner in [("twotone", None), ("p1db", "tt")]:
+        command = ["signoff", "sim", "signoff/touwave.toml", bench]
+        command += ["-j", "1"] if corner is None else ["--corner", corner]
+        log = FOLDER / f"{bench}.log"
+        with open(log, "w") as handle:
+            runs.append((command, log, subprocess.Popen(command, cwd=ROOT, stdout=handle,
+                                                        stderr=subprocess.STDOUT)))
+    return runs
 
 
-def transistor_iip3():
-    """A fresh two-tone run on the extracted core at tt (tones at 4.00 and
-    4.02 GHz, -30 dBm each): its IIP3 and gain."""
-    command = ["signoff", "sim", "signoff/touwave.toml", "twotone", "--corner", "tt"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    log = ROOT / "build" / "signoff" / "touwave.sim.twotone" / "spec" / "twotone" / "tt" / "post.log"
+def transistor_figures(runs):
+    """IIP3 of the twotone bench at every corner and the p1db bench's IP1dB at tt."""
+    for command, log, process in runs:
+        if process.wait() != 0:
+            raise SystemExit(f"{' '.join(command)} failed, see {log.relative_to(ROOT)}")
+    figures = {}
+    spec = ROOT / "build" / "signoff"
     try:
-        figures = read_figures(log)
-    except MeasureError as error:
-        raise SystemExit(str(error)) from None
-    if "iip3_dbm" not in figures:
-        raise SystemExit(f"no iip3_dbm in {log.relative_to(ROOT)}")
-    return figures["iip3_dbm"], " ".join(command)
+        for corner in CORNERS:
+            figures[corner] = read_figures(spec / "touwave.sim.twotone" / "spec" / "twotone" / corner
+                                           / "post.log")["iip3_dbm"]
+        p1db = read_figures(spec / "touwave.sim.p1db" / "spec" / "p1db" / "tt" / "post.log")["ip1db_dbm"]
+    except (MeasureError, KeyError) as error:
+        raise SystemExit(f"a transistor figure is missing: {error}") from None
+    return figures, p1db
 
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
+    runs = start_transistor_runs()
     rows = []
     for corner in CORNERS:
         parameter_file = ROOT / "model" / "params" / f"{corner}.txt"
@@ -107,9 +109,8 @@ def main():
             print(f"{corner} {freq / 1e9:.1f} GHz: gain {gain:.2f} dB, ICP {icp:.2f} dBm, "
                   f"IIP3 {rows[-1][4]:.2f} dBm", flush=True)
 
-    transistor, date = last_p1db()
-    iip3, command = transistor_iip3()
-    model_4g = next(row for row in rows if row[0] == "tt" and abs(row[1] - 4e9) < 1)
+    iip3, p1db = transistor_figures(runs)
+    at_4g = {row[0]: row for row in rows if abs(row[1] - 4e9) < 1}
     lines = [
         "# Model compression and IIP3 across the band",
         "",
@@ -127,18 +128,25 @@ def main():
               for corner, freq, gain, icp, iip3 in rows]
     lines += [
         "",
-        "## Spot check against the transistors",
+        "## Spot checks against the transistors",
         "",
-        f"At tt and 4 GHz the model's ICP is {model_4g[3]:.2f} dBm. The p1db bench on the extracted",
-        f"core gave {transistor:.2f} dBm in the last whole `signoff run signoff/touwave.toml`",
-        f"({date}), a difference of {abs(model_4g[3] - transistor):.2f} dB.",
+        "The transistor figures come from runs on the extracted core started by this target:",
+        "`signoff sim signoff/touwave.toml twotone` at every corner (tones at 4.00 and",
+        "4.02 GHz, -30 dBm each, IIP3 from the lower product) and `signoff sim",
+        "signoff/touwave.toml p1db --corner tt`. The model's cubic term is fitted to two",
+        "two-tone runs, at 3.4 and 3.6 GHz and at 4.4 and 4.6 GHz, 200 MHz apart, so these",
+        "tones and their 20 MHz difference are new to it. The model leaves out the products",
+        "that the difference tone makes through the bias networks.",
         "",
-        f"The model's IIP3 there is {model_4g[4]:.2f} dBm. A two-tone run on the extracted core",
-        f"(`{command}`, run by this target, tones at 4.00 and 4.02 GHz, -30 dBm each) gave",
-        f"{iip3:.2f} dBm, {model_4g[4] - iip3:+.2f} dB from the model. The model's cubic term is",
-        "fitted to the single-tone compression sweep only, so its IIP3 is an estimate; a",
-        "memoryless model also leaves out the products that the 20 MHz difference tone",
-        "makes through the bias networks.",
+        "| Corner | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Difference (dB) |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {corner} | {at_4g[corner][4]:.2f} | {iip3[corner]:.2f} | "
+              f"{at_4g[corner][4] - iip3[corner]:+.2f} |" for corner in CORNERS]
+    lines += [
+        "",
+        f"At tt and 4 GHz the model's ICP is {at_4g['tt'][3]:.2f} dBm and the p1db bench's",
+        f"{p1db:.2f} dBm, a difference of {at_4g['tt'][3] - p1db:+.2f} dB.",
     ]
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"wrote {OUTPUT.relative_to(ROOT)}")

@@ -1,8 +1,9 @@
 // Real-number model of the Touwave LNA for receiver simulations. Each rising
 // clock edge takes one input sample, adds the input-referred noise and filters
-// it through the gain, both tanks and the coupling high-pass, each a bilinear
-// section prewarped at its own frequency. A cubic term and a Rapp curve then
-// shape the output, and every value comes from a parameter file read at time zero.
+// it through the gain and the first tank, a cubic term, then the second tank
+// and the coupling high-pass, each filter a bilinear section prewarped at its
+// own frequency. A Rapp curve limits the output, and every value comes from a
+// parameter file read at time zero.
 module touwave #(
   parameter     PARAMS = "model/params/tt.txt",
   parameter int SEED   = 1,
@@ -123,7 +124,7 @@ module touwave #(
 
   real fs_hz, gain, tank1_hz, tank1_q, tank2_hz, tank2_q, hp_hz;
   real noise_v_rthz, comp_hz, vsat_v, rapp_p, cubic_per_v2;
-  real sigma, vo, cubic, cubic_peak, comp_gain;
+  real sigma, vo, cubic, cubic_peak, comp_gain, first_gain;
   bit  loaded = 0;
 
   // biquad sections, transposed direct form II
@@ -223,12 +224,13 @@ module touwave #(
     set_high_pass(2, hp_hz);
 
     // vsat_v and cubic_per_v2 are referred to the input at comp_hz, so the
-    // gain there takes them to the output
-    comp_gain = abs_real(gain);
-    for (int i = 0; i < SECTIONS; i++)
+    // gain up to each one's place takes it there
+    first_gain = abs_real(gain) * section_magnitude(0, 2.0 * PI * comp_hz / fs_hz);
+    comp_gain = first_gain;
+    for (int i = 1; i < SECTIONS; i++)
       comp_gain *= section_magnitude(i, 2.0 * PI * comp_hz / fs_hz);
     vo = vsat_v * comp_gain;
-    cubic = cubic_per_v2 / (comp_gain * comp_gain);
+    cubic = cubic_per_v2 / (first_gain * first_gain);
     cubic_peak = cubic < 0.0 ? 1.0 / $sqrt(-3.0 * cubic) : 0.0;
     sigma = noise_v_rthz * $sqrt(fs_hz / 2.0);
 
@@ -248,7 +250,7 @@ module touwave #(
   // The output is written nonblocking so that blocks sampling vout on the
   // same edge see the previous sample and never race with this one.
   always @(posedge clk) begin
-    real u, v, w, y;
+    real u, a, b, v, y;
 
     if (!loaded) $fatal(1, "touwave: clock edge before the parameters were read");
     if (edges == 0) first_edge = $realtime;
@@ -260,13 +262,17 @@ module touwave #(
     u = vin;
     if (NOISE) u += sigma * normal();
 
-    v = gain * section(2, section(1, section(0, u)));
+    // The cubic term sits after the first tank, so that its intercept follows
+    // the tank across the band as the transistors' does.
+    a = gain * section(0, u);
 
     // a compressive cubic term is held at its peak, so the curve never folds back
-    if (cubic < 0.0 && v > cubic_peak) v = cubic_peak;
-    if (cubic < 0.0 && v < -cubic_peak) v = -cubic_peak;
-    w = v * (1.0 + cubic * v * v);
-    y = w / $pow(1.0 + $pow((w / vo) * (w / vo), rapp_p), 1.0 / (2.0 * rapp_p));
+    if (cubic < 0.0 && a > cubic_peak) a = cubic_peak;
+    if (cubic < 0.0 && a < -cubic_peak) a = -cubic_peak;
+    b = a * (1.0 + cubic * a * a);
+
+    v = section(2, section(1, b));
+    y = v / $pow(1.0 + $pow((v / vo) * (v / vo), rapp_p), 1.0 / (2.0 * rapp_p));
 
     if (!finite(y)) $fatal(1, "touwave: output %g at %t", y, $realtime);
     vout <= y;

@@ -11,7 +11,7 @@ import pytest
 
 from measure import (BOLTZMANN, MeasureError, NotSettledError, available_power_dbm,
                      band_stats, compression_point, differential_impedance, emf_peak_from_dbm,
-                     emit, fundamental, least_mu, mixed_mode, noise_figure_db, read_figures,
+                     emit, fundamental, iip3_dbm, least_mu, mixed_mode, noise_figure_db, read_figures,
                      read_wrdata, s11_db, settling_time, stability_mu, worst, z_to_s)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -348,6 +348,37 @@ def test_compression_point_refusals():
         compression_point([-30, -20], [15, 13])
     with pytest.raises(MeasureError, match="never falls 1 dB"):
         compression_point([-30, -25, -20], [15, 14.8, 14.5])
+
+
+def test_iip3_of_a_cubic_from_its_two_tone_record():
+    # y = x - 0.1 x^3 with two 0.1 V tones: intercept at 4 / (3 * 0.1) V^2,
+    # in dB of V^2 here, read through fundamental() as the benches read it
+    f1, f2 = 3.8e9, 4.2e9
+    t = np.linspace(0, 5e-9, 20001)
+    x = 0.1 * (np.sin(2 * np.pi * f1 * t) + np.sin(2 * np.pi * f2 * t))
+    y = x - 0.1 * x ** 3
+    tones = [fundamental(t, y, f, 0, 5e-9) for f in (f1, f2)]
+    products = [fundamental(t, y, f, 0, 5e-9) for f in (2 * f1 - f2, 2 * f2 - f1)]
+    # the tones' own compression, 1 - 9/4 * 0.1 * 0.01, lowers it by 0.01 dB
+    expected = 10 * math.log10(4 / 0.3) + 10 * math.log10(1 - 0.00225)
+    assert iip3_dbm(20 * math.log10(0.1), tones, products) == pytest.approx(expected, abs=2e-3)
+
+
+def test_iip3_averages_the_two_sides_in_db():
+    # lower product 60 dB and upper 80 dB below its tone: 0 and +10 dBm
+    assert iip3_dbm(-30, [2.0, 1.0j], [2e-3, -1e-4]) == pytest.approx(5.0, abs=1e-9)
+    assert iip3_dbm(-30, [1.0, 1.0], [1e-2, 1e-2]) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_iip3_refusals():
+    with pytest.raises(MeasureError, match="expected 2 of each"):
+        iip3_dbm(-30, [1.0, 1.0, 1.0], [1e-2, 1e-2])
+    with pytest.raises(MeasureError, match="is zero"):
+        iip3_dbm(-30, [1.0, 1.0], [1e-2, 0.0])
+    with pytest.raises(MeasureError, match="not finite"):
+        iip3_dbm(-30, [1.0, np.nan], [1e-2, 1e-2])
+    with pytest.raises(MeasureError, match="no data"):
+        iip3_dbm(-30, [], [])
 
 
 # ---------------------------------------------------------------- settling

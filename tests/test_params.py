@@ -1,6 +1,7 @@
 """Known answers for the model's parameter generator and the model bench's decks."""
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench  # noqa: E402
 import decks  # noqa: E402
 import params  # noqa: E402
 from measure import BOLTZMANN, T0, emf_peak_from_dbm, noise_figure_db  # noqa: E402
@@ -81,22 +83,108 @@ def test_compressive_cubic_never_folds_back():
     assert np.all(np.diff(out) >= -1e-12)
 
 
-def test_compression_fit_holds_the_one_db_point_and_follows_the_sweep():
-    amplitude = emf_peak_from_dbm(np.array(decks.COMPRESSION_DBM, dtype=float)) / 2
-    truth = 20 * np.log10(params.describing_gain(amplitude, 0.07, 3.0, 15.0))
-    low, high = 0.01, 0.2
-    for _ in range(50):
+def test_noise_fit_leaves_the_band_edges_to_the_comparison():
+    freq = np.linspace(3.1e9, 4.8e9, 35)
+    emf_density = np.full(freq.size, 4e-18)
+    emf_density[[0, -1]] = 4e-16
+    assert params.fit_noise(freq, emf_density) == pytest.approx(1e-9)
+
+
+def test_two_tone_products_of_a_cubic():
+    # y = x + 2 x^3, 0.05 V a tone: product 3/4 * 2 * A^3, tones 1 + 9/4 * 2 * A^2
+    fundamental, product = params.two_tone_products(0.05, 1e3, 8.0, 2.0)
+    assert product == pytest.approx(0.75 * 2 * 0.05 ** 3, rel=1e-6)
+    assert fundamental == pytest.approx(0.05 * (1 + 2.25 * 2 * 0.05 ** 2), rel=1e-6)
+
+
+def test_saturation_im3_against_the_cubic():
+    # Rapp p = 1 is w / sqrt(1 + w^2), whose own cubic term is -1/2
+    assert params.saturation_im3_db(1e-3, 1.0, 1.0, 0.5) == pytest.approx(0.0, abs=0.01)
+    assert params.saturation_im3_db(1e-3, 1.0, 1.0, 0.25) == pytest.approx(6.02, abs=0.01)
+    # a high order leaves nothing at small signal
+    assert params.saturation_im3_db(14e-3, 0.07, 8.0, 27.0) < -100
+
+
+def model_two_tone(p, tones, amplitude, cubic):
+    """Tones and products of the model's cubic term as phasors: behind the gain
+    and the first tank, ahead of the second tank and the high-pass."""
+    first = params.first_response(np.array(tones), p) * amplitude
+    c = cubic / abs(params.first_response(p["comp_hz"], p)) ** 2
+    low, high = tones
+    products = np.array([0.75 * c * first[0] ** 2 * np.conj(first[1]),
+                         0.75 * c * first[1] ** 2 * np.conj(first[0])])
+    rest = params.response(np.array([low, high, 2 * low - high, 2 * high - low]), p) / \
+        params.first_response(np.array([low, high, 2 * low - high, 2 * high - low]), p)
+    return list(first * rest[:2]), list(products * rest[2:])
+
+
+@pytest.mark.parametrize("cubic", [15.0, -15.0])
+def test_cubic_fit_recovers_its_size_through_the_gains(cubic):
+    tones = (3.4e9, 3.6e9)
+    outputs, products = model_two_tone(KNOWN, tones, 14e-3, cubic)
+    size = params.fit_cubic(tones, [14e-3, 14e-3], outputs, products, KNOWN)
+    assert size == pytest.approx(abs(cubic), rel=1e-9)
+    # the same products against tones twice as large give a cubic four times smaller
+    size = params.fit_cubic(tones, [28e-3, 28e-3], outputs, products, KNOWN)
+    assert size == pytest.approx(abs(cubic) / 4, rel=1e-9)
+
+
+def test_cubic_fit_recovers_the_compiled_models_cubic(tmp_path):
+    # the model itself in Icarus, its saturation far away, two tones at -30 dBm
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH; this test needs iverilog and vvp")
+    known = dict(KNOWN, vsat_v=10.0, rapp_p=8.0, cubic_per_v2=-15.0)
+    path = tmp_path / "known.txt"
+    params.write(path, "known", known, "a test")
+    amplitude = float(emf_peak_from_dbm(decks.TWO_TONE_DBM)) / 2
+    outputs, products = bench.model_two_tone(tmp_path, path, decks.COMPARE_TONES_HZ, amplitude)
+    size = params.fit_cubic(decks.COMPARE_TONES_HZ, [amplitude, amplitude], outputs, products, known)
+    assert size == pytest.approx(15.0, rel=0.01)
+
+
+def test_cubic_fit_refuses_missing_products():
+    tones = (3.4e9, 3.6e9)
+    outputs, products = model_two_tone(KNOWN, tones, 14e-3, 15.0)
+    with pytest.raises(params.FitError):
+        params.fit_cubic(tones, [14e-3, 14e-3], outputs, [products[0], 0.0], KNOWN)
+    with pytest.raises(params.FitError):
+        params.fit_cubic(tones, [14e-3, 14e-3], outputs, products[:1], KNOWN)
+    with pytest.raises(params.FitError):
+        params.fit_cubic(tones, [14e-3, 14e-3], [np.nan, outputs[1]], products, KNOWN)
+
+
+def one_db_amplitude(vsat, p, cubic):
+    low, high = 0.01, 0.5
+    for _ in range(60):
         middle = (low + high) / 2
-        if params.describing_gain(middle, 0.07, 3.0, 15.0)[0] > 10 ** (-1 / 20):
+        if params.describing_gain(middle, vsat, p, cubic)[0] > 10 ** (-1 / 20):
             low = middle
         else:
             high = middle
-    icp_amplitude = middle
-    vsat, p, cubic = params.fit_compression(amplitude, truth, icp_amplitude)
-    drop = 20 * math.log10(params.describing_gain(icp_amplitude, vsat, p, cubic)[0])
+    return middle
+
+
+@pytest.mark.parametrize("cubic", [20.0, -8.0])
+def test_compression_fit_takes_the_sign_and_holds_the_one_db_point(cubic):
+    amplitude = emf_peak_from_dbm(np.array(decks.COMPRESSION_DBM, dtype=float)) / 2
+    truth = 20 * np.log10(params.describing_gain(amplitude, 0.09, 6.0, cubic))
+    icp_amplitude = one_db_amplitude(0.09, 6.0, cubic)
+    vsat, p, fitted_cubic = params.fit_compression(amplitude, truth, icp_amplitude, abs(cubic), 14e-3)
+    assert fitted_cubic == pytest.approx(cubic)
+    assert p == pytest.approx(6.0, abs=0.5)
+    drop = 20 * math.log10(params.describing_gain(icp_amplitude, vsat, p, fitted_cubic)[0])
     assert drop == pytest.approx(-1.0, abs=0.01)
-    fitted = 20 * np.log10(params.describing_gain(amplitude, vsat, p, cubic))
+    fitted = 20 * np.log10(params.describing_gain(amplitude, vsat, p, fitted_cubic))
     assert np.max(abs(fitted - truth)) < 0.1
+    assert params.saturation_im3_db(14e-3, vsat, p, fitted_cubic) <= params.SATURATION_IM3_MAX_DB
+
+
+def test_compression_fit_refuses_a_cubic_that_alone_compresses_past_the_point():
+    # -200 / V^2 alone is 1 dB down near 43 mV, below the asked 60 mV
+    amplitude = emf_peak_from_dbm(np.array(decks.COMPRESSION_DBM, dtype=float)) / 2
+    gains = np.linspace(0, -6, amplitude.size)
+    with pytest.raises(params.FitError):
+        params.fit_compression(amplitude, gains, 0.06, 200.0, 50e-3)
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -141,5 +229,20 @@ def test_compression_steps_start_in_phase_and_add_up():
         amplitude, freq, delay = (float(words[6]), float(words[7]), float(words[8].rstrip(")")))
         total += amplitude
         assert total == pytest.approx(emf_peak_from_dbm(decks.COMPRESSION_DBM[index]), rel=1e-6)
-        assert (freq * delay) == pytest.approx(round(freq * delay), abs=1e-9)
+        assert (freq * delay) == pytest.approx(round(freq * delay), abs=1e-6)
     assert sources[-1][2] == "0"
+
+
+def test_two_tone_deck_sets_both_tones():
+    deck = decks.two_tone("header.spice", CASES / "core_extracted.spice", decks.COMPARE_TONES_HZ,
+                          decks.COMPARE_WINDOW_S, "t.txt")
+    sources = [line.split() for line in deck.splitlines() if line.startswith(("vsrc ", "vtone2 "))]
+    assert [float(words[7]) for words in sources] == list(decks.COMPARE_TONES_HZ)
+    for words in sources:
+        assert float(words[6]) == pytest.approx(emf_peak_from_dbm(decks.TWO_TONE_DBM), rel=1e-6)
+    assert sources[0][1:3] == ["emf", "tone2"] and sources[1][1:3] == ["tone2", "0"]
+    # each window holds whole periods of both tones and both products
+    pairs = [(tones, decks.FIT_WINDOW_S) for tones in decks.FIT_TONE_PAIRS_HZ]
+    for (low, high), window in pairs + [(decks.COMPARE_TONES_HZ, decks.COMPARE_WINDOW_S)]:
+        for freq in (low, high, 2 * low - high, 2 * high - low):
+            assert freq * window == pytest.approx(round(freq * window), abs=1e-6)
