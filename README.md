@@ -39,7 +39,8 @@ Where the schematic differs by more than 0.2 dB its figure follows in
 parentheses; it comes from `make results` of the same day
 (`doc/records/results.md`, `signoff sim ... --schematic` of the same benches).
 The model rows compare the real-number model with the extracted core at each
-corner; the datasheet gives the same table.
+corner, from `signoff sim signoff/touwave.toml model` of the same day after the
+model's fit changed; the datasheet gives the same table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -56,9 +57,10 @@ corner; the datasheet gives the same table.
 | Start-up settling, 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
 | Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
 | Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
-| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.017 | 0.020 | 0.023 | 0.011 | model and extracted |
-| Model NF at 4 GHz against the transistors (dB) | 0.5 max | 0.033 | 0.041 | 0.041 | 0.028 | model and extracted |
-| Model ICP at 3.5 GHz against the transistors (dB) | 1 max | 0.047 | 0.33 | 0.26 | 0.070 | model and extracted |
+| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.019 | 0.022 | 0.022 | 0.012 | model and extracted |
+| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.106 | 0.117 | 0.130 | 0.101 | model and extracted |
+| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.17 | 0.002 | 0.038 | 0.040 | model and extracted |
+| Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.66 | 0.27 | 0.33 | 0.72 | model and extracted |
 
 Gain and ripple are the worse of two definitions: against the pkg voltage and
 against half the source EMF, so a poor match cannot hide its loss. The least
@@ -66,8 +68,8 @@ mu sits at 10 MHz, where the coupling capacitors leave the two-port nearly
 lossless, and the margin there is thin. Start-up settling is measured against
 the started operating point of the same corner, so a reference that never
 starts fails the row. The last start-up row is the project's own: 30 mismatch
-samples at ss_cold, the slowest start-up corner. So are the model's NF and
-compression rows.
+samples at ss_cold, the slowest start-up corner. So are the model's NF,
+compression and IIP3 rows.
 
 The noise figure on the extraction carries the kit's RF gate resistance of each
 extracted finger (40 ohm plus a finger term of about 8.7 ohm), about 0.97 ohm
@@ -93,15 +95,27 @@ and the start-up after a 20 ns ramp 1.35 us at worst at ss_cold
 receiver's simulations: the matched input voltage (half the source EMF) in,
 the voltage into the mixer pair out, with the two tanks and the coupling
 high-pass as bilinear sections, the input-referred noise as seeded Gaussian
-samples, and a cubic term and a Rapp curve for compression. `make params` fits
-one parameter file per corner (`model/params/CORNER.txt`) to the extracted
-core's ac sweep, `.noise` run and a compression sweep at 3.5 GHz, and signoff
-holds the committed files equal to them. The `model` bench of
-`signoff/touwave.toml` repeats the fit at each corner, runs the model in Icarus
-and compares its 4 GHz gain with the transistors' after the function bench's
-power-up, within 0.023 dB at every corner. `make model-test` runs the
-known-answer testbench `model/tb_touwave.sv`. The datasheet says how to use the
-model and how far it agrees with the transistors, IIP3 included.
+samples, a cubic term behind the first tank for the third-order products and
+a Rapp curve at the output for compression. `make params` fits one parameter
+file per corner (`model/params/CORNER.txt`) to the extracted core's ac sweep,
+`.noise` run, a compression sweep at 3.5 GHz and two-tone runs at 3.4/3.6 and
+4.4/4.6 GHz, and signoff holds the committed files equal to them.
+
+The `model` bench of `signoff/touwave.toml` repeats the fit at each corner,
+runs the model in Icarus and holds it against transistor runs that the fit
+never saw: the 4 GHz gain after the function bench's power-up, the NF at 3.1
+and 4.8 GHz from `.noise`, the compression point of a stepped 4 GHz tone, and
+the IIP3 of two tones at 3.9 and 4.1 GHz. In `signoff sim signoff/touwave.toml
+model` on the extracted core (2026-12-24) the gain agrees within 0.022 dB,
+the NF within 0.13 dB, the compression point within 0.17 dB and the IIP3
+within 0.72 dB at every corner. The bench prints the step count of each
+transient. At tt they are 1,706 for the 3.5 GHz sweep, 1,236 for each fitted
+two-tone run, 5,917 for the function stimulus, 1,147 for the 4 GHz sweep and
+2,236 for the compared two-tone run, 13,478 in all against 9,157 before, and
+the bench took 368 s at tt on this machine with a second bench beside it.
+`make model-test` runs the known-answer testbench `model/tb_touwave.sv`. The
+datasheet says how to use the model and how far it agrees with the
+transistors.
 
 The planted fault `startup_injector_gate` ties the start-up injector's gate to
 its own source, in both the schematic and the layout. The operating point that

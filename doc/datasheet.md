@@ -62,7 +62,9 @@ The figures are from the extracted layout of `touwave_core` (every transistor
 finger by finger, with the drawn wiring capacitance) and the lumped inductor
 models, in `signoff run signoff/touwave.toml` of 2026-12-24 (`make check`),
 unless the source column says otherwise. The model rows compare the
-SystemVerilog model with the same extracted core at each corner.
+SystemVerilog model with the same extracted core at each corner, from
+`signoff sim signoff/touwave.toml model` of the same day after the model's
+fit changed.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -79,15 +81,16 @@ SystemVerilog model with the same extracted core at each corner.
 | Start-up after a 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
 | Start-up after a 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
 | Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
-| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.017 | 0.020 | 0.023 | 0.011 | model and extracted |
-| Model NF at 4 GHz against the transistors (dB) | 0.5 max | 0.033 | 0.041 | 0.041 | 0.028 | model and extracted |
-| Model ICP at 3.5 GHz against the transistors (dB) | 1 max | 0.047 | 0.33 | 0.26 | 0.070 | model and extracted |
+| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.019 | 0.022 | 0.022 | 0.012 | model and extracted |
+| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.106 | 0.117 | 0.130 | 0.101 | model and extracted |
+| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.17 | 0.002 | 0.038 | 0.040 | model and extracted |
+| Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.66 | 0.27 | 0.33 | 0.72 | model and extracted |
 
 The PSR figure is the worst of 30 fixed-seed mismatch samples, and 300
 samples outside CI give 38.4 dB at worst (`doc/records/psr_300.md`). Start-up
 is timed from the end of the supply ramp until all six stage currents stay
 within 2 % of the started operating point. The start-up row under mismatch
-(ss_cold, the slowest start-up corner) and the last two model limits are the
+(ss_cold, the slowest start-up corner) and the last three model limits are the
 project's own. Over 300 samples the start-up is 1.35 us at worst
 (`doc/records/startup_300.md`). Ten crossing corners outside the four above (fast and hot at 1.08 V, the
 skewed processes, passives against transistors) meet every row with at least
@@ -202,19 +205,42 @@ Each rising clock edge takes one input sample and gives one output sample:
 
 ```
 u[n] = vin[n] + sigma g[n]                      g: seeded standard normal, sigma = noise_v_rthz sqrt(fs / 2)
-v[n] = gain BP1 BP2 HP (u)[n]                   bilinear sections, each prewarped at its own frequency
-w    = v (1 + c v^2)                            c = cubic_per_v2 / |H(comp_hz)|^2
-vout = w / (1 + |w / Vo|^(2p))^(1 / (2p))       Vo = vsat_v |H(comp_hz)|, p = rapp_p
+a[n] = gain BP1 (u)[n]                          bilinear sections, each prewarped at its own frequency
+b    = a (1 + c a^2)                            c = cubic_per_v2 / |gain BP1(comp_hz)|^2
+v[n] = BP2 HP (b)[n]
+vout = v / (1 + |v / Vo|^(2p))^(1 / (2p))       Vo = vsat_v |H(comp_hz)|, p = rapp_p
 ```
 
-BP1 and BP2 are the two tanks, (w0/Q) s / (s^2 + (w0/Q) s + w0^2), and HP is
-the coupling high-pass s / (s + wc). The gain is negative, because the three
-inverting stages invert the signal. The noise density, the saturation
-amplitude and the cubic coefficient are all referred to the model's input, so
-a change of gain moves the output noise and the compression point with it, as
-in the transistors. The model adds only its own noise; the source's
-(k T0 x 100 ohm in this quantity, 0.63 nV per root Hz at 290 K) is the
-testbench's to add.
+BP1 and BP2 are the two tanks, (w0/Q) s / (s^2 + (w0/Q) s + w0^2), HP is the
+coupling high-pass s / (s + wc), and H is the whole chain. The gain is
+negative, because the three inverting stages invert the signal. The noise
+density, the saturation amplitude and the cubic coefficient are all referred
+to the model's input, so a change of gain moves the output noise and the
+compression point with it, as in the transistors. The model adds only its own
+noise; the source's (k T0 x 100 ohm in this quantity, 0.63 nV per root Hz at
+290 K) is the testbench's to add.
+
+The cubic term sets the model's IIP3, and the Rapp curve at the output sets
+its compression. The Rapp order is chosen high enough that the curve's own
+third-order product at -30 dBm a tone stays at least 40 dB below the cubic
+term's (42 to 46 dB in the committed files), so small-signal products follow
+the 3:1 slope of the cubic term alone.
+
+The transistors' IIP3 is not flat across the band. Two tones 200 MHz apart at
+-30 dBm each give the figures below on the extracted core (model bench runs
+of 2026-12-24). At three corners it rises from 3.5 to 4.5 GHz, as the
+stage-1 tank near 3.1 GHz drives the later stages less, and at ss_hot it
+falls. We place the cubic term behind the first tank, so that the model's
+IIP3 rises with the tank as at the three corners, and size it from the
+geometric mean of the pairs at 3.5 and 4.5 GHz, so that near 4 GHz it lands
+halfway between them.
+
+| Corner | 3.4 and 3.6 GHz (dBm) | 3.9 and 4.1 GHz (dBm) | 4.4 and 4.6 GHz (dBm) |
+|---|---|---|---|
+| tt | -6.64 | -5.59 | -5.88 |
+| ss_hot | -4.85 | -5.94 | -6.51 |
+| ss_cold | -9.66 | -7.90 | -6.86 |
+| ff_cold | -7.45 | -5.95 | -5.88 |
 
 The sample rate is 64 GS/s (15.625 ps). The band's third harmonics stay below
 the 32 GHz Nyquist frequency, no odd harmonic up to the seventh of an in-band
@@ -232,9 +258,11 @@ tone folds back into the band, and 4 GHz is exactly one sixteenth of it, so a
 
 The parameter files `model/params/tt.txt`, `ss_hot.txt`, `ss_cold.txt` and
 `ff_cold.txt` are generated by `model/params.py`, through `make params`, from
-an ac sweep, a `.noise` run and a stepped compression sweep at 3.5 GHz of the
-extracted core at that corner. The fits never see the 4 GHz point, and signoff
-checks in every run that the committed files equal the ones just generated.
+runs of the extracted core at that corner: an ac sweep, a `.noise` run, a
+compression sweep at 3.5 GHz stepped from -30 to -8 dBm, and the two-tone runs
+at 3.4 and 3.6 GHz and at 4.4 and 4.6 GHz. The fits never see 4 GHz or the
+noise at the band edges, and signoff checks in every run that the committed
+files equal the ones just generated.
 
 ```systemverilog
 timeunit 1fs;
@@ -258,31 +286,44 @@ file of input samples; it is what the model bench uses.
 
 ### Agreement with the extracted core
 
-The model bench (`signoff run`, bench `model`) fits the corner's parameters,
-runs the model in Icarus and compares it with the extracted core at the same
-corner. Its 4 GHz gain comes from a -40 dBm tone, the transistors' from the
-function bench's stimulus (a 100 ns power-up ramp from 0 V, the tone at 3 us).
+The model bench (bench `model` of `signoff/touwave.toml`) fits the corner's
+parameters, runs the model in Icarus and compares it with runs of the
+extracted core at the same corner that the fit never saw:
 
-| Corner | Model gain (dB) | Transistor gain (dB) | Model NF (dB) | Transistor NF (dB) | Model ICP (dBm) | Transistor ICP (dBm) |
-|---|---|---|---|---|---|---|
-| tt | 21.31 | 21.30 | 3.23 | 3.20 | -14.05 | -14.01 |
-| ss_hot | 20.28 | 20.26 | 3.84 | 3.80 | -15.38 | -15.05 |
-| ss_cold | 19.18 | 19.15 | 3.38 | 3.34 | -12.50 | -12.24 |
-| ff_cold | 22.13 | 22.12 | 2.71 | 2.69 | -13.81 | -13.74 |
+| Figure | Model | Transistors |
+|---|---|---|
+| Gain at 4 GHz | -40 dBm tone | the function bench's stimulus, a 100 ns power-up ramp from 0 V and the tone at 3 us |
+| NF at 3.1 and 4.8 GHz | output noise with no input, over its gain there | `.noise` at those two points |
+| ICP at 4 GHz | the same powers as the transistors | a tone stepped through -30, -16, -13 and -11 dBm |
+| IIP3 at 4 GHz | the same two tones | 3.9 and 4.1 GHz, -30 dBm each, both products averaged in dB |
 
-NF is at 4 GHz and ICP at 3.5 GHz (the compression sweep's frequency), both in
-available source power. The model's gain fits the ac sweep within 0.06 dB
-across the band at every corner. Its noise density is the band's mean, so its
-NF is flat where the transistors' varies by 0.12 to 0.17 dB across the band,
-lowest near 4 GHz.
+The figures below come from `signoff sim signoff/touwave.toml model` at each
+corner on the extracted core (2026-12-24), in available source power.
+
+| Corner | Model gain (dB) | Transistor gain (dB) | Model NF 3.1 / 4.8 GHz (dB) | Transistor NF 3.1 / 4.8 GHz (dB) |
+|---|---|---|---|---|
+| tt | 21.32 | 21.30 | 3.23 / 3.26 | 3.33 / 3.28 |
+| ss_hot | 20.28 | 20.26 | 3.83 / 3.87 | 3.95 / 3.91 |
+| ss_cold | 19.18 | 19.15 | 3.38 / 3.41 | 3.51 / 3.46 |
+| ff_cold | 22.13 | 22.12 | 2.71 / 2.74 | 2.81 / 2.75 |
+
+| Corner | Model ICP (dBm) | Transistor ICP (dBm) | Model IIP3 (dBm) | Transistor IIP3 (dBm) |
+|---|---|---|---|---|
+| tt | -14.37 | -14.54 | -6.24 | -5.59 |
+| ss_hot | -15.31 | -15.31 | -5.67 | -5.94 |
+| ss_cold | -12.25 | -12.22 | -8.24 | -7.90 |
+| ff_cold | -14.15 | -14.19 | -6.67 | -5.95 |
+
+The model's gain fits the ac sweep within 0.06 dB across the band at every
+corner. Its noise density is the mean of the band inside its edges, so its NF
+is flat (the two model NF figures differ only by the estimate's scatter) and
+reads 0.10 to 0.13 dB low at 3.1 GHz, where the transistors' is highest. The
+IIP3 is within 0.72 dB of the transistors' at every corner, and the model
+errs low (pessimistic) at three of them.
 
 `make model-sweep` sweeps the model's ICP and two-tone IIP3 across the band at
-every corner (`doc/records/model_sweep.md`). At tt and 4 GHz the model's ICP
-is -14.30 dBm against -14.57 dBm from the p1db bench. Its IIP3 there is
--2.82 dBm against -5.96 dBm from a two-tone run on the extracted core, so the
-model's IIP3 is about 3 dB optimistic: the cubic term is fitted to the
-single-tone compression sweep, and a memoryless model leaves out the products
-that the tones' difference frequency makes through the bias networks.
+every corner (`doc/records/model_sweep.md`) and checks them against the
+twotone and p1db benches on the extracted core. SWEEP_SENTENCE
 
 The model's phase follows its sections only. The transistors lag it by a
 further 45 to 70 degrees in band, about 30 ps of delay, which the model does
