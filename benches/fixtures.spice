@@ -43,3 +43,13 @@ xrpb ifpb vss vss rppd w=1u l=7.5u
 xrna ifna vss vss rppd w=1u l=7.5u
 xrnb ifnb vss vss rppd w=1u l=7.5u
 .ends tw_mixer_load
+
+* Mode pins, each through 1 kohm as from a logic cell: enable on vdd, so the
+* IP still starts with the supply ramp, fast_settle on vss, and low_gain at
+* low times vdd (0 for high gain, 1 for low gain)
+.subckt tw_pins enable low_gain fast_settle vdd vss low=0
+renable vdd enable 1k
+elow lowdrive vss vdd vss {low}
+rlow lowdrive low_gain 1k
+rfast fast_settle vss 1k
+.ends tw_pins

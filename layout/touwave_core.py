@@ -147,8 +147,9 @@ MIMS = {
     "cc3": (11.0, 11.0, 147.6, 34.6),
     "cb3": (30.0, 30.0, 218.4, 1.2),
     "cout": (40.0, 40.0, 208.2, 48.4),
-    "decap1": (58.4, 50.0, 147.6, 48.4),
+    "decap1": (27.8, 50.0, 178.2, 48.4),
     "decap2": (69.6, 30.0, 145.2, 1.2),
+    "clg": (26.0, 26.0, 150.0, 72.4),
 }
 
 # spans of the port wires and long vertical runs
@@ -161,6 +162,9 @@ WIRES = {
     "decap_vdd": (201.0, 205.0),
 }
 
+# Metal4 on vss keeps this far from the vdd rail (Mn.f for sheets over 10 um)
+RETURN_RAIL_GAP = RAIL_TOP + 0.7
+
 # row cross-section, local y with the active area at 0..wf
 BAR = (0.18, 0.87)
 BAR_M1 = (0.25, 0.85)
@@ -172,6 +176,13 @@ TRACK_GAP = 0.6
 # Pads on the source and drain strips hold one via with its end caps along the
 # strip. We keep them 0.21 um wide so they stay clear of the gate fingers.
 PAD = 0.105
+
+# source bus and pads as a fraction of the finger width
+SOURCE_REACH = 0.65
+
+# A single column of vias may keep the V1.b and V2.b space; only arrays of more
+# than three rows and columns need the 0.29 um of V1.b1.
+COLUMN_SPACE = 0.22
 
 
 def port_labels():
@@ -206,9 +217,9 @@ class Frame:
     def vias(self, x1, y1, x2, y2, lower, upper):
         self.draw.vias(self.x(x1), self.y(y1), self.x(x2), self.y(y2), lower, upper)
 
-    def cuts(self, cut, x1, y1, x2, y2):
+    def cuts(self, cut, x1, y1, x2, y2, space=0.29):
         y1, y2 = sorted((self.y(y1), self.y(y2)))
-        self.draw.cut_array(cut, self.x(x1), y1, self.x(x2), y2, 0.19, 0.29)
+        self.draw.cut_array(cut, self.x(x1), y1, self.x(x2), y2, 0.19, space)
 
     def contact(self, xc, y1, y2):
         self.draw.rect("Cont", self.x(xc - 0.08), self.y(y1), self.x(xc + 0.08), self.y(y2))
@@ -258,11 +269,12 @@ def gate_bar(frame, dx, geometry, side, metal_x=None):
 
 def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25, track=2.0,
              track_metals=("Metal3",), track_gap=TRACK_GAP, diode_track=1.0, gate_x=(0.0, 0.0),
-             source_x=(0.0, 0.0), ptap=True):
+             source_x=(0.0, 0.0), ptap=True, source_sheet=False, pad_reach=SOURCE_REACH):
     """A row of nmos PCells with every source on a Metal3/Metal4 bus over the outer half.
 
     Gates of the rf devices land on a Metal2 bus on the outer side, and their drains rise
-    on Metal2 from the inner half to a track beyond the row. Diodes close the gate on an
+    on Metal2 from the inner half to a track beyond the row. A source sheet joins the
+    source pads on Metal2 as well, so Via2 becomes an array. Diodes close the gate on an
     inner bar and run to a second track further out. Dummies tie everything to vss.
     A double row also contacts the inner finger ends and straps them to the bus in the
     gaps between facing sources, so no strap runs beside a drain."""
@@ -287,7 +299,8 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
     track_hi = track_lo + track
     diode_lo = track_hi + TRACK_GAP
     diode_hi = diode_lo + diode_track
-    source_top, drain_bottom = 0.5 * wf, 0.7 * wf
+    source_top, drain_bottom = SOURCE_REACH * wf, 0.7 * wf
+    pad_top = max(source_top, pad_reach * wf)
     source_bus = (0.3, source_top)
     left, right = -source_x[0], row_end + source_x[1]
     bus_left, bus_right = -gate_x[0], row_end + gate_x[1]
@@ -312,10 +325,12 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         for xc, role in geometry["strips"]:
             xs = dx + xc
             if role == "s" or kind == "dummy":
-                frame.rect("Metal1", xs - PAD, 0.0, xs + PAD, source_top)
-                frame.rect("Metal2", xs - PAD, 0.05, xs + PAD, source_top)
-                frame.cuts("Via1", xs - 0.095, 0.15, xs + 0.095, source_top - 0.1)
-                frame.cuts("Via2", xs - 0.095, source_bus[0] + 0.06, xs + 0.095, source_bus[1] - 0.06)
+                frame.rect("Metal1", xs - PAD, 0.0, xs + PAD, pad_top)
+                frame.rect("Metal2", xs - PAD, 0.05, xs + PAD, pad_top)
+                frame.cuts("Via1", xs - 0.095, 0.1, xs + 0.095, pad_top - 0.05, COLUMN_SPACE)
+                if not source_sheet:
+                    frame.cuts("Via2", xs - 0.095, source_bus[0] + 0.06, xs + 0.095,
+                               source_bus[1] - 0.06, COLUMN_SPACE)
                 continue
             top = track_hi if kind == "rf" else diode_hi
             frame.rect("Metal1", xs - PAD, drain_bottom, xs + PAD, wf)
@@ -342,6 +357,8 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         frame.rect("Metal1", straps[0], wf + BAR_M1[0], straps[-1] + width, wf + BAR_M1[1])
 
     # source bus and substrate ties
+    if source_sheet:
+        frame.vias(left, 0.05, right, min(source_top, drain_bottom - 0.25), "Metal2", "Metal3")
     frame.vias(left, source_bus[0], right, source_bus[1], "Metal3", "Metal4")
     if ptap:
         frame.pcell("ptap1", {"w": f"{row_end:.2f}u", "l": "1u"}, 0.0, -PTAP[1])
@@ -412,6 +429,7 @@ def draw_half(layout):
     draw_stage2(draw, mims, resistors)
     draw_stage3(draw, mims, resistors)
     draw_decoupling(draw, mims)
+    draw_modes(draw, mims)
     return draw.cell
 
 
@@ -445,6 +463,12 @@ def draw_stage1(draw, mims, resistors):
     vss = (end + 0.9, end + 0.9 + block["vss"])
     draw.rect("Metal3", vss[0], 0.0, vss[1], cb1["plate"][1] + 1.0)
     draw.vias(vss[0], cb1["plate"][1] - 1.0, vss[1], cb1["plate"][1] + 1.0, "Metal3", "Metal5")
+
+    # Metal4 on the strap, between the source buses' own via arrays
+    lower, upper = rows[0]["source"], rows[1]["source"]
+    for y1, y2 in ((RETURN_RAIL_GAP, lower[0] - 0.3), (lower[1] + 0.3, upper[0] - 0.3),
+                   (upper[1] + 0.3, cb1["plate"][1] - 1.3)):
+        draw.vias(vss[0], y1, vss[1], y2, "Metal3", "Metal4")
 
     # d1 to Rf, R1 and Cc2
     strap = (rows[0]["track"][0], rows[1]["track"][1])
@@ -504,7 +528,7 @@ def draw_stage1(draw, mims, resistors):
 def draw_stage2(draw, mims, resistors):
     spec = ROWS["m2"]
     row = nmos_row(draw, spec["x"], spec["y"], spec["flip"], spec["devices"],
-                   gate_x=(0.0, 4.0), source_x=(2.4, 0.0))
+                   gate_x=(0.0, 4.0), source_x=(2.4, 0.0), source_sheet=True)
     cc2, cb2, cc3 = mims["cc2"], mims["cb2"], mims["cc3"]
     rb2_bottom, rb2_top = resistors["rb2"]
     r2_bottom, r2_top = resistors["r2"]
@@ -527,8 +551,17 @@ def draw_stage2(draw, mims, resistors):
     draw.vias(*island, "Metal2", "TopMetal1")
     draw.rect("TopMetal1", island[0], cb2["top"][3] - 1.0, island[2], island[3])
 
-    # vss down the left side
+    # vss down the left side, and a sheet below the tracks down to the rail, joined
+    # to the Cb2 plate on Metal5. It keeps 0.6 um (Mn.f) from the d2 track and the ib2 island.
     draw.rect("Metal3", row["x"][0], 0.0, row["x"][0] + 1.8, row["ptap"][1])
+    strap = (row["x"][0] - 0.7, row["rf_drains"][0] - PAD - 0.6)
+    sheet = (strap[0], BIAS_X["ib2"] - 1.6, row["track"][0] - 0.6)
+    draw.rect("Metal3", strap[0], 0.0, strap[1], row["source"][1])
+    draw.rect("Metal4", strap[0], RETURN_RAIL_GAP, strap[1], row["source"][1])
+    draw.rect("Metal3", sheet[0], 0.0, sheet[1], sheet[2])
+    draw.rect("Metal4", sheet[0], RETURN_RAIL_GAP, sheet[1], sheet[2])
+    draw.vias(sheet[0], RAIL_TOP + 4.6, sheet[1], sheet[2], "Metal3", "Metal5")
+    draw.vias(strap[0], sheet[2] + 0.35, strap[1], row["source"][0] - 0.35, "Metal3", "Metal5")
 
     # d2 to R2, Cc3 and the port
     track = row["track"]
@@ -555,7 +588,7 @@ def draw_stage2(draw, mims, resistors):
 def draw_stage3(draw, mims, resistors):
     spec = ROWS["m3"]
     row = nmos_row(draw, spec["x"], spec["y"], spec["flip"], spec["devices"],
-                   gate_x=(5.0, 3.0), source_x=(0.0, 3.0))
+                   gate_x=(5.0, 3.0), source_x=(0.0, 3.0), source_sheet=True, pad_reach=1.0)
     cc3, cb3, cout = mims["cc3"], mims["cb3"], mims["cout"]
     rb3_bottom, rb3_top = resistors["rb3"]
     rl3_bottom, rl3_top = resistors["rl3"]
@@ -583,8 +616,15 @@ def draw_stage3(draw, mims, resistors):
     draw.vias(plate[2] - 12.0, RAIL_TOP + 1.0, plate[2] - 4.0, RAIL_TOP + 4.0, "Metal3", "Metal5")
     draw.rect("Metal3", plate[2] - 12.0, 0.0, plate[2] - 4.0, RAIL_TOP + 4.0)
 
-    # vss down the right side
+    # vss down the right side, and a sheet under the whole row onto the rail and
+    # the decap2 plate; Metal3 crosses the g3 bus to reach the source bus
     draw.rect("Metal3", row["x"][1] - 3.0, 0.0, row["x"][1], row["source"][1])
+    draw.rect("Metal3", row["x"][0], 0.0, row["x"][1], row["source"][1])
+    draw.rect("Metal4", row["x"][0], RETURN_RAIL_GAP, row["x"][1], row["source"][1])
+    draw.vias(row["x"][0], RETURN_RAIL_GAP + 0.2, row["x"][1], mims["decap2"]["plate"][3] - 0.8,
+              "Metal3", "Metal5")
+    draw.vias(row["x"][0], mims["decap2"]["plate"][3] - 0.45, row["x"][1], row["ptap"][0] - 0.35,
+              "Metal3", "Metal4")
 
     # d3 to RL3 and Cout
     track = row["track"]
@@ -622,6 +662,225 @@ def draw_decoupling(draw, mims):
     plate = lower["plate"]
     draw.vias(plate[0] + 6.0, RAIL_TOP + 1.0, plate[0] + 14.0, RAIL_TOP + 4.0, "Metal3", "Metal5")
     draw.rect("Metal3", plate[0] + 6.0, 0.0, plate[0] + 14.0, RAIL_TOP + 4.0)
+
+# ---- mode switches of each half: RB1 bypass, low-gain branches, power-down pull-downs
+
+BYPASS_N = {"w": "2u", "l": "0.13u", "ng": "1"}
+BYPASS_P = {"w": "2u", "l": "0.13u", "ng": "1"}
+SWITCH_LG = {"w": "20u", "l": "0.13u", "ng": "4"}
+SWITCH_FB = {"w": "25u", "l": "0.13u", "ng": "5"}
+PULL_DOWN = {"w": "1u", "l": "0.13u", "ng": "1"}
+
+# kind, w, l, lower left corner of the body
+MODE_RESISTORS = {
+    "rfb": ("rppd", 4.0, 0.5, 87.7, 27.2),
+    "rlg": ("rppd", 8.0, 0.6, 150.0, 70.2),
+    "rhold": ("rhigh", 0.5, 10.0, 159.5, 59.3),
+}
+
+# lower left corner of each transistor's active area
+MODE_DEVICES = {"byn": (38.0, 11.0), "byp": (38.0, 14.6), "swfb": (88.0, 20.0), "swlg": (151.0, 62.0)}
+
+# control wires entering the half from the strip, Metal2 at these x
+CONTROL_X = {"fs_b": 32.0, "fs": 34.0, "lg_b": 92.3, "lg": 148.3}
+
+# a pull-down sits left of each ib wire, its en_b wire this far left of the ib wire
+PULL_DOWN_EN = 4.0
+
+# d1 to the low-gain MIM above Cc2, under the d2 riser on Metal5
+LG_SPUR = (89.0, 92.0)
+LG_BRIDGE = (137.0, 148.7)
+
+
+def switch(draw, kind, params, x, y, side):
+    """A kit transistor with its fingers joined by a contacted gate bar below ('outer') or
+    above ('inner') the active area. Returns the strip centres and the bar's via point."""
+    frame = Frame(draw, x, y)
+    geometry = finger_geometry(params)
+    frame.pcell(kind, params, 0.0, 0.0)
+    left, right = gate_bar(frame, 0.0, geometry, side)
+    wf = geometry["wf"]
+    via_y = -0.55 if side == "outer" else wf + 0.55
+    return {"strips": [x + xs for xs, _ in geometry["strips"]], "top": y + wf,
+            "gate": (x + (left + right) / 2, y + via_y), "bar": (x + left, x + right)}
+
+
+def via1(draw, x, y):
+    draw.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def pad_via(draw, x, y):
+    """Via1 on a source/drain strip with its Metal1 and Metal2 pads."""
+    draw.rect("Metal1", x - PAD, y - 0.2, x + PAD, y + 0.2)
+    draw.rect("Metal2", x - PAD, y - 0.2, x + PAD, y + 0.2)
+    via1(draw, x, y)
+
+
+def d1_strap():
+    """y span of the d1 strap between the two M1 rows, as draw_stage1 draws it."""
+    track_lo = finger_geometry(M1_PARAMS)["wf"] + BAR_M1[1] + M1_BLOCK["track_gap"]
+    return M1_BLOCK["y"] + track_lo, M1_BLOCK["y"] + track_lo + 2.0
+
+
+def draw_modes(draw, mims):
+    resistors = {name: resistor(draw, *entry) for name, entry in MODE_RESISTORS.items()}
+    draw_bypass(draw)
+    draw_feedback_switch(draw, resistors)
+    draw_low_gain_load(draw, mims, resistors)
+    for name in ("ib1", "ib2", "ib3"):
+        draw_pull_down(draw, BIAS_X[name])
+
+
+def draw_bypass(draw):
+    """RB1 bypass between the ib1 wire and the g1 spine, so the g1 stub stays a few um long."""
+    spine_x = M1_BLOCK["x"] - M1_BLOCK["spine"]
+    ib1_x = BIAS_X["ib1"]
+    nmos = switch(draw, "nmos", BYPASS_N, *MODE_DEVICES["byn"], "outer")
+    pmos = switch(draw, "pmos", BYPASS_P, *MODE_DEVICES["byp"], "inner")
+    bottom, top = MODE_DEVICES["byn"][1], MODE_DEVICES["byp"][1]
+
+    # ib1 on the left strips, g1 on the right
+    ib1, g1 = nmos["strips"]
+    draw.rect("Metal1", ib1 - 0.08, nmos["top"] - 0.1, ib1 + 0.08, top + 0.1)
+    draw.rect("Metal1", g1 - 0.08, nmos["top"] - 0.1, g1 + 0.08, top + 0.1)
+    link = (bottom + nmos["top"]) / 2
+    draw.rect("Metal1", ib1_x - 0.25, link - 0.15, ib1 + 0.08, link + 0.15)
+    via1(draw, ib1_x, link)
+    stub = (nmos["top"] + top) / 2
+    pad_via(draw, g1, stub)
+    draw.rect("Metal2", g1 - PAD, stub - 0.2, spine_x + 0.2, stub + 0.2)
+
+    # pMOS well and its tie
+    tap_x = pmos["strips"][-1] + 1.05
+    draw.pcell("ntap1", {"w": "1u", "l": "2u"}, tap_x, top)
+    draw.rect("NWell", MODE_DEVICES["byp"][0] - 0.4, top - 0.4, tap_x + 1.3, pmos["top"] + 0.4)
+    supply = (tap_x + 0.2, tap_x + 1.0)
+    draw.rect("Metal4", supply[0], 0.0, supply[1], RAIL_TOP + 2.0)
+    draw.vias(supply[0], RAIL_TOP + 0.6, supply[1], RAIL_TOP + 2.0, "Metal1", "Metal4")
+    draw.rect("Metal1", tap_x + 0.3, RAIL_TOP + 0.6, tap_x + 0.7, top + 0.1)
+
+    # fs to the nMOS gate, fs_b to the pMOS gate
+    for net, device in (("fs", nmos), ("fs_b", pmos)):
+        x = CONTROL_X[net]
+        gx, gy = device["gate"]
+        draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.2)
+        draw.rect("Metal2", x - 0.15, gy - 0.2, gx + 0.22, gy + 0.2)
+        via1(draw, gx, gy)
+
+
+def draw_feedback_switch(draw, resistors):
+    """RFB from Rf's top (nf) and the pMOS switch down to the d1 strap, right of Rf."""
+    rf = RESISTORS["rf"]
+    fbs, nf = resistors["rfb"]
+    x0, y0 = MODE_DEVICES["swfb"]
+    pmos = switch(draw, "pmos", SWITCH_FB, x0, y0, "outer")
+
+    # nf: RFB's upper terminal beside Rf's
+    draw.rect("Metal1", rf[3] + rf[1] - 0.1, nf[1], nf[0] + 0.1, nf[3])
+
+    # fbs strips up to RFB, d1 strips down to the strap on Metal2
+    strap_top = d1_strap()[1]
+    for index, xs in enumerate(pmos["strips"]):
+        if index % 2 == 0:
+            draw.rect("Metal1", xs - 0.08, pmos["top"] - 0.1, xs + 0.08, fbs[3])
+        else:
+            pad_via(draw, xs, y0 + 0.35)
+            draw.rect("Metal2", xs - PAD, strap_top - 0.2, xs + PAD, y0 + 0.55)
+
+    # well tie up to vdd on Metal4
+    tap_x = pmos["strips"][-1] + 0.9
+    wf = finger_geometry(SWITCH_FB)["wf"]
+    draw.pcell("ntap1", {"w": "1u", "l": f"{wf:g}u"}, tap_x, y0)
+    draw.rect("NWell", x0 - 0.4, y0 - 0.4, tap_x + 1.4, pmos["top"] + 0.4)
+    supply = (tap_x + 0.3, tap_x + 1.1)
+    draw.vias(supply[0], pmos["top"] - 2.2, supply[1], pmos["top"] - 0.4, "Metal1", "Metal4")
+    draw.rect("Metal4", supply[0], 0.0, supply[1], pmos["top"] - 0.4)
+
+    # lg_b under the d1 strap on Metal1
+    x = CONTROL_X["lg_b"]
+    gy = pmos["gate"][1]
+    turn = RESISTORS["r1"][4] + 1.5
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, turn + 0.25)
+    via1(draw, x, turn)
+    draw.rect("Metal1", x - 0.15, turn - 0.25, x + 0.15, gy + 0.3)
+    draw.rect("Metal1", pmos["bar"][1] - 0.1, gy - 0.3, x + 0.15, gy + 0.3)
+
+
+def draw_low_gain_load(draw, mims, resistors):
+    """CLG above the stage-3 row, with RLG, the switch and RHOLD under its lower edge.
+    The switch's source goes to the bottom plate of decap1 (vss)."""
+    clg, decap = mims["clg"], mims["decap1"]
+    rlg_bottom, rlg_top = resistors["rlg"]
+    hold_bottom, hold_top = resistors["rhold"]
+    x0, y0 = MODE_DEVICES["swlg"]
+    nmos = switch(draw, "nmos", SWITCH_LG, x0, y0, "outer")
+
+    # d1 spur from the d1 wire to the top plate
+    draw.rect("TopMetal1", WIRES["d1"][0], LG_SPUR[0], LG_BRIDGE[0] + 2.0, LG_SPUR[1])
+    draw.vias(LG_BRIDGE[0], LG_SPUR[0], LG_BRIDGE[0] + 2.0, LG_SPUR[1], "Metal5", "TopMetal1")
+    draw.rect("Metal5", LG_BRIDGE[0], LG_SPUR[0], LG_BRIDGE[1], LG_SPUR[1])
+    draw.vias(LG_BRIDGE[1] - 2.0, LG_SPUR[0], LG_BRIDGE[1], LG_SPUR[1], "Metal5", "TopMetal1")
+    draw.rect("TopMetal1", LG_BRIDGE[1] - 2.0, LG_SPUR[0], clg["top"][0] + 1.0, LG_SPUR[1])
+
+    # lgm: bottom plate down to RLG
+    stack = (rlg_top[0] + 1.0, clg["plate"][1] - 0.5, rlg_top[0] + 5.0, clg["plate"][1] + 1.5)
+    draw.vias(*stack, "Metal1", "Metal5")
+    draw.rect("Metal1", stack[0], rlg_top[1], stack[2], stack[1])
+
+    # lgs: switch drains, RLG and RHOLD
+    for index, xs in enumerate(nmos["strips"]):
+        if index % 2 == 1:
+            draw.rect("Metal1", xs - 0.08, nmos["top"] - 0.1, xs + 0.08, rlg_bottom[3])
+    draw.rect("Metal1", rlg_bottom[2] - 0.5, hold_top[1], hold_top[2], rlg_bottom[3])
+
+    # vss: sources, tie and RHOLD on a Metal2 bar into decap1's bottom plate
+    bar = (y0 + 0.1, y0 + 0.7)
+    for index, xs in enumerate(nmos["strips"]):
+        if index % 2 == 0:
+            pad_via(draw, xs, sum(bar) / 2)
+    tap_x = nmos["strips"][-1] + 1.0
+    wf = finger_geometry(SWITCH_LG)["wf"]
+    draw.pcell("ptap1", {"w": "1u", "l": f"{wf:g}u"}, tap_x, y0)
+    via1(draw, tap_x + 0.5, sum(bar) / 2)
+    end = decap["plate"][0] + 3.5
+    draw.rect("Metal2", x0 - 0.1, bar[0], end, bar[1])
+    draw.vias(end - 2.0, bar[0] - 0.7, end, bar[1] + 0.7, "Metal2", "Metal5")
+    foot = hold_bottom[1] - 0.5
+    draw.rect("Metal1", hold_bottom[0], foot - 0.2, hold_bottom[2], hold_bottom[3])
+    via1(draw, (hold_bottom[0] + hold_bottom[2]) / 2, foot)
+    draw.rect("Metal2", hold_bottom[0], foot - 0.2, hold_bottom[2], bar[1])
+
+    # lg to the gate bar
+    x = CONTROL_X["lg"]
+    gy = nmos["gate"][1]
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
+    via1(draw, x, gy)
+    draw.rect("Metal1", x - 0.15, gy - 0.3, nmos["bar"][0] + 0.1, gy + 0.3)
+
+
+def draw_pull_down(draw, ib_x):
+    """nMOS from an ib wire to vss, gate on en_b, with its own substrate tie."""
+    en_x = ib_x - PULL_DOWN_EN
+    nmos = switch(draw, "nmos", PULL_DOWN, ib_x - 2.9, RAIL_TOP + 2.0, "outer")
+    source, drain = nmos["strips"]
+
+    # drain to the ib wire
+    pad_via(draw, drain, nmos["top"] - 0.45)
+    draw.rect("Metal2", drain - PAD, nmos["top"] - 0.65, ib_x, nmos["top"] - 0.25)
+
+    # gate to the en_b wire
+    gy = nmos["gate"][1]
+    draw.rect("Metal2", en_x - 0.15, 0.0, en_x + 0.15, gy + 0.3)
+    via1(draw, en_x, gy)
+    draw.rect("Metal1", en_x - 0.15, gy - 0.3, nmos["bar"][1], gy + 0.3)
+
+    # source and tie to the vss rail
+    tap = (ib_x - 6.2, nmos["top"] - 0.3)
+    draw.pcell("ptap1", {"w": "1.5u", "l": "1u"}, *tap)
+    draw.rect("Metal1", tap[0] + 0.3, tap[1] + 0.6, source + 0.08, tap[1] + 0.9)
+    draw.rect("Metal1", source - 0.08, nmos["top"] - 0.1, source + 0.08, tap[1] + 0.9)
+    draw.vias(tap[0], RAIL_TOP - 1.4, tap[0] + 1.5, RAIL_TOP - 0.1, "Metal1", "Metal3")
+    draw.rect("Metal1", tap[0] + 0.3, RAIL_TOP - 0.2, tap[0] + 1.2, tap[1] + 0.5)
 
 # ---- bias reference strip (cell bias_ref) on the axis
 
@@ -692,6 +951,35 @@ VGP_ISLAND = (179.8, 29.64, 181.6, 31.44)
 VIA = 0.19
 STRIP_PAD = 0.29
 
+# mode pins: two inverters a pin in the lower band at the left end, nMOS below, pMOS above
+# (nMOS, pMOS) of the first and of the second inverter
+PIN_INVERTERS = {
+    "enable": ("en_b", "en", ({"w": "1u", "l": "0.13u", "ng": "1"}, {"w": "2u", "l": "0.13u", "ng": "1"}),
+               ({"w": "2u", "l": "0.13u", "ng": "1"}, {"w": "4u", "l": "0.13u", "ng": "1"})),
+    "low_gain": ("lg_b", "lg", ({"w": "1u", "l": "0.13u", "ng": "1"}, {"w": "2u", "l": "0.13u", "ng": "1"}),
+                 ({"w": "2u", "l": "0.13u", "ng": "1"}, {"w": "4u", "l": "0.13u", "ng": "1"})),
+    "fast_settle": ("fs_b", "fs", ({"w": "1u", "l": "0.13u", "ng": "1"}, {"w": "2u", "l": "0.13u", "ng": "1"}),
+                    ({"w": "2u", "l": "0.13u", "ng": "1"}, {"w": "4u", "l": "0.13u", "ng": "1"})),
+}
+# x of each inverter pair, clear of the vdd strap at x = 10
+PIN_COLUMNS = {"enable": (2.8, 4.8), "low_gain": (6.8, 11.2), "fast_settle": (13.2, 15.2)}
+# y of each pin's Metal2 wire from the left edge
+PIN_Y = {"enable": 8.3, "low_gain": 7.7, "fast_settle": 7.1}
+INVERTER_N_Y, INVERTER_P_Y, INVERTER_GATE_Y = 7.0, 12.5, 10.7
+PIN_PTAP = (2.0, 5.6, 17.5)
+
+# control tracks on Metal1 in the upper band, and the x where each net drops to the halves
+TRACK_Y = {"en_b": 33.2, "en": 34.0, "lg": 34.8, "lg_b": 35.6, "fs": 36.4, "fs_b": 37.2}
+DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92.3], "lg": [148.3]}
+
+# power-down devices: lower left corners of their active areas
+OFF_UNIT = {"w": "1u", "l": "0.13u", "ng": "1"}
+OFF_N1 = (158.0, 14.2)
+OFF_STB = (164.5, 12.5)
+OFF_VGP = (173.0, 27.0)
+EN_B_RISER = 169.5
+EN_RISER = 174.5
+
 
 def unit_width(unit):
     return int(unit["ng"]) * 1.38 + 0.3
@@ -699,6 +987,31 @@ def unit_width(unit):
 
 def mim_params(w, l):
     return {"w": f"{w:.2f}u", "l": f"{l:.2f}u"}
+
+
+def inverter(draw, nparams, pparams, x):
+    """An inverter column of the mode pins: nMOS below, pMOS above, gates joined in poly and
+    contacted left of the devices. Returns the output's x."""
+    n_top = INVERTER_N_Y + microns(nparams["w"])
+    p_top = INVERTER_P_Y + microns(pparams["w"])
+    draw.pcell("nmos", nparams, x, INVERTER_N_Y)
+    draw.pcell("pmos", pparams, x, INVERTER_P_Y)
+    geometry = finger_geometry(nparams)
+    gate, half = x + geometry["gates"][0], geometry["l"] / 2
+    source, drain = (x + xs for xs, _ in geometry["strips"])
+
+    # gate
+    y = INVERTER_GATE_Y
+    draw.rect("GatPoly", gate - half, n_top, gate + half, INVERTER_P_Y)
+    draw.rect("GatPoly", x - 0.75, y - 0.18, gate + half, y + 0.18)
+    draw.rect("Cont", x - 0.58, y - 0.08, x - 0.42, y + 0.08)
+    draw.rect("Metal1", x - 0.75, y - 0.7, x - 0.25, y + 0.2)
+
+    # sources to the ties, drains joined
+    draw.rect("Metal1", source - 0.08, PIN_PTAP[1] + 0.5, source + 0.08, INVERTER_N_Y + 0.1)
+    draw.rect("Metal1", source - 0.08, p_top - 0.1, source + 0.08, NTAP_Y[0] + 0.5)
+    draw.rect("Metal1", drain - 0.08, n_top - 0.1, drain + 0.08, INVERTER_P_Y + 0.1)
+    return drain
 
 
 class Bias:
@@ -822,6 +1135,7 @@ class Bias:
         self.draw_core(drains["lower"][0], drains["upper"][0])
         self.draw_startup()
         self.draw_mims()
+        self.draw_modes()
         return d.cell
 
     def draw_core(self, mp1_drain, mp2_drain):
@@ -885,11 +1199,14 @@ class Bias:
         self.device("nmos", STARTUP_UNIT, INJECT_X, STARTUP_Y)
         d.rect("Metal1", SENSE_X + 0.07, CORE_PTAP[1] + 0.5, SENSE_X + 0.23, STARTUP_Y)
         d.rect("Metal1", SENSE_X + 0.95, STB_LINE[0], SENSE_X + 1.11, STARTUP_Y)
-        d.rect("Metal1", SENSE_X + 0.95, STB_LINE[0], INJECT_X + 0.9, STB_LINE[1])
+        # XINJ's gate runs left on poly under its own source to the stb
+        # contact, so its source strip drops on Metal1 to the tie like XSENSE's
+        stb, tab = sum(STB_LINE) / 2, INJECT_X - 0.5
+        d.rect("Metal1", SENSE_X + 0.95, STB_LINE[0], tab + 0.13, STB_LINE[1])
+        d.rect("GatPoly", tab - 0.25, STB_LINE[0] - 0.2, INJECT_X + 0.84, STB_LINE[1] + 0.15)
         d.rect("GatPoly", INJECT_X + 0.34, STB_LINE[0] - 0.2, INJECT_X + 0.84, STARTUP_Y)
-        stb = sum(STB_LINE) / 2
-        d.rect("Cont", INJECT_X + 0.51, stb - 0.08, INJECT_X + 0.67, stb + 0.08)
-        self.strip_via(INJECT_X + 0.15, N1_BUS)
+        d.rect("Cont", tab - 0.08, stb - 0.08, tab + 0.08, stb + 0.08)
+        d.rect("Metal1", INJECT_X + 0.07, CORE_PTAP[1] + 0.5, INJECT_X + 0.23, STARTUP_Y)
         self.strip_via(INJECT_X + 1.03, VGP_BUS)
 
         # XPW
@@ -903,7 +1220,7 @@ class Bias:
         self.cut("Via1", SENSE_X + 1.5, stb)
         d.rect("GatPoly", CORE_VSS - 0.3, PULL_Y + 0.68, CORE_VSS + 0.3, PULL_Y + 1.6)
         d.rect("Cont", CORE_VSS - 0.08, PULL_Y + 1.22, CORE_VSS + 0.08, PULL_Y + 1.38)
-        d.vias(CORE_VSS - 0.3, PULL_Y + 1.0, CORE_VSS + 0.3, PULL_Y + 1.6, "Metal1", "Metal3")
+        d.rect("Metal1", CORE_VSS - 0.3, PULL_Y + 1.0, CORE_VSS + 0.3, PULL_Y + 1.6)
 
     def draw_mims(self):
         d = self.d
@@ -939,6 +1256,103 @@ class Bias:
         d.rect("TopMetal1", first[0] + first[2] - 1.0, y1, second[0] + 1.0, y2)
         d.rect("TopMetal1", third[0] + third[2] - 1.0, y1, VDD_ISLANDS[1] + ISLAND, y2)
 
+    def draw_modes(self):
+        outputs = self.draw_pins()
+        self.draw_tracks(outputs)
+        self.draw_power_down()
+
+    def draw_pins(self):
+        """Two inverters a pin; each output rises on Metal3 to its track. Returns the risers' x."""
+        d = self.d
+        outputs = {}
+        for pin, (first_net, second_net, first, second) in PIN_INVERTERS.items():
+            first_x, second_x = PIN_COLUMNS[pin]
+            first_out = inverter(d, *first, first_x)
+            second_out = inverter(d, *second, second_x)
+            outputs[first_net], outputs[second_net] = first_out, second_out
+            d.rect("Metal1", first_out - 0.08, INVERTER_GATE_Y - 0.15, second_x - 0.25, INVERTER_GATE_Y + 0.15)
+
+            # pin wire from the left edge
+            pad = first_x - 0.5
+            y = PIN_Y[pin]
+            d.rect("Metal2", 0.0, y - 0.15, pad + 0.15, y + 0.15)
+            d.rect("Metal2", pad - 0.15, y - 0.15, pad + 0.15, INVERTER_GATE_Y - 0.3)
+            self.cut("Via1", pad, INVERTER_GATE_Y - 0.5)
+
+        # ties and the well over the pMOS, joined to the row's well and its tap
+        x, y, length = PIN_PTAP
+        self.device("ptap1", {"w": f"{length:.2f}u", "l": "1u"}, x, y)
+        d.rect("Metal1", x + length - 0.5, y + 0.03, VSS_STRAPS[0] + 0.5, y + 0.97)
+        d.vias(VSS_STRAPS[0] - 0.5, y + 0.1, VSS_STRAPS[0] + 0.5, y + 0.9, "Metal1", "Metal3")
+        d.rect("NWell", x, INVERTER_P_Y - 0.6, max(max(PIN_COLUMNS.values())) + 1.4, NWELL[1] + 0.2)
+
+        # risers to the upper band
+        for net, xo in outputs.items():
+            d.vias(xo - 0.24, INVERTER_GATE_Y + 0.6, xo + 0.24, INVERTER_GATE_Y + 1.08, "Metal1", "Metal3")
+            d.rect("Metal3", xo - 0.21, INVERTER_GATE_Y + 0.6, xo + 0.21, TRACK_Y[net] + 0.3)
+            d.vias(xo - 0.24, TRACK_Y[net] - 0.3, xo + 0.24, TRACK_Y[net] + 0.3, "Metal1", "Metal3")
+        return outputs
+
+    def draw_tracks(self, outputs):
+        """Control tracks along the strip, dropping on Metal3 to both edges and on Metal2
+        under the rails into the halves."""
+        d = self.d
+        risers = {"en_b": [EN_B_RISER], "en": [EN_RISER]}
+        for net, y in TRACK_Y.items():
+            drops = DROPS.get(net, [])
+            end = max(drops + risers.get(net, [])) + 0.3
+            d.rect("Metal1", outputs[net] - 0.24, y - 0.15, end, y + 0.15)
+            for x in drops:
+                d.vias(x - 0.3, y - 0.3, x + 0.3, y + 0.3, "Metal1", "Metal3")
+                d.rect("Metal3", x - 0.21, RAIL + 0.3, x + 0.21, STRIP_HEIGHT - RAIL - 0.3)
+                for y1 in (RAIL + 0.3, STRIP_HEIGHT - RAIL - 0.9):
+                    d.vias(x - 0.3, y1, x + 0.3, y1 + 0.6, "Metal2", "Metal3")
+                d.rect("Metal2", x - 0.15, 0.0, x + 0.15, RAIL + 0.9)
+                d.rect("Metal2", x - 0.15, STRIP_HEIGHT - RAIL - 0.9, x + 0.15, STRIP_HEIGHT)
+
+    def draw_power_down(self):
+        """XOFFN1 and XOFFSTB beside the start-up, XOFFVGP in the row well, XPW's gate on en_b."""
+        d = self.d
+        n1 = switch(d, "nmos", OFF_UNIT, *OFF_N1, "inner")
+        stb = switch(d, "nmos", OFF_UNIT, *OFF_STB, "inner")
+        vgp = switch(d, "pmos", OFF_UNIT, *OFF_VGP, "outer")
+        ptap_top = CORE_PTAP[1] + 0.9
+        line = (n1["top"] + BAR_M1[0], n1["top"] + BAR_M1[1])
+
+        # en_b from its track down to the three gates
+        x = EN_B_RISER
+        d.rect("Metal3", x - 0.21, line[0], x + 0.21, TRACK_Y["en_b"] + 0.3)
+        for y1, y2 in (line, (PULL_Y + 1.0, PULL_Y + 1.6), (TRACK_Y["en_b"] - 0.3, TRACK_Y["en_b"] + 0.3)):
+            d.vias(x - 0.3, y1, x + 0.3, y2, "Metal1", "Metal3")
+        d.rect("Metal1", n1["bar"][0], line[0], x + 0.3, line[1])
+        d.rect("Metal1", CORE_VSS - 0.3, PULL_Y + 1.0, x + 0.3, PULL_Y + 1.6)
+        gx = stb["gate"][0]
+        d.rect("Metal1", gx - 0.155, stb["top"] + 0.8, gx + 0.155, line[0] + 0.1)
+
+        # n1 and stb drains, sources to the core's tie
+        source, drain = n1["strips"]
+        pad_via(d, drain, n1["top"] - 0.75)
+        d.rect("Metal2", drain - PAD, N1_BUS - 0.17, drain + PAD, n1["top"] - 0.55)
+        d.rect("Metal2", INJECT_X + 0.4, N1_BUS - 0.17, drain + PAD, N1_BUS + 0.17)
+        d.rect("Metal1", source - 0.08, ptap_top - 0.1, source + 0.08, n1["top"] - 0.9)
+        source, drain = stb["strips"]
+        pad_via(d, drain, stb["top"] - 0.75)
+        d.rect("Metal2", drain - PAD, STB_LINE[0] - 0.1, drain + PAD, stb["top"] - 0.55)
+        d.rect("Metal1", source - 0.08, ptap_top - 0.6, source + 0.08, stb["top"] - 0.9)
+        d.rect("Metal1", CORE_PTAP[0] + CORE_PTAP[2] - 0.3, ptap_top - 0.6, source + 0.08, ptap_top)
+
+        # XOFFVGP: source to the row's tap, drain to the vgp jumper, gate to en
+        source, drain = vgp["strips"]
+        d.rect("Metal1", source - 0.08, vgp["top"] - 0.1, source + 0.08, NTAP_Y[1] + 0.3)
+        pad_via(d, drain, vgp["top"] - 0.5)
+        d.rect("Metal2", drain - PAD, vgp["top"] - 0.7, drain + PAD, ROW_Y + sum(TOP_BAR_METAL) / 2 + 0.1)
+        x = EN_RISER
+        gy = vgp["gate"][1]
+        d.rect("Metal1", vgp["bar"][0], gy - 0.3, x + 0.3, gy + 0.3)
+        d.vias(x - 0.3, gy - 0.3, x + 0.3, gy + 0.3, "Metal1", "Metal3")
+        d.rect("Metal3", x - 0.21, gy - 0.3, x + 0.21, TRACK_Y["en"] + 0.3)
+        d.vias(x - 0.3, TRACK_Y["en"] - 0.3, x + 0.3, TRACK_Y["en"] + 0.3, "Metal1", "Metal3")
+
 
 def draw_bias(layout):
     return Bias(layout).draw()
@@ -963,6 +1377,8 @@ def draw_core(layout):
         if name in CORE_PORTS:
             core.label(layer, f"{CORE_PORTS[name]}p", x, top + y)
             core.label(layer, f"{CORE_PORTS[name]}n", x, HALF_HEIGHT - y)
+    for pin, y in PIN_Y.items():
+        core.label("Metal2", pin, 0.3, HALF_HEIGHT + y)
     core.label("Metal4", "vdd", CORE_WIDTH / 2, HALF_HEIGHT + RAIL / 2)
     core.label("Metal3", "vss", CORE_WIDTH / 2, HALF_HEIGHT + RAIL / 2)
     return core.cell
