@@ -16,21 +16,31 @@ SOURCE_RESISTANCE = 100.0
 
 # contributor groups, both halves together; devices of the core are grouped by
 # the nets they touch, so that the extracted core (renumbered devices) reads the same
-GROUPS = ["m1", "rf", "m2", "m3", "rl3", "tank", "bias", "mixer", "input"]
+GROUPS = ["m1", "rf", "m2", "m3", "rl3", "tank", "bias", "modes", "mixer", "input"]
 OUTSIDE_CORE = [("tank", r"\.xtanks\.xl[12][pn]\."), ("mixer", r"\.xload\."), ("input", r"\.xin\.")]
 CORE = re.compile(r"\.xcore\.(.+)\.[^.]+$")
 RESISTORS = ("rppd", "rhigh", "rsil")
 
 
+# the mode pins and their inverters' outputs, and the nets inside the
+# low-gain branches (feedback, stage-1 load, stage-3 load, steal)
+MODE_GATES = {"enable", "en_b", "low_gain", "lg", "lg_b", "fast_settle", "fs", "fs_b"}
+MODE_NETS = {"fbs", "lgs", "lgm", "l3s", "st3"}
+
+
 def role(net):
-    """The lna_half name of a core net: xhp_g1 is g1, d1p is d1, ib2n is ib2."""
-    local = net.split("_")[-1]
+    """The lna_half name of a core net: xhp_g1 is g1, d1p is d1, ib2n is ib2, lg_b is lg_b."""
+    local = re.sub(r"^(x[a-z0-9]+_)+", "", net)
     match = re.fullmatch(r"(d1|d2|ib[123]|in|out)[pn]", local)
     return match.group(1) if match else local
 
 
 def classify(element):
     roles = [role(net) for net in element.nets]
+    if element.model.startswith("sg13_lv_") and roles[1] in MODE_GATES:
+        return "modes"
+    if element.model in RESISTORS and MODE_NETS & set(roles[:2]):
+        return "modes"
     if element.model == "sg13_lv_pmos" or any(net.startswith("xbias_") for net in element.nets):
         return "bias"
     if element.model == "sg13_lv_nmos":

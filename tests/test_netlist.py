@@ -46,3 +46,11 @@ def test_missing_netlist(tmp_path):
         read_subcircuits(tmp_path / "none.spice")
     with pytest.raises(MeasureError):
         flatten(read_subcircuits(CASES / "core_extracted.spice"), "lna_half")
+
+
+def test_mode_devices_grouped_apart():
+    groups = post_noise.core_groups(CASES / "core_modes_extracted.spice")
+    assert post_noise.role("lg_b") == "lg_b"
+    assert post_noise.role("xbias_vgp") == "vgp"
+    assert [groups[f"x{n}"] for n in range(8)] == [
+        "m1", "modes", "modes", "modes", "modes", "modes", "modes", "bias"]
