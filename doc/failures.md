@@ -146,3 +146,49 @@ The rhigh PCell gives each terminal only 0.26 um of Metal1, so the layout
 script found no room for a Via1 on the lower terminal of RHOLD. The Metal1 now
 runs 0.7 um past the terminal and the via sits on that extension, as RB1's
 connection to the ib1 track already did.
+
+## Model IIP3 from the compression sweep
+The model's cubic term was fitted to the 3.5 GHz compression sweep, where the
+transistors expand before they compress, so it came out expansive at every
+corner. At the slow corners the Rapp curve's order of 2.5 then cancelled part
+of its third-order product. Against two-tone runs on the extraction
+(-5.96, -5.76, -8.54 and -6.47 dBm at tt, ss_hot, ss_cold and ff_cold) the
+model read -2.82, +5.94, -8.34 and -4.47 dBm and followed no 3:1 slope. The
+cubic term is now sized from two-tone runs on the extraction at 3.4/3.6 and
+4.4/4.6 GHz and sits behind the first tank, and the Rapp curve's own IM3 is
+held 40 dB below the cubic's at -30 dBm a tone. The model bench compares the
+IIP3 with a two-tone run at 3.9/4.1 GHz that the fit never uses.
+
+## Low-gain noise with the whole step in stage 1
+The first low-gain cut took the whole 12 dB step in stage 1, with the load
+branch and the feedback resistor both at d1. Stage 1 was left with about 3 dB
+of gain, so M2, M3 and RL3 showed at the input: the low-gain NF read 10.62 dB
+at tt and 11.28 dB at ss_cold on the schematic against 10 dB. The step is now
+split. Stage 1 keeps the feedback resistor and a lighter load branch, and a
+pMOS switch puts RL3LG across RL3 for the rest.
+
+## Low gain drew more than high gain
+With RL3LG switched across RL3, d3 rose in low gain and M3's output
+conductance raised its current, so low gain drew 1.0017 times the high-gain
+power at tt. An nMOS driven by lg now steers part of MB3's reference current
+into a rhigh resistor to vss (XST3, RST3), and low gain draws 2 % less than
+high gain.
+
+## Injector source on n1
+With XINJ's source on n1, the MN1 diode held the injector's Vgs near threshold
+at wake-up, and vgp took 0.4 us to come down at ss_cold, most of the 1 us
+budget. XINJ's source is now on vss for full drive, and XSENSE still holds stb
+within 20 mV of vss once the loop runs.
+
+## A tone through the whole wake-up
+A 4 GHz tone running from enable's edge put its own ripple on the six stage
+currents, so the 2 % band judged the tone as much as the bias, and the run
+needed steps of a few ps for the whole microsecond. The tone now runs in one
+20 ns window that closes at the 1 us deadline, and a second source cancels it
+after 80 whole periods so the steps grow again.
+
+## Wake-up run stopped on its step
+With a 5 ps print step over 2.1 us, the wake-up transient stopped with
+"timestep too small" at the enable edge. It now prints at 50 ps with a 2 ns
+step limit and lets the truncation-error control resolve the edge and the
+tone.
