@@ -8,7 +8,7 @@ TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref i
 SIM_DIR := build/signoff/touwave.sim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns
+.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
 
 # Python packages the post scripts and tests import
 deps:
@@ -73,7 +73,7 @@ device: layout
 	$(SIGNOFF) sim signoff/touwave.toml device --corner tt
 
 # records outside CI, written to doc/records
-crossings psr300 startup300 results supply: deps layout
+crossings psr300 startup300 results supply gainswitch: deps layout
 	$(PYTHON) benches/record.py $@
 
 # operating points on a fresh extraction of the core

@@ -29,8 +29,9 @@ STRETCH = {row["name"] for row in LOCKED["spec"] if row.get("stretch")}
 LAST_RUN = ROOT / "build" / "signoff" / "touwave" / "spec"
 EXTRACTED = ROOT / "build" / "extracted" / "touwave_core.spice"
 
-# the shortest bench of each block, and the rows they print
-CROSSING_BENCHES = ["ac", "noise", "bias_ref", "startup"]
+# the shortest bench of each block, and the rows they print; a column of
+# "post" is a figure of the bench's post.log rather than a row
+CROSSING_BENCHES = ["ac", "noise", "bias_ref", "startup", "lg_ac", "off", "wakeup"]
 CROSSING_COLUMNS = [
     ("gain_db", "", "least gain (dB)"),
     ("gain_ripple_db", "", "ripple (dB)"),
@@ -39,13 +40,26 @@ CROSSING_COLUMNS = [
     ("startup_us", "tramp=20n", "settling, 20 ns ramp (us)"),
     ("startup_us", "tramp=50u", "settling, 50 us ramp (us)"),
     ("bias_own_ua", "", "reference's own current (uA)"),
+    ("gain_step_db", "", "gain step (dB)"),
+    ("lg_ripple_db", "", "LG ripple (dB)"),
+    ("lg_s11_db", "", "LG worst S11 (dB)"),
+    ("lg_nf_db", "low=1", "LG worst NF (dB)"),
+    ("off_current_ua", "", "off current (uA)"),
+    ("off_time_us", "post", "time to 1 uA (us)"),
+    ("wakeup_us", "", "wake-up (us)"),
+    ("wakeup_gain_error_db", "", "wake-up gain error (dB)"),
 ]
+CROSSING_CORES = 6
+OWN = tomllib.loads((ROOT / MAIN).read_text())
+STRETCH |= {row["name"] for row in OWN.get("spec", []) if row.get("stretch")}
 
 
-def simulate(config, bench, corner, samples=None, schematic=False, at=None):
-    """Run one bench at one corner; (its values.csv rows, the command, the rows it
-    reported as not met). Exits on a failed simulation."""
+def simulate(config, bench, corner, samples=None, schematic=False, at=None, cores=None):
+    """Run one bench at one corner, or several with commas; (its values.csv rows, the
+    command, the rows it reported as not met). Exits on a failed simulation."""
     command = ["signoff", "sim", config, bench, "--corner", corner]
+    if cores:
+        command += ["-j", str(cores)]
     if at:
         command += ["--at", at]
     if samples is not None:
@@ -91,23 +105,29 @@ def header(title, generator):
 def crossings():
     config = tomllib.loads((ROOT / CROSSINGS).read_text())
     corners = config["corner"]
+    names = ",".join(corner["name"] for corner in corners)
     lines = header("Crossing runs", "make crossings")
-    lines += ["Each point is one `signoff sim " + CROSSINGS + " BENCH --corner CORNER` run of "
-              "the benches " + ", ".join(CROSSING_BENCHES) + ". The netlist column says what "
-              "was simulated of touwave_core; the bias_ref bench holds the reference alone "
-              "(no core).", ""]
+    lines += ["Each bench ran once over every crossing as `signoff sim " + CROSSINGS
+              + f" BENCH --corner {names} --samples 0 -j {CROSSING_CORES}`, for the benches "
+              + ", ".join(CROSSING_BENCHES) + ". The time to 1 uA is the off bench's printed "
+              "figure. The netlist column says what was simulated of touwave_core; the "
+              "bias_ref bench holds the reference alone (no core).", ""]
     lines.append("| corner | process | vdd (V) | temp (C) | res/cap | "
                  + " | ".join(title for _, _, title in CROSSING_COLUMNS) + " | netlist |")
     lines.append("|" + "---|" * (len(CROSSING_COLUMNS) + 6))
-    misses_all = []
+    found, netlists, misses_all = {}, {corner["name"]: set() for corner in corners}, []
+    for bench in CROSSING_BENCHES:
+        rows, _, misses = simulate(CROSSINGS, bench, names, samples=0, cores=CROSSING_CORES)
+        misses_all += misses
+        for row in rows:
+            found[(row["row"], row["where"])] = row["value"]
+            netlists[row["where"].split()[0]].add(row["netlist"])
+        if bench == "off":
+            folder = ROOT / "build" / "signoff" / "touwave_crossings.sim.off" / "spec" / "off"
+            for corner in corners:
+                printed = read_figures(folder / corner["name"] / "post.log")
+                found[("off_time_us", f"{corner['name']} post")] = printed["off_time_us"]
     for corner in corners:
-        found, netlists = {}, set()
-        for bench in CROSSING_BENCHES:
-            rows, _, misses = simulate(CROSSINGS, bench, corner["name"], samples=0)
-            misses_all += misses
-            for row in rows:
-                found[(row["row"], row["where"])] = row["value"]
-                netlists.add(row["netlist"])
         cells = []
         for row, at, _ in CROSSING_COLUMNS:
             where = f"{corner['name']} {at}".strip()
@@ -117,12 +137,26 @@ def crossings():
         passives = f"{corner.get('res', 'typ')}/{corner.get('cap', 'typ')}"
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | "
                      f"{corner['temp']} | {passives} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(netlists))} |")
+                     + f" | {', '.join(sorted(netlists[corner['name']]))} |")
     lines += ["", "## Rows not met", ""]
     lines += [f"- {line}" for line in misses_all] or [
         "None: every binding row of these benches was met at every crossing. The stretch "
-        "noise row is held at tt only and is not listed."]
+        "rows are not listed."]
     write("crossings.md", lines)
+
+
+def gain_switch():
+    rows, command, misses = simulate(MAIN, "gain_switch", "ss_cold")
+    folder = ROOT / "build" / "signoff" / "touwave.sim.gain_switch" / "spec" / "gain_switch"
+    printed = read_figures(next(folder.glob("*/post.log")))
+    lines = header("Gain switching at ss_cold", "make gainswitch")
+    lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. The row is held at tt "
+              "in CI; this run repeats it at ss_cold.", "",
+              "| figure | value |", "|---|---|"]
+    lines += [f"| {name} | {value:.6g} |" for name, value in printed.items()]
+    lines += ["", "## Rows not met", ""]
+    lines += [f"- {line}" for line in misses] or ["None."]
+    write("gain_switch_ss_cold.md", lines)
 
 
 def samples(bench, corner, row):
@@ -736,7 +770,7 @@ def write(name, lines):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["crossings", "psr300", "startup300", "results",
-                                           "supply", "headroom", "returns"])
+                                           "supply", "headroom", "returns", "gainswitch"])
     parser.add_argument("--ohms", type=float, nargs=3, metavar=("M1", "M2", "M3"),
                         help="returns: these resistances per half instead of the estimate")
     arguments = parser.parse_args()
@@ -745,6 +779,8 @@ def main():
         returns(arguments.ohms)
     elif record == "crossings":
         crossings()
+    elif record == "gainswitch":
+        gain_switch()
     elif record == "supply":
         supply()
     elif record == "headroom":
