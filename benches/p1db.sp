@@ -4,8 +4,10 @@ Touwave p1db bench: stepped amplitude sweep of a 4 GHz tone in one transient
 .include fixtures.spice
 .include bias_nodeset.spice
 
-* low = 1 sweeps the low-gain mode
+* low = 1 sweeps the low-gain mode. High gain compresses near -15 dBm, so
+* its sweep stops after the -8 dBm step and saves a third of the steps.
 .param low=0
+.param tstop={low > 0.5 ? 40n : 27.5n}
 
 vdd vdd 0 {vdd}
 vlo vlo 0 {vdd}
@@ -54,7 +56,8 @@ vstep14 s14 s15 dc 0 sin(0 {a14-a13} 4g {14*step})
 vstep15 s15 0 dc 0 sin(0 {a15-a14} 4g {15*step})
 
 * only what the figures need, to keep the extracted runs small
-.save v(emf) v(pkgp) v(pkgn) v(outp) v(outn)
+.save v(emf) v(pkgp) v(pkgn) v(outp) v(outn) v(tstop)
+vtstop tstop 0 {tstop}
 
 * reltol=1e-3 runs in two thirds of the time of 1e-4 on the extraction and
 * moves the compression point by 0.01 dB
@@ -63,7 +66,10 @@ vstep15 s15 0 dc 0 sin(0 {a15-a14} 4g {15*step})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 4p 40n 0 4p
+op
+let tstop_s = v(tstop)
+set tstop = $&tstop_s
+tran 4p $tstop 0 4p
 let p1db_steps = length(time)
 print p1db_steps
 let emf = v(emf)

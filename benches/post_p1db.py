@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import (available_power_dbm, compression_point, emit, fundamental,  # noqa: E402
-                     read_wrdata)
+from measure import (MeasureError, available_power_dbm, compression_point, emit,  # noqa: E402
+                     fundamental, read_wrdata)
 
 TONE_HZ = 4e9
 POWERS_DBM = [-40, -30, -26, -22, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0, 2]
@@ -17,15 +17,25 @@ STEP_S = 2.5e-9
 SETTLE_S = 1e-9
 
 
-def main():
-    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "p1db.txt", ["time", "emf", "pkgd", "outd"])
+def sweep(data):
+    """Available power and gain against half the EMF, one point for each step
+    that the run reached; the high-gain run stops after -8 dBm."""
+    steps = int(round(float(data["time"].real[-1]) / STEP_S))
+    if not 2 <= steps <= len(POWERS_DBM):
+        raise MeasureError(f"the run ends after {steps} steps of the sweep")
     available, gain = [], []
-    for index in range(len(POWERS_DBM)):
+    for index in range(steps):
         window = (index * STEP_S + SETTLE_S, (index + 1) * STEP_S)
         emf = fundamental(data["time"], data["emf"], TONE_HZ, *window)
         out = fundamental(data["time"], data["outd"], TONE_HZ, *window)
         available.append(available_power_dbm(abs(emf)))
         gain.append(20 * np.log10(abs(out / (0.5 * emf))))
+    return available, gain
+
+
+def main():
+    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "p1db.txt", ["time", "emf", "pkgd", "outd"])
+    available, gain = sweep(data)
     emit("small_signal_gain_db", gain[0])
     emit("ip1db_dbm", compression_point(np.array(available), np.array(gain)))
 

@@ -16,10 +16,15 @@ from measure import (MeasureError, available_power_dbm, compression_point,  # no
                      differential_impedance, fundamental, noise_figure_db, read_figures,
                      read_wrdata, s11_db)
 
+sys.path.insert(0, str(ROOT / "benches"))
+import post_gain_switch  # noqa: E402
+import post_p1db  # noqa: E402
+from post_startup import SIGNALS  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "touwave" / "spec"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-POWERS_DBM = [-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
+STAGE_LABELS = {"i1": "stage 1 (L1 current)", "i2": "stage 2 (L2 current)", "v3": "stage 3 (drop on RL3)"}
 
 
 def folder(bench, corner):
@@ -115,34 +120,32 @@ def noise():
 
 
 def compression():
-    path = folder("p1db", "tt")
-    available, gain = [], []
-    for power in POWERS_DBM:
-        data = read(path / f"p1db_{power}.txt", ["time", "emf", "outd"])
-        emf = fundamental(data["time"], data["emf"], 4e9, 4e-9, 10e-9)
-        out = fundamental(data["time"], data["outd"], 4e9, 4e-9, 10e-9)
-        available.append(float(available_power_dbm(abs(emf))))
-        gain.append(20 * np.log10(abs(out / (0.5 * emf))))
-    point = compression_point(np.array(available), np.array(gain))
-
     figure, axes = plt.subplots(figsize=(6, 4))
-    axes.plot(available, gain, "o-", label="gain at 4 GHz")
-    axes.axhline(gain[0] - 1, color="gray", linestyle="--", linewidth=0.8)
-    axes.axvline(point, color="tab:red", linestyle=":")
-    axes.annotate(f"input P1dB {point:.1f} dBm", (point, gain[0] - 1), xytext=(-115, -40),
-                  textcoords="offset points", arrowprops={"arrowstyle": "->"}, fontsize=9)
+    sources = []
+    low_runs = sorted(path.name for path in (RUN / "p1db").glob("tt_low_*"))
+    if len(low_runs) != 1:
+        sys.exit(f"{RUN / 'p1db'}: expected one low-gain run at tt, found {low_runs}")
+    for label, run in (("high gain", "tt"), ("low gain", low_runs[0])):
+        path = folder("p1db", run)
+        data = read(path / "p1db.txt", ["time", "emf", "pkgd", "outd"])
+        available, gain = post_p1db.sweep(data)
+        point = figures(path / "post.log")["ip1db_dbm"]
+        line, = axes.plot(available, gain, "o-", markersize=3, label=f"{label}, input P1dB {point:.1f} dBm")
+        axes.axvline(point, color=line.get_color(), linestyle=":")
+        sources.append(path)
     axes.set_xlabel("Available input power, differential (dBm)")
     axes.set_ylabel("Gain outd / (EMF/2) (dB)")
-    axes.set_title("Compression at 4 GHz, tt", fontsize=10)
-    save(figure, axes, "compression.png", [path])
+    axes.set_title("Compression at 4 GHz, tt, both gain modes", fontsize=10)
+    axes.legend(fontsize=8)
+    save(figure, axes, "compression.png", sources)
 
 
 def startup():
     path = folder("startup", "tt_tramp_20n")
-    names = ["i1p", "i1n", "i2p", "i2n", "v3p", "v3n"]
+    names = SIGNALS
     started = read(path / "started.txt", names)
     ramp = read(path / "startup.txt", ["time"] + names)
-    labels = {"i1": "stage 1 (L1 current)", "i2": "stage 2 (L2 current)", "v3": "stage 3 (drop on RL3)"}
+    labels = STAGE_LABELS
 
     # each signal over its own started value, which is what the settling row judges
     figure, axes = plt.subplots(figsize=(6, 4))
@@ -159,12 +162,67 @@ def startup():
     save(figure, axes, "startup.png", [path])
 
 
+def wakeup():
+    path = folder("wakeup", "ss_cold")
+    started = read(path / "started.txt", ["trise_s", "tone_start_s", "tone_stop_s"] + SIGNALS)
+    wake = read(path / "wakeup.txt", ["time"] + SIGNALS)
+    rise = float(started["trise_s"].real[0])
+    settle = figures(path / "post.log")["wakeup_us"]
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name in SIGNALS:
+        target = float(started[name].real[0])
+        style = "-" if name.endswith("p") else "--"
+        axes.plot((wake["time"].real - rise) * 1e6, 100 * wake[name].real / target, style,
+                  label=f"{STAGE_LABELS[name[:2]]}, {name[-1].upper()}")
+    axes.axvline(settle, color="gray", linestyle=":")
+    axes.axvspan((float(started["tone_start_s"].real[0]) - rise) * 1e6,
+                 (float(started["tone_stop_s"].real[0]) - rise) * 1e6, color="gold", alpha=0.4)
+    axes.set_xlabel("Time from enable rising (us)")
+    axes.set_ylabel("Share of the started value (%)")
+    axes.set_xlim(-0.1, 1.2)
+    axes.set_title(f"Stage currents at wake-up, ss_cold, within 2 % after {settle:.2f} us; "
+                   "tone window shaded", fontsize=9)
+    axes.legend(fontsize=7)
+    save(figure, axes, "wakeup.png", [path])
+
+
+def gain_switch():
+    path = folder("gain_switch", "tt")
+    names = post_gain_switch.TIMES
+    times = {name: float(value.real[0]) for name, value in read(path / "times.txt", names).items()
+             if name in names}
+    record = read(path / "switch.txt", ["time"] + post_gain_switch.SIGNALS)
+    time, outd = record["time"].real, record["outd"].real
+    printed = figures(path / "post.log")
+
+    # each burst against the final level of high gain
+    final_stop = times["thigh_s"] + times["tend_s"]
+    reference = abs(fundamental(time, outd, 4e9, final_stop - post_gain_switch.FINAL_S, final_stop))
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name, edge in (("to_low", times["tlow_s"]), ("to_high", times["thigh_s"])):
+        for start, stop in ((edge - times["tpre_s"], edge + times["tsettle_s"]),
+                            (edge + times["tfinal_s"], edge + times["tend_s"])):
+            ends, level_db = post_gain_switch.envelope_db(time, outd, start, stop, reference)
+            axes.plot((ends - edge) * 1e9, level_db, color="tab:blue" if name == "to_low" else "tab:red",
+                      label=None if start > edge else
+                      f"low_gain {'rising' if name == 'to_low' else 'falling'}, "
+                      f"{printed[name + '_ns']:.2f} ns to 0.5 dB")
+    axes.set_xlabel("Time from the low_gain edge (ns)")
+    axes.set_ylabel("4 GHz output against high gain (dB)")
+    axes.set_title("Gain switching, -40 dBm tone in gated bursts, tt", fontsize=10)
+    axes.legend(fontsize=8)
+    save(figure, axes, "gain_switch.png", [path])
+
+
 def main():
     stamp()
     gain_and_s11()
     noise()
     compression()
     startup()
+    wakeup()
+    gain_switch()
 
 
 if __name__ == "__main__":

@@ -35,12 +35,18 @@ the chip.
 | outp, outn | output | RF output into the mixer switch pair, AC coupled inside by Cout (2.41 pF) |
 | d1p, d1n | tank | stage-1 drains; an 8 nH inductor from each to vdd, carrying the stage-1 current |
 | d2p, d2n | tank | stage-2 drains; a 7 nH inductor from each to vdd |
+| enable | input | CMOS level; high runs the amplifier, low powers it down |
+| low_gain | input | CMOS level; high selects low gain |
+| fast_settle | input | CMOS level; high bypasses RB1 for a fast wake-up |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | also the substrate |
 
 The inductors carry the stage currents (about 4.9 and 2.3 mA a side at tt), so
-their series resistance and the supply route must be sized for them. There is
-no enable pin: the amplifier starts by itself whenever vdd rises.
+their series resistance and the supply route must be sized for them. Each
+mode pin drives one inverter of a 1 um nMOS and a 2 um pMOS, and a second
+inverter behind it drives the switches of both halves. With enable strapped
+to vdd and the other two pins to vss, the amplifier starts by itself whenever
+vdd rises, as before the modes were added.
 
 ## Operating conditions
 
