@@ -19,8 +19,10 @@ LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
 ALONG = 1 / 3
 
 # Every path is that of the P half in lna_half coordinates (um); the N half is its mirror.
-# Source pickups: the vias counted in the drawn GDS on the rf devices' source strips over
-# the y span of their pads, every cut carrying an equal share.
+# Source pickups: the vias counted in the drawn GDS over the y span of the rf devices'
+# source pads, every cut carrying an equal share. A cut counts for the nearest strip of an
+# rf device when that strip is a source and lies within REACH, which takes in the extra
+# columns over the gaps beside a device's edge sources.
 # Devices: left edge, finger pitch, fingers, turned over. Segments: (name, layers, box,
 # direction, factor) for metal, (name, cut layer, box) for a via array and
 # ("source pickups", devices, span, cut layers) for the pickups of one row.
@@ -29,9 +31,9 @@ ALONG = 1 / 3
 # branches, is kept for the drawing before widening.
 M1_DEVICES = [(56.2, 0.51, 5, False), (59.55, 0.51, 5, True), (63.65, 0.51, 5, False),
               (67.0, 0.51, 5, True), (71.1, 0.51, 5, False)]
-M2_DEVICES = [(x, 0.51, 4, False) for x in (102.61, 105.75, 108.89, 112.03)]
+M2_DEVICES = [(x, 0.51, 4, False) for x in (108.61, 111.75, 114.89, 118.03)]
 M3_DEVICES = [(x, 0.64, 5, False) for x in (166.74, 172.78, 180.56, 186.6)]
-STRIP = 0.105
+REACH = 0.56
 STRAP_LAYERS = ("Metal3", "Metal4")
 SHEET_LAYERS = ("Metal3", "Metal4", "Metal5")
 
@@ -40,36 +42,38 @@ SHEET_LAYERS = ("Metal3", "Metal4", "Metal5")
 STAGES = {
     "m1": {
         "branches": [
-            [("source pickups", M1_DEVICES, (10.0, 12.925), ("Via1",)),
-             ("Via2 under the source sheets", "Via2", (56.2, 10.0, 79.85, 12.95)),
-             ("lower source bus", STRAP_LAYERS, (56.2, 10.3, 79.85, 12.925), "y", ALONG)],
-            [("source pickups", M1_DEVICES, (22.175, 25.1), ("Via1",)),
-             ("Via2 under the source sheets", "Via2", (56.2, 22.15, 79.85, 25.1)),
+            [("source pickups", M1_DEVICES, (10.0, 13.72), ("Via1",)),
+             ("Via2 under the source sheets", "Via2", (56.2, 10.0, 79.85, 13.75)),
+             ("lower source bus", SHEET_LAYERS, (56.2, 10.3, 79.85, 12.925), "y", ALONG)],
+            [("source pickups", M1_DEVICES, (21.38, 25.1), ("Via1",)),
+             ("Via2 under the source sheets", "Via2", (56.2, 21.35, 79.85, 25.1)),
              ("upper source bus", SHEET_LAYERS, (56.2, 22.175, 74.85, 24.8), "x", ALONG),
              ("strap between the rows", SHEET_LAYERS, (74.85, 12.925, 79.85, 22.175), "y", 1.0)],
         ],
-        "common": [("sheet to the rail", STRAP_LAYERS, (56.2, 5.0, 79.85, 10.3), "y", 1.0)],
+        "common": [("sheet to the rail", SHEET_LAYERS, (56.2, 5.0, 79.85, 10.3), "y", 1.0)],
     },
     "m2": {
-        "pickups": [(M2_DEVICES, (41.35, 44.6), ("Via1",))],
+        "pickups": [(M2_DEVICES, (39.6, 44.6), ("Via1",))],
         "common": [
-            ("Via2 under the source sheet", "Via2", (98.6, 41.35, 114.37, 44.55)),
-            ("source sheet and bus", ("Metal2",) + SHEET_LAYERS, (102.565, 41.35, 114.37, 44.3), "x", ALONG),
-            ("strap past the d2 track", SHEET_LAYERS, (97.9, 35.55, 102.565, 41.35), "y", 1.0),
+            ("Via2 under the source sheet", "Via2", (98.6, 39.6, 120.37, 44.55)),
+            ("source sheet and bus", ("Metal2",) + SHEET_LAYERS, (108.565, 39.65, 120.37, 44.3), "x", ALONG),
+            ("strap past the d2 track", SHEET_LAYERS, (97.9, 35.55, 108.565, 39.65), "y", 1.0),
             ("sheet to the rail", SHEET_LAYERS, (97.9, 5.0, 123.4, 35.55), "fan", 1.0),
         ],
     },
     "m3": {
         "pickups": [(M3_DEVICES, (37.0, 39.0), ("Via1",))],
         "common": [
-            ("Via2 under the source sheet", "Via2", (165.0, 37.05, 194.84, 38.15)),
+            ("Via2 under the source sheet", "Via2", (165.0, 37.05, 194.84, 38.95)),
             ("sheet over the g3 bus", ("Metal3",), (165.0, 34.6, 194.84, 37.3), "y", 1.0),
             ("sheet to the rail", SHEET_LAYERS, (165.0, 5.0, 194.84, 34.6), "y", 1.0),
         ],
     },
 }
 
-# the drawing before the returns were widened, for comparison
+# the drawing before the returns were widened, for comparison, with the M2 row 6 um
+# left of where it is now
+M2_DEVICES_BEFORE = [(x - 6.0, pitch, fingers, turned) for x, pitch, fingers, turned in M2_DEVICES]
 BEFORE = {
     "m1": {
         "pickups": [(M1_DEVICES, (10.0, 12.25), ("Via1", "Via2")),
@@ -82,7 +86,7 @@ BEFORE = {
         "common": [("strap to the rail", ("Metal3",), (74.85, 5.0, 79.85, 10.3), "y", 1.0)],
     },
     "m2": {
-        "pickups": [(M2_DEVICES, (42.1, 44.6), ("Via1", "Via2"))],
+        "pickups": [(M2_DEVICES_BEFORE, (42.1, 44.6), ("Via1", "Via2"))],
         "common": [
             ("source bus", STRAP_LAYERS, (100.4, 42.1, 114.37, 44.3), "x", ALONG),
             ("strap", ("Metal3",), (98.6, 5.0, 100.4, 42.1), "y", 1.0),
@@ -135,26 +139,41 @@ def metal(cell, layers, box, direction):
     return 1 / conductance
 
 
-STRAP_WIDTH = 102.565 - 97.9
+STRAP_WIDTH = 108.565 - 97.9
 
 
-def source_strips(devices):
-    """Centres of the source strips; an nmos PCell starts with a source strip."""
-    centres = []
+def strips(devices):
+    """(centre, is a source) of every strip; an nmos PCell starts with a source strip."""
+    found = []
     for left, pitch, fingers, turned in devices:
         size = fingers * pitch + 0.30
-        for k in range(0, fingers + 1, 2):
+        for k in range(fingers + 1):
             offset = 0.15 + k * pitch
-            centres.append(left + (size - offset if turned else offset))
-    return centres
+            found.append((left + (size - offset if turned else offset), k % 2 == 0))
+    return found
+
+
+def source_cuts(cell, layer, devices, span):
+    """Cuts over the span that belong to a source strip of the rf devices."""
+    every = strips(devices)
+    left = min(x for x, _ in every) - REACH
+    right = max(x for x, _ in every) + REACH
+    count = 0
+    for polygon in region(cell, layer, (left, span[0], right, span[1])).each():
+        box = polygon.bbox().to_dtype(cell.layout().dbu)
+        if box.width() < 0.189 or box.height() < 0.189:
+            continue
+        centre = box.center().x
+        distance, source = min((abs(centre - x), source) for x, source in every)
+        count += source and distance <= REACH
+    return count
 
 
 def pickup(cell, devices, span, layers):
     """(ohms, counts): the source vias of the rf devices, one layer after the other."""
     ohms, counts = 0.0, {}
     for layer in layers:
-        count = sum(cuts(cell, layer, (x - STRIP, span[0], x + STRIP, span[1]))
-                    for x in source_strips(devices))
+        count = source_cuts(cell, layer, devices, span)
         if count == 0:
             raise SystemExit(f"no {layer} on the sources in {span}")
         counts[layer] = count

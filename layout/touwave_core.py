@@ -21,6 +21,9 @@ CUT_RULES = {
     "TopVia1": (0.42, 0.42, 0.10, 0.42),
 }
 
+# V1.b1 and Vn.b1 ask for the wider array space in one direction only
+ONE_WAY_SPACE = 0.22
+
 
 def um(value):
     return int(round(value * 1000))
@@ -61,9 +64,10 @@ class Drawing:
     def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
         self.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation // 90, mirror, um(x), um(y))))
 
-    def vias(self, x1, y1, x2, y2, lower, upper):
+    def vias(self, x1, y1, x2, y2, lower, upper, dense=False):
         """Fill a box with the cut arrays joining metal 'lower' to metal 'upper', with the
-        metal of every level in between covering the box."""
+        metal of every level in between covering the box. Dense arrays close up to the
+        single-cut space along whichever axis gives more cuts."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         first, last = METALS.index(lower), METALS.index(upper)
@@ -73,21 +77,37 @@ class Drawing:
             cut = CUTS[level]
             size, space, below, above = CUT_RULES[cut]
             margin = max(below, above)
-            self.cut_array(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+            box = (x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+            spaces = [(space, space)]
+            if dense and cut != "TopVia1":
+                spaces = [(ONE_WAY_SPACE, space), (space, ONE_WAY_SPACE)]
+            best = max(spaces, key=lambda pair: array_size(box, size, *pair))
+            self.cut_array(cut, *box, size, *best)
 
-    def cut_array(self, cut, x1, y1, x2, y2, size, space):
-        pitch = size + space
-        columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-        rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
+    def cut_array(self, cut, x1, y1, x2, y2, size, space, space_y=None):
+        space_x, space_y = space, space if space_y is None else space_y
+        columns, rows = array_shape((x1, y1, x2, y2), size, space_x, space_y)
         if columns < 1 or rows < 1 or x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
             raise ValueError(f"no room for a {cut} in ({x1}, {y1}, {x2}, {y2})")
-        x0 = x1 + on_grid((x2 - x1 - (columns * size + (columns - 1) * space)) / 2)
-        y0 = y1 + on_grid((y2 - y1 - (rows * size + (rows - 1) * space)) / 2)
+        x0 = x1 + on_grid((x2 - x1 - (columns * size + (columns - 1) * space_x)) / 2)
+        y0 = y1 + on_grid((y2 - y1 - (rows * size + (rows - 1) * space_y)) / 2)
         for column in range(columns):
             for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
+                x = x0 + column * (size + space_x)
+                y = y0 + row * (size + space_y)
                 self.rect(cut, x, y, x + size, y + size)
+
+
+def array_shape(box, size, space_x, space_y):
+    x1, y1, x2, y2 = box
+    columns = int((x2 - x1 - size) / (size + space_x) + 1e-6) + 1
+    rows = int((y2 - y1 - size) / (size + space_y) + 1e-6) + 1
+    return columns, rows
+
+
+def array_size(box, size, space_x, space_y):
+    columns, rows = array_shape(box, size, space_x, space_y)
+    return columns * rows
 
 
 def new_layout():
@@ -118,7 +138,7 @@ M1_BLOCK = {"x": 56.2, "y": 10.0, "count": 5, "gap": 0.5, "strap_gap": 1.25, "tr
 # single rows, placed by the first device's active corner (a flipped row grows downwards)
 ROWS = {
     "mb1": {"x": 60.0, "y": 30.0, "flip": False, "devices": [("diode", MB1_PARAMS)]},
-    "m2": {"x": 101.0, "y": 44.6, "flip": True, "devices": [
+    "m2": {"x": 107.0, "y": 44.6, "flip": True, "devices": [
         ("diode", MB2_PARAMS), ("rf", M2_PARAMS), ("rf", M2_PARAMS), ("rf", M2_PARAMS), ("rf", M2_PARAMS)]},
     "m3": {"x": 165.0, "y": 37.0, "flip": False, "devices": [
         ("dummy", MB3_PARAMS), ("rf", M3_PARAMS), ("diode", MB3_PARAMS), ("rf", M3_PARAMS),
@@ -131,7 +151,7 @@ RESISTORS = {
     "rf": ("rppd", 5.0, 9.7, 81.5, 18.0),
     "r1": ("rppd", 2.0, 3.5, 88.0, 10.0),
     "rb1": ("rhigh", 0.5, 4.5, 54.0, 29.5),
-    "rb2": ("rppd", 1.0, 1.9, 116.5, 39.2),
+    "rb2": ("rppd", 1.0, 1.9, 122.5, 39.2),
     "r2": ("rppd", 1.0, 1.4, 130.0, 33.0),
     "rb3": ("rppd", 1.0, 1.0, 193.5, 38.3),
     "rl3": ("rppd", 2.0, 0.8, 205.5, 36.2),
@@ -214,8 +234,8 @@ class Frame:
     def rect(self, layer, x1, y1, x2, y2):
         self.draw.rect(layer, self.x(x1), self.y(y1), self.x(x2), self.y(y2))
 
-    def vias(self, x1, y1, x2, y2, lower, upper):
-        self.draw.vias(self.x(x1), self.y(y1), self.x(x2), self.y(y2), lower, upper)
+    def vias(self, x1, y1, x2, y2, lower, upper, dense=False):
+        self.draw.vias(self.x(x1), self.y(y1), self.x(x2), self.y(y2), lower, upper, dense)
 
     def cuts(self, cut, x1, y1, x2, y2, space=0.29):
         y1, y2 = sorted((self.y(y1), self.y(y2)))
@@ -269,7 +289,8 @@ def gate_bar(frame, dx, geometry, side, metal_x=None):
 
 def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25, track=2.0,
              track_metals=("Metal3",), track_gap=TRACK_GAP, diode_track=1.0, gate_x=(0.0, 0.0),
-             source_x=(0.0, 0.0), ptap=True, source_sheet=False, pad_reach=SOURCE_REACH):
+             source_x=(0.0, 0.0), ptap=True, source_sheet=False, pad_reach=SOURCE_REACH,
+             drain_pad=None, drains_out=False, edge_columns=False):
     """A row of nmos PCells with every source on a Metal3/Metal4 bus over the outer half.
 
     Gates of the rf devices land on a Metal2 bus on the outer side, and their drains rise
@@ -277,7 +298,12 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
     source pads on Metal2 as well, so Via2 becomes an array. Diodes close the gate on an
     inner bar and run to a second track further out. Dummies tie everything to vss.
     A double row also contacts the inner finger ends and straps them to the bus in the
-    gaps between facing sources, so no strap runs beside a drain."""
+    gaps between facing sources, so no strap runs beside a drain.
+
+    The rf drains can instead take a shorter pad at the inner end (drain_pad, um), or
+    drop their Via1 past the end of the finger (drains_out), and the source sheet and
+    pads then grow over the length freed. edge_columns gives the source strips at the
+    ends of an rf device more via columns over the gap beside them."""
     frame = Frame(draw, x0, y0, flip)
     placed, straps, dx = [], [], 0.0
     for kind, params, *mirror in devices:
@@ -301,6 +327,18 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
     diode_hi = diode_lo + diode_track
     source_top, drain_bottom = SOURCE_REACH * wf, 0.7 * wf
     pad_top = max(source_top, pad_reach * wf)
+    sheet_top = min(source_top, drain_bottom - 0.25)
+
+    # rf drain pads, and the source sheet's height over the rf devices
+    if drains_out:
+        rf_drain, rf_sheet_top = wf + 0.2, wf - 0.05
+        source_top = rf_sheet_top
+    elif drain_pad:
+        rf_drain = wf - drain_pad
+        rf_sheet_top = rf_drain - 0.25
+    else:
+        rf_drain, rf_sheet_top = drain_bottom, sheet_top
+    rf_pad_top = max(pad_top, rf_sheet_top)
     source_bus = (0.3, source_top)
     left, right = -source_x[0], row_end + source_x[1]
     bus_left, bus_right = -gate_x[0], row_end + gate_x[1]
@@ -325,17 +363,24 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         for xc, role in geometry["strips"]:
             xs = dx + xc
             if role == "s" or kind == "dummy":
-                frame.rect("Metal1", xs - PAD, 0.0, xs + PAD, pad_top)
-                frame.rect("Metal2", xs - PAD, 0.05, xs + PAD, pad_top)
-                frame.cuts("Via1", xs - 0.095, 0.1, xs + 0.095, pad_top - 0.05, COLUMN_SPACE)
+                top = rf_pad_top if kind == "rf" else pad_top
+                frame.rect("Metal1", xs - PAD, 0.0, xs + PAD, top)
+                frame.rect("Metal2", xs - PAD, 0.05, xs + PAD, top)
+                frame.cuts("Via1", xs - 0.095, 0.1, xs + 0.095, top - 0.05, COLUMN_SPACE)
                 if not source_sheet:
                     frame.cuts("Via2", xs - 0.095, source_bus[0] + 0.06, xs + 0.095,
                                source_bus[1] - 0.06, COLUMN_SPACE)
                 continue
             top = track_hi if kind == "rf" else diode_hi
-            frame.rect("Metal1", xs - PAD, drain_bottom, xs + PAD, wf)
-            frame.rect("Metal2", xs - PAD, drain_bottom, xs + PAD, top)
-            frame.cuts("Via1", xs - 0.095, drain_bottom + 0.1, xs + 0.095, wf - 0.15)
+            if kind == "rf" and drains_out:
+                frame.rect("Metal1", xs - PAD, wf - 0.3, xs + PAD, wf + 1.1)
+                frame.rect("Metal2", xs - PAD, rf_drain, xs + PAD, top)
+                frame.cuts("Via1", xs - 0.095, wf + 0.25, xs + 0.095, wf + 1.05, COLUMN_SPACE)
+            else:
+                bottom = rf_drain if kind == "rf" else drain_bottom
+                frame.rect("Metal1", xs - PAD, bottom, xs + PAD, wf)
+                frame.rect("Metal2", xs - PAD, bottom, xs + PAD, top)
+                frame.cuts("Via1", xs - 0.095, bottom + 0.1, xs + 0.095, wf - 0.15)
             if kind == "rf":
                 if "Metal3" in track_metals:
                     frame.cuts("Via2", xs - 0.095, track_lo + 0.06, xs + 0.095, track_hi - 0.06)
@@ -343,6 +388,30 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
             else:
                 frame.cuts("Via1", xs - 0.095, wf + 0.455, xs + 0.095, wf + 0.645)
                 diode_drains.append(xs)
+
+    # edge sources
+    # A second column sits over the gap beside the device, and two facing edge
+    # sources share a third column in the middle of the gap instead.
+    if edge_columns:
+        for index, (kind, _, dx, geometry) in enumerate(placed):
+            if kind != "rf":
+                continue
+            for side, (xc, role) in ((-1, geometry["strips"][0]), (1, geometry["strips"][-1])):
+                neighbour = placed[index + side] if 0 <= index + side < len(placed) else None
+                facing = (neighbour is not None and neighbour[0] == "rf"
+                          and neighbour[3]["strips"][0 if side > 0 else -1][1] == "s")
+                if role != "s" or (facing and side < 0):
+                    continue
+                xs = dx + xc
+                if facing:
+                    xt = neighbour[2] + neighbour[3]["strips"][0][0]
+                    column, reach = (xs + xt) / 2, (xs - PAD, xt + PAD)
+                else:
+                    column = xs + side * (0.19 + COLUMN_SPACE)
+                    reach = (min(xs, column) - PAD, max(xs, column) + PAD)
+                frame.rect("Metal1", reach[0], 0.0, reach[1], rf_pad_top)
+                frame.rect("Metal2", reach[0], 0.05, reach[1], rf_pad_top)
+                frame.cuts("Via1", column - 0.095, 0.1, column + 0.095, rf_pad_top - 0.05, COLUMN_SPACE)
 
     # gate bus, on Metal1 too where the inner bars are strapped
     width = strap_gap - 0.51
@@ -367,8 +436,18 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
             start = max(start, strap + width + 0.3)
         spans.append((start, right))
         for x1, x2 in spans:
-            frame.vias(x1, 0.05, x2, min(source_top, drain_bottom - 0.25), "Metal2", "Metal3")
-    frame.vias(left, source_bus[0], right, source_bus[1], "Metal3", "Metal4")
+            pieces = [(max(a, x1), min(b, x2), top) for a, b, top in
+                      sheet_pieces(placed, left, right, sheet_top, rf_sheet_top) if a < x2 and b > x1]
+            for index, (a, b, top) in enumerate(pieces):
+                frame.rect("Metal2", a, 0.05, b, top)
+                frame.rect("Metal3", a, 0.05, b, top)
+
+                # Neighbouring arrays of another height keep 0.2 um apart, so the
+                # cuts on either side stay an array space from each other.
+                inner_left = a + (0.1 if index > 0 else 0.0)
+                inner_right = b - (0.1 if index < len(pieces) - 1 else 0.0)
+                frame.vias(inner_left, 0.05, inner_right, top, "Metal2", "Metal3", dense=True)
+    frame.vias(left, source_bus[0], right, source_bus[1], "Metal3", "Metal4", dense=source_sheet)
     if ptap:
         frame.pcell("ptap1", {"w": f"{row_end:.2f}u", "l": "1u"}, 0.0, -PTAP[1])
         frame.vias(0.3, -PTAP[1] + 0.1, row_end - 0.3, -PTAP[0] - 0.1, "Metal1", "Metal3")
@@ -393,6 +472,23 @@ def nmos_row(draw, x0, y0, flip, devices, gap=0.8, double=False, strap_gap=1.25,
         "rf_drains": [x0 + x for x in rf_drains],
         "diode_drains": [x0 + x for x in diode_drains],
     }
+
+
+def sheet_pieces(placed, left, right, low, high):
+    """x spans of a row's source sheet and their tops: high over the rf devices, low over
+    the rest, changing halfway across the gap between two devices."""
+    pieces = []
+    for index, (kind, _, dx, _) in enumerate(placed):
+        top = high if kind == "rf" else low
+        if pieces and pieces[-1][2] == top:
+            continue
+        start = left
+        if index:
+            previous = placed[index - 1]
+            start = (previous[2] + previous[3]["size"] + dx) / 2
+            pieces[-1][1] = start
+        pieces.append([start, right, top])
+    return [tuple(piece) for piece in pieces]
 
 
 def resistor(draw, kind, width, length, x, y):
@@ -450,10 +546,12 @@ def draw_stage1(draw, mims, resistors):
     cin, cf, cb1, cc2 = mims["cin"], mims["cf"], mims["cb1"], mims["cc2"]
 
     # M1 rows, drain strap shared between them
+    # A 0.53 um drain pad still holds one Via1 a strip, and the source sheet and pads
+    # then reach 3.7 um up the 4.5 um fingers.
     options = {"gap": block["gap"], "strap_gap": block["strap_gap"], "double": True, "track": 1.0,
                "track_metals": ("Metal2", "Metal3"), "track_gap": block["track_gap"],
                "gate_x": (block["strap_gap"] + 1.0, 0.0), "source_x": (0.0, block["vss"] + 0.9),
-               "source_sheet": True}
+               "source_sheet": True, "drain_pad": 0.53}
     rows = [nmos_row(draw, bx, by, False, devices, **options),
             nmos_row(draw, bx, by + 2 * middle, True, devices, **options)]
     end = rows[0]["end"]
@@ -480,15 +578,19 @@ def draw_stage1(draw, mims, resistors):
     # d1 track would shorten its path, but it adds about 5 fF on d1 and 0.04 dB of gain
     # loss, several times what the shorter return saves.
     lower, upper = rows[0]["source"], rows[1]["source"]
-    draw.vias(vss[0], lower[1] + 0.3, vss[1], upper[0] - 0.3, "Metal3", "Metal5")
-    draw.vias(vss[0], upper[1] + 0.3, vss[1], cb1["plate"][1] - 1.3, "Metal3", "Metal4")
-    draw.vias(bx, upper[0], vss[1], upper[1], "Metal4", "Metal5")
+    draw.vias(vss[0], lower[1] + 0.3, vss[1], upper[0] - 0.3, "Metal3", "Metal5", dense=True)
+    draw.vias(vss[0], upper[1] + 0.3, vss[1], cb1["plate"][1] - 1.3, "Metal3", "Metal4", dense=True)
+    draw.vias(bx, upper[0], vss[1], upper[1], "Metal4", "Metal5", dense=True)
     draw.rect("Metal5", vss[0], upper[0] - 0.5, vss[1], upper[0])
 
-    # lower sources straight down to the rail under the whole row, over the g1 bus
-    draw.vias(bx, RETURN_RAIL_GAP, vss[1], lower[0] - 0.3, "Metal3", "Metal4")
+    # lower sources straight down to the rail under the whole row, over the g1 bus, with
+    # Metal5 on the lower bus as well, joined to the strap's
+    draw.vias(bx, RETURN_RAIL_GAP, vss[1], lower[0] - 0.3, "Metal3", "Metal5", dense=True)
+    draw.vias(bx, lower[0], vss[1], lower[1], "Metal4", "Metal5", dense=True)
     draw.rect("Metal3", bx, 0.0, vss[1], lower[0])
     draw.rect("Metal4", bx, RETURN_RAIL_GAP, vss[1], lower[0])
+    draw.rect("Metal5", bx, lower[0] - 0.3, vss[1], lower[0])
+    draw.rect("Metal5", vss[0], lower[1], vss[1], lower[1] + 0.3)
 
     # d1 to Rf, R1 and Cc2
     strap = (rows[0]["track"][0], rows[1]["track"][1])
@@ -548,7 +650,8 @@ def draw_stage1(draw, mims, resistors):
 def draw_stage2(draw, mims, resistors):
     spec = ROWS["m2"]
     row = nmos_row(draw, spec["x"], spec["y"], spec["flip"], spec["devices"],
-                   gate_x=(0.0, 4.0), source_x=(2.4, 0.0), source_sheet=True)
+                   gate_x=(0.0, 4.0), source_x=(8.4, 0.0), source_sheet=True, drains_out=True,
+                   edge_columns=True)
     cc2, cb2, cc3 = mims["cc2"], mims["cb2"], mims["cc3"]
     rb2_bottom, rb2_top = resistors["rb2"]
     r2_bottom, r2_top = resistors["r2"]
@@ -573,6 +676,8 @@ def draw_stage2(draw, mims, resistors):
 
     # vss down the left side, and a sheet below the tracks down to the rail, joined
     # to the Cb2 plate on Metal5. It keeps 0.6 um (Mn.f) from the d2 track and the ib2 island.
+    # The row sits far enough right of the d1 riser that the strap past the d2 track is
+    # 10.7 um wide, and its source sheet reaches 8.4 um back to the strap.
     draw.rect("Metal3", row["x"][0], 0.0, row["x"][0] + 1.8, row["ptap"][1])
     strap = (row["x"][0] - 0.7, row["rf_drains"][0] - PAD - 0.6)
     sheet = (strap[0], BIAS_X["ib2"] - 1.6, row["track"][0] - 0.6)
@@ -580,13 +685,15 @@ def draw_stage2(draw, mims, resistors):
     draw.rect("Metal4", strap[0], RETURN_RAIL_GAP, strap[1], row["source"][1])
     draw.rect("Metal3", sheet[0], 0.0, sheet[1], sheet[2])
     draw.rect("Metal4", sheet[0], RETURN_RAIL_GAP, sheet[1], sheet[2])
-    draw.vias(sheet[0], RAIL_TOP + 4.6, sheet[1], sheet[2], "Metal3", "Metal5")
-    draw.vias(strap[0], sheet[2] + 0.35, strap[1], row["source"][0] - 0.35, "Metal3", "Metal5")
+    draw.vias(sheet[0], RAIL_TOP + 4.6, sheet[1], sheet[2], "Metal3", "Metal5", dense=True)
+    draw.vias(strap[0], sheet[2] + 0.35, strap[1], row["source"][0] - 0.35, "Metal3", "Metal5",
+              dense=True)
+    draw.rect("Metal5", strap[0], sheet[2] - 0.5, strap[1], sheet[2] + 0.35)
 
     # Metal5 on the source bus, joined to the strap's
     # We keep Metal4 and Metal5 off the d2 track. Every fF on d2 costs about 0.01 dB of
     # gain, more than a bridge to the sheet below would save.
-    draw.vias(strap[0], row["source"][0], row["x"][1], row["source"][1], "Metal4", "Metal5")
+    draw.vias(strap[0], row["source"][0], row["x"][1], row["source"][1], "Metal4", "Metal5", dense=True)
     draw.rect("Metal5", strap[0], row["source"][0] - 0.5, strap[1], row["source"][0])
 
     # d2 to R2, Cc3 and the port
@@ -614,7 +721,8 @@ def draw_stage2(draw, mims, resistors):
 def draw_stage3(draw, mims, resistors):
     spec = ROWS["m3"]
     row = nmos_row(draw, spec["x"], spec["y"], spec["flip"], spec["devices"],
-                   gate_x=(5.0, 3.0), source_x=(0.0, 3.0), source_sheet=True, pad_reach=1.0)
+                   gate_x=(5.0, 3.0), source_x=(0.0, 3.0), source_sheet=True, pad_reach=1.0,
+                   drains_out=True, edge_columns=True)
     cc3, cb3, cout = mims["cc3"], mims["cb3"], mims["cout"]
     rb3_bottom, rb3_top = resistors["rb3"]
     rl3_bottom, rl3_top = resistors["rl3"]
@@ -648,9 +756,9 @@ def draw_stage3(draw, mims, resistors):
     draw.rect("Metal3", row["x"][0], 0.0, row["x"][1], row["source"][1])
     draw.rect("Metal4", row["x"][0], RETURN_RAIL_GAP, row["x"][1], row["source"][1])
     draw.vias(row["x"][0], RETURN_RAIL_GAP + 0.2, row["x"][1], mims["decap2"]["plate"][3] - 0.8,
-              "Metal3", "Metal5")
+              "Metal3", "Metal5", dense=True)
     draw.vias(row["x"][0], mims["decap2"]["plate"][3] - 0.45, row["x"][1], row["ptap"][0] - 0.35,
-              "Metal3", "Metal4")
+              "Metal3", "Metal4", dense=True)
 
     # d3 to RL3 and Cout
     track = row["track"]
