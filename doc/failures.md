@@ -141,6 +141,19 @@ the MIM bottom plates. The estimate is 0.21, 0.27 and 0.26 ohm, which still
 costs 0.2 dB (`doc/records/returns.md`), mostly in the Via1 columns on the
 source strips.
 
+## Ground returns still over the bar
+After the first widening, the M1 sources moved onto Metal2 sheets that drop
+straight to the rail, and Metal5 joined the upper M1 bus and the M2 bus. The
+estimate fell to 0.09, 0.26 and 0.26 ohm per half, and the least gain still
+moved by 0.13 dB at tt. A drawing with the M2 and M3 drains taken past the
+fingers, shorter M1 drain pads and the M2 row moved right reached 0.076,
+0.160 and 0.239 ohm, and 0.101 dB. The largest terms were still the single
+via columns on the source strips and Via2 to Via4 arrays at 0.29 um both
+ways. The edge source strips now carry extra via columns over the gaps
+between devices, and the return arrays close to 0.22 um in one direction,
+which V1.b1 and Vn.b1 allow. The estimate is 0.070, 0.138 and 0.192 ohm, and
+the least gain moves by 0.088 dB (`doc/records/returns.md`).
+
 ## rhigh terminal too short for a via
 The rhigh PCell gives each terminal only 0.26 um of Metal1, so the layout
 script found no room for a Via1 on the lower terminal of RHOLD. The Metal1 now
