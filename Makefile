@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model
+TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model lg_ac off wakeup gain_switch
 SIM_DIR := build/signoff/touwave.sim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
