@@ -9,8 +9,8 @@ Touwave gain-switching bench: low_gain edges both ways under a -40 dBm tone at 4
 * tone windows around each edge: from tpre before it to tsettle after it,
 * and again from tfinal to tend after it for the final level. The output
 * follows the tone's start within 2 ns, so a short lead and final window
-* keep the run near 14000 steps at about 210 steps per ns of tone.
-.param tpre=5n tsettle=20n tfinal=40n tend=48n
+* keep the run near 10000 steps at about 210 steps per ns of tone.
+.param tpre=5n tsettle=10n tfinal=40n tend=48n
 
 * A burst of whole periods at 4 GHz. The second source cancels the first at
 * stop, so the steps can grow between bursts.

@@ -54,7 +54,8 @@ OWN = tomllib.loads((ROOT / MAIN).read_text())
 STRETCH |= {row["name"] for row in OWN.get("spec", []) if row.get("stretch")}
 
 
-def simulate(config, bench, corner, samples=None, schematic=False, at=None, cores=None):
+def simulate(config, bench, corner, samples=None, schematic=False, at=None, cores=None,
+             misses_only=False):
     """Run one bench at one corner, or several with commas; (its values.csv rows, the
     command, the rows it reported as not met). Exits on a failed simulation."""
     command = ["signoff", "sim", config, bench, "--corner", corner]
@@ -67,7 +68,10 @@ def simulate(config, bench, corner, samples=None, schematic=False, at=None, core
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    statuses = {line.split(", ", 1)[1].split(":")[0] for line in result.stdout.splitlines()
+                if line.startswith("row ") and ", " in line}
+    # a missed row is a figure to record; anything else that fails stops the record
+    if result.returncode != 0 and not (misses_only and statuses and statuses <= {"met", "missed"}):
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
@@ -117,7 +121,8 @@ def crossings():
     lines.append("|" + "---|" * (len(CROSSING_COLUMNS) + 6))
     found, netlists, misses_all = {}, {corner["name"]: set() for corner in corners}, []
     for bench in CROSSING_BENCHES:
-        rows, _, misses = simulate(CROSSINGS, bench, names, samples=0, cores=CROSSING_CORES)
+        rows, _, misses = simulate(CROSSINGS, bench, names, samples=0, cores=CROSSING_CORES,
+                                   misses_only=True)
         misses_all += misses
         for row in rows:
             found[(row["row"], row["where"])] = row["value"]
@@ -146,7 +151,7 @@ def crossings():
 
 
 def gain_switch():
-    rows, command, misses = simulate(MAIN, "gain_switch", "ss_cold")
+    rows, command, misses = simulate(MAIN, "gain_switch", "ss_cold", misses_only=True)
     folder = ROOT / "build" / "signoff" / "touwave.sim.gain_switch" / "spec" / "gain_switch"
     printed = read_figures(next(folder.glob("*/post.log")))
     lines = header("Gain switching at ss_cold", "make gainswitch")
@@ -629,7 +634,10 @@ def estimated_returns():
     """Stage -> ohms, as layout/returns.py estimates them from the GDS."""
     command = [sys.executable, "layout/returns.py", "build/gds/touwave_core.gds"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    statuses = {line.split(", ", 1)[1].split(":")[0] for line in result.stdout.splitlines()
+                if line.startswith("row ") and ", " in line}
+    # a missed row is a figure to record; anything else that fails stops the record
+    if result.returncode != 0 and not (misses_only and statuses and statuses <= {"met", "missed"}):
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     found = dict(re.findall(r"^return_m(\d)_ohm = (\S+)$", result.stdout, re.MULTILINE))
     if set(found) != set(RETURN_GATES):

@@ -95,7 +95,7 @@ xrst3 st3 vss vss rhigh w=0.5u l=3.5u
 * left the later stages' noise behind 3 dB of stage-1 gain (low-gain NF 11.3 dB
 * at ss_cold); taking a part at stage 3 costs little noise and still leaves
 * about 6 dB of compression margin.
-* The MIM is a tilt element, not a DC block: near 0.3 pF it loads d1 more at
+* The MIM is a tilt element, not a DC block: at 0.6 pF it loads d1 more at
 * the top of the band, which keeps the low-gain ripple near the high-gain one.
 xclg d1 lgm cap_cmim w=20u l=20u
 xrlg lgm lgs vss rppd w=8u l=0.6u

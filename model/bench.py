@@ -219,18 +219,27 @@ def main():
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
                 folder / ".spiceinit")
 
-    runs = block_runs(folder, header, netlist)
-    kind = "extracted core" if decks.extracted(netlist) else "schematic core"
-    source = f"the {kind}'s ac, noise, compression and two-tone runs"
-    p, figures = fit(runs)
     parameter_file = folder / f"{corner}.txt"
-    params.write(parameter_file, corner, p, source)
-    for name, value in figures.items():
-        emit(name, value)
-
     if mode == "params":
+        runs = block_runs(folder, header, netlist)
+        kind = "extracted core" if decks.extracted(netlist) else "schematic core"
+        source = f"the {kind}'s ac, noise, compression and two-tone runs"
+        p, figures = fit(runs)
+        params.write(parameter_file, corner, p, source)
+        for name, value in figures.items():
+            emit(name, value)
         params.write(ROOT / "build" / "model" / "params" / f"{corner}.txt", corner, p, source)
         return
+
+    # The model as committed, which signoff's rebuilt check holds equal to a
+    # fresh fit on the same core, so the fit's runs are not repeated here.
+    committed = ROOT / "model" / "params" / f"{corner}.txt"
+    if not committed.is_file():
+        raise BenchError(f"{committed} is missing: the model has no parameters for {corner}")
+    shutil.copy(committed, parameter_file)
+    spice(folder, "small_signal", decks.small_signal(header, netlist))
+    noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    runs = {"noise": (noise["frequency"], noise["inoise_spectrum"])}
 
     # gain at 4 GHz after the function bench's power-up
     matched = float(emf_peak_from_dbm(TONE_DBM)) / 2
