@@ -6,13 +6,14 @@ on a 1.2 V supply. Each half has three common-source stages. Stage 1 is a
 shunt-feedback input matched to 50 ohm per side, stages 1 and 2 carry
 inductive loads tuned near the two band edges, and stage 3 drives the mixer
 from a resistive load. A constant-gm beta multiplier with its own start-up
-biases all six stages.
+biases all six stages. Three CMOS pins power it down with a fast wake-up and
+switch a low-gain mode for close-range links.
 
 Every gain-setting resistor (Rf, the tank de-Q resistors, RL3) is rppd, the
 same resistor that sets the reference. The reference holds each stage's gm
 near a multiple of 1/R, so each stage gain is close to a resistor ratio over
 process and temperature. The reference's current still follows the supply a
-little, and the least gain falls by 1.4 to 1.9 dB from 1.2 to 1.08 V
+little, and the least gain falls by 1.31 to 1.58 dB from 1.2 to 1.08 V
 (`doc/records/supply.md`). The `ac` bench prints each stage's gain at 3.1, 4.0
 and 4.8 GHz at all four corners.
 
@@ -35,12 +36,12 @@ headroom, device sizes and the real-number model.
 The figures below are from the extracted layout of `touwave_core` (kit devices
 finger by finger, with the wiring capacitance of the drawn core) and the lumped
 inductor models, in the run `signoff run signoff/touwave.toml` of 2026-12-24.
-Where the schematic differs by more than 0.2 dB its figure follows in
-parentheses; it comes from `make results` of the same day
+Every row is judged in high gain, with enable at vdd and the other two pins at
+vss, each through 1 kohm. Where the schematic differs by more than 0.2 dB its
+figure follows in parentheses; it comes from `make results` of the same day
 (`doc/records/results.md`, `signoff sim ... --schematic` of the same benches).
 The model rows compare the real-number model with the extracted core at each
-corner, from `signoff sim signoff/touwave.toml model` of the same day after the
-model's fit changed; the datasheet gives the same table.
+corner in the same run; the datasheet gives the same table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -88,6 +89,59 @@ and the start-up after a 20 ns ramp 1.35 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
 `signoff/pending` lists what is not yet met or built; it is empty now.
+
+## Modes
+
+| Mode | enable | low_gain | fast_settle | Amplifier |
+|---|---|---|---|---|
+| Off | 0 | any | any | reference, start-up and every stage off, each ib node pulled to vss |
+| High gain | 1 | 0 | 0 | the amplifier of the results above |
+| Low gain | 1 | 1 | 0 | about 12 dB less gain at 4 GHz, match kept |
+| Wake-up | rising | any | 1 for 300 ns | RB1 bypassed, so g1 follows its replica at once |
+
+Each pin enters through two inverters of kit transistors in `cells/mode_pins.spice`.
+With enable low, the reference's loop is held at zero current, the start-up's
+pull-up and injector are off and a small nMOS pulls each replica node to vss,
+so no static path remains. The low-gain step is shared between stage 1 (a
+tilt MIM, RLG and an nMOS switch loading d1, and a second feedback resistor
+RFB from nf to d1 through a pMOS) and stage 3 (RL3LG switched across RL3, with
+part of MB3's current steered to vss so that low gain draws no more power).
+Taking the whole step in stage 1 left the later stages' noise behind too
+little gain (`doc/failures.md`). The control block that sequences the pins is
+not built yet, so the benches drive the three pins directly through 1 kohm
+with 100 ps edges.
+
+The mode rows are the project's own, on the extracted core in the same run
+as the results above:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Gain step at 4 GHz, high minus low (dB) | 10 to 14 | 12.02 | 11.26 | 12.47 | 12.68 | lg_ac |
+| Low-gain ripple, 3.1-4.8 GHz (dB) | 3 max | 1.71 | 2.25 | 2.42 | 1.39 | lg_ac |
+| Low-gain worst S11 (dB) | -6 max | -15.41 | -12.97 | -11.97 | -17.06 | lg_ac |
+| Low-gain worst NF (dB) | 10 max | 7.61 | 8.54 | 8.57 | 6.73 | noise at low=1 |
+| Low-gain input 1 dB compression at 4 GHz (dBm) | -8 min | -2.23 | | | | p1db at low=1 |
+| Low-gain power over high-gain power | 1.0 max | 0.981 | | | | power |
+| Gain switching, either edge (ns) | 50 max | 2.20 | | | | gain_switch |
+| Supply current from 2 us after enable falls (uA) | 1 max | 0.050 | 0.100 | 0.0004 | 0.033 | off |
+| Time for the supply current to fall below 1 uA (us) | | 0.26 | 0.32 | 0.35 | 0.21 | off |
+| Wake-up, six stage currents within 2 % (us) | 1 max | 0.30 | 0.56 | 0.38 | 0.30 | wakeup |
+| Wake-up stretch (us) | 0.5 max | 0.30 | 0.56 | 0.38 | 0.30 | wakeup |
+| 4 GHz gain at the 1 us deadline against its final value (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
+| Least gain in high gain, 3 dB of margin (dB) | 15 min | 19.51 | 18.23 | 17.04 | 20.47 | ac |
+| NF in high gain, 0.5 dB of margin (dB) | 4.5 max | 3.44 | 4.13 | 3.68 | 2.86 | noise |
+| S11 in high gain, 1 dB of margin (dB) | -7 max | -8.75 | -8.40 | -8.33 | -8.93 | ac |
+| Power in high gain (mW) | 21 max | 20.83 | | | | power |
+
+The wake-up stretch is missed at ss_hot: the stage-1 current settles last,
+0.26 us after fast_settle falls, and is listed in `signoff/pending`. Gain
+switching is timed until a -40 dBm tone stays within 0.5 dB of its final
+level; the tone runs only in bursts around each edge, 2.20 ns high to low and
+1.96 ns back at tt. The same run at ss_cold is a record outside CI
+(`make gainswitch`, `doc/records/gain_switch_ss_cold.md`). The datasheet shows
+the wake-up and gain-switching curves. The planted fault
+`feedback_switch_inverter` drives the feedback pMOS from the wrong inverter in
+both the schematic and the layout, and the gain step falls to 3.8 to 5.6 dB.
 
 ## Real-number model
 

@@ -67,30 +67,30 @@ both the pkg voltage and half the source EMF, the lower of the two counting.
 The figures are from the extracted layout of `touwave_core` (every transistor
 finger by finger, with the drawn wiring capacitance) and the lumped inductor
 models, in `signoff run signoff/touwave.toml` of 2026-12-24 (`make check`),
-unless the source column says otherwise. The model rows compare the
-SystemVerilog model with the same extracted core at each corner, from
-`signoff sim signoff/touwave.toml model` of the same day after the model's
-fit changed.
+unless the source column says otherwise. Every row is judged in high gain
+(enable at vdd, low_gain and fast_settle at vss, each through 1 kohm). The
+model rows compare the SystemVerilog model with the same extracted core at
+each corner, in the same run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Least gain, 3.1-4.8 GHz (dB) | 12 min | 20.09 | 19.18 | 17.95 | 20.75 | extracted |
-| Gain ripple (dB) | 3 max | 1.84 | 1.82 | 1.88 | 1.89 | extracted |
-| Worst S11 (dB) | -6 max | -7.70 | -7.35 | -7.25 | -7.89 | extracted |
-| Worst NF (dB) | 5 max | 3.33 | 3.95 | 3.51 | 2.81 | extracted |
-| NF stretch at tt (dB) | 3.5 max | 3.33 | | | | extracted |
-| Input 1 dB compression at 4 GHz (dBm) | -22 min | -14.57 | | | | extracted |
-| PSR at 100 MHz, worst of 30 samples (dB) | 25 min | 41.12 | | | | extracted |
+| Least gain, 3.1-4.8 GHz (dB) | 12 min | 19.51 | 18.23 | 17.04 | 20.47 | extracted |
+| Gain ripple (dB) | 3 max | 1.15 | 1.34 | 1.37 | 1.17 | extracted |
+| Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 | extracted |
+| Worst NF (dB) | 5 max | 3.44 | 4.13 | 3.68 | 2.86 | extracted |
+| NF stretch at tt (dB) | 3.5 max | 3.44 | | | | extracted |
+| Input 1 dB compression at 4 GHz (dBm) | -22 min | -13.81 | | | | extracted |
+| PSR at 100 MHz, worst of 30 samples (dB) | 25 min | 42.03 | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
-| Transient gain at 4 GHz after power-up (dB) | 12 min | 21.30 | 20.26 | 19.15 | 22.12 | extracted |
+| Transient gain at 4 GHz after power-up (dB) | 12 min | 20.54 | 19.40 | 18.24 | 21.46 | extracted |
 | Least stability factor mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |
-| Start-up after a 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
+| Start-up after a 20 ns ramp (us) | 2 max | 0.52 | 0.70 | 0.76 | 0.33 | extracted |
 | Start-up after a 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
-| Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
-| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.019 | 0.022 | 0.022 | 0.012 | model and extracted |
-| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.106 | 0.117 | 0.130 | 0.101 | model and extracted |
-| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.17 | 0.002 | 0.038 | 0.040 | model and extracted |
-| Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.66 | 0.27 | 0.33 | 0.72 | model and extracted |
+| Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.87 | | extracted |
+| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.028 | 0.030 | 0.026 | 0.016 | model and extracted |
+| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.067 | model and extracted |
+| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.262 | 0.052 | 0.122 | model and extracted |
+| Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.54 | 0.24 | 0.25 | 0.54 | model and extracted |
 
 The PSR figure is the worst of 30 fixed-seed mismatch samples, and 300
 samples outside CI give 38.4 dB at worst (`doc/records/psr_300.md`). Start-up
@@ -102,6 +102,72 @@ project's own. Over 300 samples the start-up is 1.35 us at worst
 skewed processes, passives against transistors) meet every row with at least
 17.6 dB of gain (`doc/records/crossings.md`).
 
+## Modes
+
+Three CMOS pins set the mode. Each enters through two inverters of kit
+transistors, so a pin presents one small gate and every switch sees a sharp
+edge. With enable low the other two pins have no effect.
+
+| Mode | enable | low_gain | fast_settle | Amplifier |
+|---|---|---|---|---|
+| Off | 0 | any | any | reference, start-up and every stage off, each ib node pulled to vss |
+| High gain | 1 | 0 | 0 | the amplifier of the results above |
+| Low gain | 1 | 1 | 0 | about 12 dB less gain at 4 GHz, match kept |
+| Wake-up | rising | any | 1 for 300 ns | RB1 bypassed, so g1 follows its replica at once |
+
+Power-down. With enable low the reference's loop is held at its zero-current
+state (vgp at vdd, n1 at vss), the start-up's pull-up XPW and injector XINJ
+are off, and a 1 um nMOS pulls each replica node ib1 to ib3 to vss. The RF
+gates then fall through RB1 to RB3 within a few hundred ns and no static path
+is left.
+
+Wake-up. When enable rises the start-up circuit starts the reference as it
+does at a supply ramp. The stage-1 bias filter (RB1 against about 5.9 pF at
+g1) is the slow part, so while fast_settle is high an nMOS and a pMOS of 2 um
+each bypass RB1. The benches raise fast_settle with enable and release it
+300 ns later, and the control block is expected to do the same.
+
+Low gain. The step is shared between stage 1 and stage 3, because taking it
+all in stage 1 left the later stages' noise behind too little gain. In stage 1
+a load branch (CLG 0.6 pF, RLG and a 20 um nMOS switch to vss) loads d1, and a
+second feedback resistor RFB runs from nf to d1 through a 25 um pMOS, so the
+input match holds. In stage 3 a 20 um pMOS puts RL3LG across RL3, and a 1 um
+nMOS steers part of MB3's reference current into a rhigh resistor to vss, so
+low gain draws 2 % less than high gain. The feedback pMOS and the stage-3
+switch sit with both ends near vdd, so they have full overdrive and carry no
+DC. The load branch's MIM is a tilt element: it loads d1 more at the top of
+the band, which keeps the low-gain ripple near the high-gain one.
+
+The mode rows are the project's own, judged on the extracted core in the same
+run as the results above. The pins are driven through 1 kohm with 100 ps
+edges.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Gain step at 4 GHz, high minus low (dB) | 10 to 14 | 12.02 | 11.26 | 12.47 | 12.68 | lg_ac |
+| Low-gain ripple, 3.1-4.8 GHz (dB) | 3 max | 1.71 | 2.25 | 2.42 | 1.39 | lg_ac |
+| Low-gain worst S11 (dB) | -6 max | -15.41 | -12.97 | -11.97 | -17.06 | lg_ac |
+| Low-gain worst NF (dB) | 10 max | 7.61 | 8.54 | 8.57 | 6.73 | noise |
+| Low-gain input 1 dB compression at 4 GHz (dBm) | -8 min | -2.23 | | | | p1db |
+| Low-gain power over high-gain power | 1.0 max | 0.981 | | | | power |
+| Gain switching, either edge (ns) | 50 max | 2.20 | | | | gain_switch |
+| Supply current from 2 us after enable falls (uA) | 1 max | 0.050 | 0.100 | 0.0004 | 0.033 | off |
+| Time for the supply current to fall below 1 uA (us) | | 0.26 | 0.32 | 0.35 | 0.21 | off |
+| Wake-up, six stage currents within 2 % (us) | 1 max, 0.5 stretch | 0.30 | 0.56 | 0.38 | 0.30 | wakeup |
+| 4 GHz gain at the 1 us deadline against its final value (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
+
+The high-gain power is 20.83 mW and the low-gain power 20.43 mW at tt. Gain
+switching is 2.20 ns from high to low gain and 1.96 ns back, timed until a
+-40 dBm tone stays within 0.5 dB of its final level. The tone runs only in
+bursts around each edge and in a final window 40 to 48 ns after it.
+`make gainswitch` repeats the run at ss_cold (`doc/records/gain_switch_ss_cold.md`).
+The wake-up stretch of 0.5 us is missed at ss_hot, where the stage-1 current
+settles last, 0.26 us after fast_settle falls.
+
+The high-gain rows keep the margins that the modes must leave at their worst
+corner: 5.04 dB of least gain (ss_cold), 0.87 dB of NF (ss_hot), 2.33 dB of
+S11 (ss_cold) and 20.83 mW against 21 mW at tt.
+
 ## Curves
 
 All curves are drawn by `make plots` (`doc/plots.py`) from the run folders of
@@ -110,33 +176,35 @@ the `signoff run` named above, on the extracted core.
 ![Gain against half the source EMF](plots/gain.png)
 ![S11](plots/s11.png)
 ![Noise figure](plots/nf.png)
-![Compression at 4 GHz, tt](plots/compression.png)
+![Compression at 4 GHz in both modes, tt](plots/compression.png)
 ![Stage currents after a 20 ns supply ramp, tt](plots/startup.png)
+![Stage currents at wake-up, ss_cold](plots/wakeup.png)
+![Gain switching, tt](plots/gain_switch.png)
 
 ## Gain against supply
 
 The reference holds each stage's gm near a multiple of 1/R, but its current
 still follows the supply a little, through the Vds of the mirror and the
-core pair. From 1.2 V to 1.08 V the reference's own current falls 6 % at tt
-and M1's current 9.5 %, so every stage loses 0.45 to 0.65 dB (0.53 to 0.73 dB
-at ss_cold) and the least gain falls by 1.4 to 1.9 dB. Most of the loss is flat
-across the band. Stage 1 loses slightly more at 3.1 GHz than at 4.8 GHz, and
-the input match shifts with M1's lower gm, so the low band edge, where the
-minimum already sits, drops furthest and the ripple grows by about 0.1 dB.
-The figures are from `make supply` (`doc/records/supply.md`, the ac bench on
-the extracted core with only vdd changed).
+core pair. From 1.2 V to 1.08 V every stage loses 0.43 to 0.65 dB (0.53 to
+0.73 dB at ss_cold), and the least gain falls by 1.38 dB at tt, 1.31 dB at
+ss_hot and 1.58 dB at ss_cold. Against the pkg voltage at 3.1, 4.0 and
+4.8 GHz the gain falls by 1.38 to 1.87 dB, most at 3.1 GHz and ss_cold; the
+least gain is the band minimum against half the EMF, and it falls less. Most
+of the loss is flat across the band, and the ripple moves by 0.01 dB at most. The figures are from `make supply`
+(`doc/records/supply.md`, the ac bench on the extracted core with only vdd
+changed), in high gain.
 
 | Corner | vdd (V) | Least gain (dB) | Ripple (dB) | Worst S11 (dB) |
 |---|---|---|---|---|
-| tt | 1.08 | 18.72 | 1.94 | -7.58 |
-| tt | 1.2 | 20.09 | 1.84 | -7.70 |
-| tt | 1.32 | 21.28 | 1.77 | -7.78 |
-| ss_hot | 1.08 | 19.18 | 1.82 | -7.35 |
-| ss_hot | 1.2 | 20.50 | 1.73 | -7.48 |
-| ss_hot | 1.32 | 21.65 | 1.66 | -7.58 |
-| ss_cold | 1.08 | 17.95 | 1.88 | -7.25 |
-| ss_cold | 1.2 | 19.55 | 1.78 | -7.43 |
-| ss_cold | 1.32 | 20.91 | 1.70 | -7.56 |
+| tt | 1.08 | 18.13 | 1.16 | -8.55 |
+| tt | 1.2 | 19.51 | 1.15 | -8.75 |
+| tt | 1.32 | 20.72 | 1.14 | -8.90 |
+| ss_hot | 1.08 | 18.23 | 1.34 | -8.40 |
+| ss_hot | 1.2 | 19.54 | 1.35 | -8.62 |
+| ss_hot | 1.32 | 20.69 | 1.35 | -8.80 |
+| ss_cold | 1.08 | 17.04 | 1.37 | -8.33 |
+| ss_cold | 1.2 | 18.62 | 1.38 | -8.62 |
+| ss_cold | 1.32 | 19.99 | 1.38 | -8.84 |
 
 ## Bias and headroom
 
@@ -233,8 +301,8 @@ term's (42 to 46 dB in the committed files), so small-signal products follow
 the 3:1 slope of the cubic term alone.
 
 The transistors' IIP3 is not flat across the band. Two tones 200 MHz apart at
--30 dBm each give the figures below on the extracted core (model bench runs
-of 2026-12-24). At three corners it rises from 3.5 to 4.5 GHz, as the
+-30 dBm each give the figures below on the extracted core (the model bench
+in the `signoff run` of the results above). At three corners it rises from 3.5 to 4.5 GHz, as the
 stage-1 tank near 3.1 GHz drives the later stages less, and at ss_hot it
 falls. We place the cubic term behind the first tank, so that the model's
 IIP3 rises with the tank as at the three corners, and size it from the
@@ -243,10 +311,10 @@ halfway between them.
 
 | Corner | 3.4 and 3.6 GHz (dBm) | 3.9 and 4.1 GHz (dBm) | 4.4 and 4.6 GHz (dBm) |
 |---|---|---|---|
-| tt | -6.64 | -5.59 | -5.88 |
-| ss_hot | -4.85 | -5.94 | -6.51 |
-| ss_cold | -9.66 | -7.90 | -6.86 |
-| ff_cold | -7.45 | -5.95 | -5.88 |
+| tt | -6.45 | -5.29 | -5.30 |
+| ss_hot | -4.60 | -5.36 | -5.75 |
+| ss_cold | -9.28 | -7.38 | -6.14 |
+| ff_cold | -7.27 | -5.81 | -5.48 |
 
 The sample rate is 64 GS/s (15.625 ps). The band's third harmonics stay below
 the 32 GHz Nyquist frequency, no odd harmonic up to the seventh of an in-band
@@ -304,28 +372,30 @@ extracted core at the same corner that the fit never saw:
 | IIP3 at 4 GHz | the same two tones | 3.9 and 4.1 GHz, -30 dBm each, both products averaged in dB |
 
 The figures below come from `signoff sim signoff/touwave.toml model` at each
-corner on the extracted core (2026-12-24), in available source power.
+corner on the extracted core, in the `signoff run` of the results above, in
+available source power.
 
 | Corner | Model gain (dB) | Transistor gain (dB) | Model NF 3.1 / 4.8 GHz (dB) | Transistor NF 3.1 / 4.8 GHz (dB) |
 |---|---|---|---|---|
-| tt | 21.32 | 21.30 | 3.23 / 3.26 | 3.33 / 3.28 |
-| ss_hot | 20.28 | 20.26 | 3.83 / 3.87 | 3.95 / 3.91 |
-| ss_cold | 19.18 | 19.15 | 3.38 / 3.41 | 3.51 / 3.46 |
-| ff_cold | 22.13 | 22.12 | 2.71 / 2.74 | 2.81 / 2.75 |
+| tt | 20.56 | 20.54 | 3.32 / 3.36 | 3.38 / 3.44 |
+| ss_hot | 19.43 | 19.40 | 3.97 / 4.00 | 4.01 / 4.13 |
+| ss_cold | 18.27 | 18.24 | 3.51 / 3.55 | 3.57 / 3.68 |
+| ff_cold | 21.48 | 21.46 | 2.78 / 2.81 | 2.84 / 2.86 |
 
 | Corner | Model ICP (dBm) | Transistor ICP (dBm) | Model IIP3 (dBm) | Transistor IIP3 (dBm) |
 |---|---|---|---|---|
-| tt | -14.37 | -14.54 | -6.24 | -5.59 |
-| ss_hot | -15.31 | -15.31 | -5.67 | -5.94 |
-| ss_cold | -12.25 | -12.22 | -8.24 | -7.90 |
-| ff_cold | -14.15 | -14.19 | -6.67 | -5.95 |
+| tt | -13.69 | -13.71 | -5.83 | -5.29 |
+| ss_hot | -14.34 | -14.60 | -5.13 | -5.36 |
+| ss_cold | -11.27 | -11.32 | -7.63 | -7.38 |
+| ff_cold | -13.50 | -13.38 | -6.35 | -5.81 |
 
-The model's gain fits the ac sweep within 0.06 dB across the band at every
+The model's gain fits the ac sweep within 0.09 dB across the band at every
 corner. Its noise density is the mean of the band inside its edges, so its NF
-is flat (the two model NF figures differ only by the estimate's scatter) and
-reads 0.10 to 0.13 dB low at 3.1 GHz, where the transistors' is highest. The
-IIP3 is within 0.72 dB of the transistors' at every corner, and the model
-errs low (pessimistic) at three of them.
+is nearly flat and reads 0.05 to 0.13 dB low at the band edges, most at
+4.8 GHz, where the transistors' is highest. The IIP3 is within 0.54 dB of
+the transistors' at every corner, and the model errs low (pessimistic) at
+three of them. The model covers high gain only. Low gain and the power-down
+are not modelled yet.
 
 `make model-sweep` sweeps the model's ICP and two-tone IIP3 across the band at
 every corner (`doc/records/model_sweep.md`) and checks them against the
