@@ -5,12 +5,16 @@ The plan was reviewed before any circuit existed, by reading it against the
 specification and the kit's model files. Nine faults were found, each with a
 case that fails a row of the specification. A second reading added three cases
 (10 to 12), a review of the first cut two more (13 and 14), and a review of the
-drawn core's ground returns one more (15). The table
-keeps each case, how bad it is, what was changed, and the run or test that now
-covers it.
+drawn core's ground returns one more (15). The review of the modes plan
+(power-down, wake-up and the low-gain step) added five cases (16 to 20), and
+the review of the drawn core and the model four, of which the ground returns
+are case 15 and the others 21 to 23. The table keeps each case, how bad it
+is, what was changed, and the run or test that now covers it.
 
 Figures below come from ``signoff run signoff/touwave.toml`` on the extracted
 layout of ``touwave_core`` on 2026-12-24, unless the entry names another run.
+Cases 1 to 14 keep the figures of the run that closed them; cases 15 to 23
+quote the last run, with the mode devices and the widened returns drawn.
 Records of the runs outside CI are in ``doc/records``.
 
 .. list-table::
@@ -212,22 +216,118 @@ Records of the runs outside CI are in ``doc/records``.
        20.09 to 19.11 dB and NF rose from 3.33 to 3.51 dB at tt
        (``doc/records/returns_review.md``).
      - Medium (gain margin and the model's budget overstated)
-     - Source pads and their Via1 columns reach 0.65 of the finger (all of it
-       on M3), with single via columns at the V1.b space. The M2 and M3 rows
-       join their sources on a Metal2 sheet over a Via2 array. M2 returns
-       through a 4.7 um strap and a sheet on Metal3 to Metal5 onto the rail
-       and the Cb2 plate, M3 through a Metal3 to Metal5 sheet under the whole
-       row onto the rail and the decap2 plate, and M1's strap gains Metal4.
-       The estimate is now 0.21, 0.27 and 0.26 ohm per half, and the via
-       columns on the source strips are its largest terms (0.19, 0.09 and
-       0.15 ohm). The MIMs are unchanged (27 pF of decoupling).
-     - ``make returns`` on the extracted layout at tt, 2026-12-24
+     - Three drawings. The first gave the source pads Via1 columns over most
+       of each finger, joined the M2 and M3 rows on Metal2 sheets over Via2
+       arrays and took them down to the rail on Metal3 to Metal5: 0.21, 0.27
+       and 0.26 ohm, and the least gain still moved by 0.20 dB. The second
+       put the M1 sources on Metal2 sheets straight down to the rail: 0.09,
+       0.26 and 0.26 ohm, 0.13 dB. The third takes the M2 and M3 drains past
+       the fingers so that the source sheets cover them, moves the M2 row
+       right to widen its strap to 10.7 um, adds via columns on the edge
+       source strips and closes the return arrays to 0.22 um in one
+       direction. The estimate (``layout/returns.py``, 0.088 ohm/sq on
+       Metal2 to Metal5, 0.11 on Metal1, 9 ohm a via) is now 0.070, 0.138
+       and 0.192 ohm per half.
+     - ``make returns`` on the extracted layout at tt
        (``doc/records/returns.md``): with the estimates in series the least
-       gain falls from 20.03 to 19.84 dB, the ripple and S11 move by less
-       than 0.02 dB and NF rises from 3.34 to 3.40 dB. The least gain still
-       moves by more than the 0.1 dB aimed for, so this case stays open.
-       Reaching it needs about 0.1 ohm on M1 and M2, more than the Via1
-       columns on the source strips allow.
+       gain falls from 19.510 to 19.423 dB (0.088 dB), the ripple moves by
+       0.002 dB, S11 by 0.009 dB and NF by 0.023 dB, all within 0.1 dB.
+   * - 16
+     - Low-gain ripple. With the load branch a 3 pF DC block, its 50 ohm
+       swamps L1 at every frequency, so stage 1 loses the fall across the
+       band that cancels the rise from d1 onward: 3.56 dB of low-gain ripple
+       at tt against 3 dB.
+     - High (low-gain ripple)
+     - The load branch's MIM is a tilt element, CLG of 0.6 pF, which loads
+       d1 more at the top of the band. Part of the step moved to stage 3
+       for the low-gain noise (see the design failures), which leaves less
+       to take from stage 1.
+     - ``lg_ac`` bench at every corner, printing the low-gain stage gains
+       at 3.1, 4.0 and 4.8 GHz: ripple 1.71, 2.25, 2.42 and 1.39 dB and a
+       step of 12.02, 11.26, 12.47 and 12.68 dB at tt, ss_hot, ss_cold and
+       ff_cold.
+   * - 17
+     - A feedback branch with its own MIM on g1 must recharge it at every
+       start, which takes 2.1 to 3.8 us at ss_cold against the 2 us start-up
+       and the 1 us wake-up. Each 30 fF added at g1 costs about 0.25 dB of
+       S11 at 3.1 GHz.
+     - High (start-up, wake-up, S11)
+     - RFB runs from nf to d1 through a 25 um pMOS, both ends near vdd, so no
+       new MIM or floating node sits at g1 and no charge moves at wake-up.
+       The new loads at g1 are the feedback pMOS through Cf and the RB1
+       bypass. L1 stays at 8 nH: re-centring to 7.6 and 7.8 nH for the
+       switches at d1 cost 0.5 and 0.25 dB of S11 for 0.07 dB of gain.
+     - On the extraction: start-up after a 20 ns ramp 0.76 us at ss_cold,
+       0.87 us at worst of 30 samples; wake-up 0.30 to 0.56 us; high-gain
+       S11 -8.33 dB at worst (ss_cold), 2.33 dB inside the limit; low-gain
+       S11 -11.97 dB at worst.
+   * - 18
+     - Power-down left a 1/t tail: with the mirror off, only the replica
+       diodes discharge the RF gates in subthreshold, 14 uA at 1 us and
+       1.4 uA at 10 us at 85 C, and XPW alone draws about 1 uA whenever stb
+       is held low.
+     - High (off current)
+     - A 1 um nMOS pulls each ib node to vss while enable is low, XPW's gate
+       is en_b and XINJ is held off with stb at vss. The off current is
+       taken from 2 us after enable falls, and the time to reach 1 uA is
+       printed beside it.
+     - ``off`` bench at every corner: 0.050, 0.100, 0.0004 and 0.033 uA,
+       below 1 uA within 0.21 to 0.35 us. ``make crossings``: 2.53 uA at ff,
+       85 C and 1.08 V and 1.26 uA at fs and 85 C, which is device leakage
+       of the RF transistors at the hot fast crossings
+       (``doc/records/crossings.md``).
+   * - 19
+     - The control block's ready signal behind its synchronisers, low_gain
+       while off, and its wait after wake-up.
+     - High (control logic)
+     - Open: the control block is not built yet. The benches drive enable,
+       low_gain and fast_settle directly, and ``signoff/pending`` lists the
+       block.
+     - None yet; the control block's self-checking bench will cover it.
+   * - 20
+     - CPU. A step on the extraction costs about 15 ms and a tone needs
+       about 4.5 ps a step, so a wake-up with a tone through 1 us or a
+       200 ns gain-switching tone would break the 90 CPU-minute budget.
+     - Medium (CI time)
+     - Wake-up is judged on the six stage currents with one 20 ns tone
+       window at its deadline, gain switching on gated tone bursts at tt
+       (ss_cold is a record outside CI), and the low-gain compression point
+       on one stepped sweep. The high-gain sweep stops after -8 dBm, the
+       model bench compares the committed parameters instead of refitting,
+       and the slow start-up ramp takes at most 2,000 steps.
+     - Step counts at tt: wakeup 5,830, gain_switch 10,053, p1db 7,563 in
+       high gain and 11,536 in low gain, off 804, model 9,308. The clean-
+       clone CI time is in the README.
+   * - 21
+     - The model's IIP3. The fitted cubic expanded at every corner, and at
+       the slow corners the Rapp curve cancelled part of its third-order
+       product: the model read -2.82, +5.94, -8.34 and -4.47 dBm against
+       the transistors' -5.96, -5.76, -8.54 and -6.47 dBm.
+     - Medium (linearity records sent to the model)
+     - The cubic term is sized from two-tone runs at 3.4/3.6 and 4.4/4.6 GHz
+       and placed behind the first tank, and the Rapp curve's own IM3 is held
+       at least 40 dB below the cubic's at -30 dBm a tone (45 to 50 dB in
+       the committed files). The project's row ``model_iip3_error_db`` holds
+       the model within 1 dB of a two-tone run at 3.9/4.1 GHz.
+     - ``model`` bench at every corner: 0.54, 0.24, 0.25 and 0.54 dB at tt,
+       ss_hot, ss_cold and ff_cold.
+   * - 22
+     - Agreement rows decided by the fit: ICP against the 3.5 GHz sweep that
+       the saturation was solved to hit, NF against the same run near 4 GHz.
+     - Medium (two rows that cannot fail)
+     - ICP is compared at 4 GHz with a stepped sweep that the fit never
+       uses, NF at 3.1 and 4.8 GHz against ``.noise`` there, and the
+       datasheet says what each row compares.
+     - ``model`` bench at every corner: ICP within 0.26 dB, NF within
+       0.134 dB.
+   * - 23
+     - The README and datasheet gave the least gain's fall from 1.2 to
+       1.08 V as 1.4 to 1.9 dB; their supply record read 1.32 to 1.60 dB.
+     - Low
+     - The text follows the record. The record was rerun on the drawing
+       with the mode devices and the widened returns: 1.38, 1.31 and
+       1.58 dB at tt, ss_hot and ss_cold.
+     - ``make supply`` (``doc/records/supply.md``).
 
 Budgets changed by the first cut
 --------------------------------

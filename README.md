@@ -155,26 +155,32 @@ file per corner (`model/params/CORNER.txt`) to the extracted core's ac sweep,
 `.noise` run, a compression sweep at 3.5 GHz and two-tone runs at 3.4/3.6 and
 4.4/4.6 GHz, and signoff holds the committed files equal to them.
 
-The `model` bench of `signoff/touwave.toml` repeats the fit at each corner,
-runs the model in Icarus and holds it against transistor runs that the fit
-never saw: the 4 GHz gain after the function bench's power-up, the NF at 3.1
-and 4.8 GHz from `.noise`, the compression point of a stepped 4 GHz tone, and
-the IIP3 of two tones at 3.9 and 4.1 GHz. In `signoff sim signoff/touwave.toml
-model` on the extracted core (2026-12-24) the gain agrees within 0.022 dB,
-the NF within 0.13 dB, the compression point within 0.17 dB and the IIP3
-within 0.72 dB at every corner. The bench prints the step count of each
-transient. At tt they are 1,706 for the 3.5 GHz sweep, 1,236 for each fitted
-two-tone run, 5,917 for the function stimulus, 1,147 for the 4 GHz sweep and
-2,236 for the compared two-tone run, 13,478 in all against 9,157 before, and
-the bench took 368 s at tt on this machine with a second bench beside it.
-`make model-test` runs the known-answer testbench `model/tb_touwave.sv`. The
-datasheet says how to use the model and how far it agrees with the
-transistors.
+The `model` bench of `signoff/touwave.toml` runs the committed parameter
+file of each corner in Icarus and holds it against transistor runs that the
+fit never saw: the 4 GHz gain after the function bench's power-up, the NF at
+3.1 and 4.8 GHz from `.noise`, the compression point of a stepped 4 GHz tone,
+and the IIP3 of two tones at 3.9 and 4.1 GHz. It does not refit: signoff's
+rebuilt check already holds the committed files equal to a fresh `make params`
+on the same core. In the `signoff run` of the results above the gain agrees
+within 0.030 dB, the NF within 0.134 dB, the compression point within
+0.26 dB and the IIP3 within 0.54 dB at every corner. The bench prints the
+step count of each transient. At tt they are 5,964 for the function
+stimulus, 1,108 for the 4 GHz sweep and 2,236 for the compared two-tone run,
+9,308 in all, and the bench took 192 s at tt on this machine (`signoff sim
+signoff/touwave.toml model --corner tt`, with two other runs beside it). The
+fit's own runs (1,650 steps for the 3.5 GHz sweep and 1,236 for each fitted
+two-tone run at tt) are made once, by `make params`. `make model-test` runs
+the known-answer testbench `model/tb_touwave.sv`. The datasheet says how to
+use the model and how far it agrees with the transistors. The model covers
+high gain only.
 
 The planted fault `startup_injector_gate` ties the start-up injector's gate to
-its own source, in both the schematic and the layout. The operating point that
-the model's parameters come from does not see it, but after power-up the
-reference never starts, so the model row fails by about 70 dB at every corner.
+its own source (vss), in both the schematic and the layout. The operating
+point that the model's parameters come from does not see it, but after
+power-up the reference never starts, so the model's gain row fails by about
+74 dB. The fault is judged on the row held at tt alone, `model_gain_tt_db`,
+so that its copy simulates one corner; the same row at every corner fails by
+70 to 77 dB.
 
 ## Layout
 
@@ -202,6 +208,8 @@ point lies 14.2 um from a substrate tie and no wide-metal space breaks a rule.
 | RB1 bypass | between the ib1 wire and the g1 spine, joined to the spine by a 5 um Metal2 stub |
 | Low gain | RFB beside Rf's nf end and the feedback pMOS on the d1 strap; CLG where decap1 was trimmed, on a d1 spur that passes under the d2 riser on Metal5 |
 | Power-down | a pull-down with its own tie beside each ib wire; XOFFN1 and XOFFSTB by the start-up, XOFFVGP in the output rows' well |
+| Stage-3 low gain | RL3LG and its pMOS right of CB3's riser on the d3 track, XST3 and RST3 beside them between the ib3 track and the vss rail |
+| Ground returns | source sheets on Metal2 over dense Via2 to Via4 arrays, Metal3 to Metal5 down to the rail; 0.070, 0.138 and 0.192 ohm per half for M1, M2 and M3 by `layout/returns.py` |
 
 `make devices` extracts the core and compares its transistors with the
 schematic's fingers: the 172 RF fingers of the schematic come out as 172
