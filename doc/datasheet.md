@@ -256,6 +256,10 @@ Per half, from the schematic; resistor values are the kit model's at tt and
 | Reference | MN1 4 um / 1 um, MN2 four of 4 um / 1 um; RREF 5.08 kohm rppd; MP1, MP2 20 um / 1 um; Cgp 2.41 pF |
 | Start-up | XPW 0.5 um / 10 um pMOS, XSENSE and XINJ 2 um / 0.5 um |
 | Mirror outputs | XO1 220 um, XO2 110 um, XO3 170 um, all / 1 um, one per half and stage |
+| Low gain, stage 1 | CLG 0.603 pF, RLG 28.2 ohm and XSWLG 20 um nMOS from d1 to vss (RHOLD 32.7 kohm rhigh on the switch node); RFB 212 ohm and XSWFB 25 um pMOS from nf to d1 |
+| Low gain, stage 3 | RL3LG 138 ohm and XSWL3 20 um pMOS from d3 to vdd; XST3 1 um nMOS and RST3 11.7 kohm rhigh from ib3 to vss |
+| Power-down and wake-up | XOFF1 to XOFF3 1 um nMOS on ib1 to ib3; XOFFVGP, XOFFN1 and XOFFSTB 1 um in the reference; RB1 bypass XBYN and XBYP, 2 um each |
+| Mode pins | per pin an inverter of 1 um nMOS and 2 um pMOS, then one of 2 um and 4 um |
 | Decoupling | 22.7 pF of MIM between vdd and vss |
 
 ## Layout
@@ -265,8 +269,18 @@ Per half, from the schematic; resistor values are the kit model's at tt and
 The P half sits above the bias strip and the N half is its mirror image below.
 The inputs are on the left edge and the outputs on the right, the tank ports on
 the top and bottom edges. vss runs on Metal3 and vdd on Metal4 along both sides
-of the strip. `signoff run signoff/touwave_core.toml` passes DRC and LVS and
-extracts the core that every figure above simulates.
+of the strip. The mode pins enter on Metal2 at the left edge beside the bias
+strip, and their inverters sit at its left end. `signoff run
+signoff/touwave_core.toml` passes DRC and LVS and extracts the core that every
+figure above simulates.
+
+The extraction holds capacitance only, so the stages' source returns to vss
+are estimated from the drawn geometry (`layout/returns.py`, typical sheet and
+via values of the kit): 0.070, 0.138 and 0.192 ohm per half for M1, M2 and
+M3. With those in series with the sources on a copy of the extraction, the
+least gain at tt falls by 0.088 dB and NF rises by 0.023 dB (`make returns`,
+`doc/records/returns.md`), so the figures above are within 0.1 dB of a drawn
+core with its real returns.
 
 ## Real-number model
 
