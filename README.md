@@ -80,15 +80,22 @@ extracted NF does not flatter M1's gate. The stretch row is met on the
 extraction and missed on the schematic, whose M1 is ten instances with 4 ohm
 of gate resistance in all.
 
-Outside CI, `make crossings` ran the ac, noise, bias_ref and startup benches
-on the extracted core at ten crossings of the specification's ranges
-(`doc/records/crossings.md`): every binding row was met, with at least
-17.6 dB of gain, NF at most 4.05 dB and start-up within 0.99 us. Over 300
-mismatch samples the PSR is 38.4 dB at worst at tt (`doc/records/psr_300.md`)
-and the start-up after a 20 ns ramp 1.35 us at worst at ss_cold
+Outside CI, `make crossings` ran the ac, noise, bias_ref, startup, lg_ac,
+off and wakeup benches on the extracted core at ten crossings of the
+specification's ranges (`doc/records/crossings.md`). Every high-gain row was
+met, with at least 17.3 dB of gain, NF at most 4.11 dB and start-up within
+0.63 us, and so were the gain step (10.3 dB at least), the low-gain rows and
+the wake-up (0.47 us at most). The off current is not: leakage peaks at the
+hot fast crossings, 2.53 uA at ff, 85 C and 1.08 V and 1.26 uA at fs and
+85 C, against 1 uA. About 80 % of it is subthreshold leakage of the RF
+transistors, whose gates are at vss while their drains sit at vdd through
+the loads, and the case is listed in `signoff/pending`. Over 300 mismatch
+samples the PSR is PSR300 dB at worst at tt (`doc/records/psr_300.md`) and
+the start-up after a 20 ns ramp STARTUP300 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
-`signoff/pending` lists what is not yet met or built; it is empty now.
+`signoff/pending` lists what is not yet met or built: the wake-up stretch at
+ss_hot, the off current at the hot fast crossings and the control block.
 
 ## Modes
 
@@ -138,7 +145,7 @@ The wake-up stretch is missed at ss_hot: the stage-1 current settles last,
 switching is timed until a -40 dBm tone stays within 0.5 dB of its final
 level; the tone runs only in bursts around each edge, 2.20 ns high to low and
 1.96 ns back at tt. The same run at ss_cold is a record outside CI
-(`make gainswitch`, `doc/records/gain_switch_ss_cold.md`). The datasheet shows
+(`make gainswitch`, `doc/records/gain_switch_ss_cold.md`): 2.72 and 2.27 ns. The datasheet shows
 the wake-up and gain-switching curves. The planted fault
 `feedback_switch_inverter` drives the feedback pMOS from the wrong inverter in
 both the schematic and the layout, and the gain step falls to 3.8 to 5.6 dB.
@@ -236,7 +243,7 @@ klayout Python module) and runs `make check`. Other targets:
 | `make devices` | extracted transistors against the schematic, and the wiring capacitance of the main nets |
 | `make stage1` | stage-1 sizing sweep at tt and ss_hot |
 | `make device` | ft, gm/Id and NF_min of M1 at its bias |
-| `make crossings` | shortest benches at the crossing corners, into `doc/records/crossings.md` |
+| `make crossings` | shortest benches and the mode benches at the crossing corners, into `doc/records/crossings.md` |
 | `make psr300`, `make startup300` | 300 mismatch samples, into `doc/records/` |
 | `make results` | the last signoff run beside fresh schematic runs, into `doc/records/results.md` |
 | `make supply` | least gain and ripple at 1.08, 1.2 and 1.32 V at tt, ss_hot and ss_cold, into `doc/records/supply.md` |
@@ -246,13 +253,16 @@ klayout Python module) and runs `make check`. Other targets:
 | `make model-test`, `make model-test-verilator` | the model's known-answer testbench in Icarus or Verilator |
 | `make model-sweep` | the model's ICP and IIP3 across the band at every corner, with spot checks on the transistors, into `doc/records/model_sweep.md` |
 | `make plots` | the datasheet's curves from the last whole signoff run, into `doc/plots` |
+| `make gainswitch` | the gain-switching bench at ss_cold, into `doc/records/gain_switch_ss_cold.md` |
 
 The records take from 3 to 25 minutes each and are not part of CI.
 
 The project needs `signoff`, the sign-off command, which judges every row
 against the specification's locked limits. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the
-verdict is SIGNOFF OPEN.
+only SIGNOFF PASS is signed off. A failing check whose item stands in
+`signoff/pending` turns the verdict into SIGNOFF OPEN; the list's other rows
+(a stretch row, a crossing case, a block not built) are printed by `make
+check` and gate nothing.
 
 ### Run times
 

@@ -160,7 +160,8 @@ The high-gain power is 20.83 mW and the low-gain power 20.43 mW at tt. Gain
 switching is 2.20 ns from high to low gain and 1.96 ns back, timed until a
 -40 dBm tone stays within 0.5 dB of its final level. The tone runs only in
 bursts around each edge and in a final window 40 to 48 ns after it.
-`make gainswitch` repeats the run at ss_cold (`doc/records/gain_switch_ss_cold.md`).
+`make gainswitch` repeats the run at ss_cold (`doc/records/gain_switch_ss_cold.md`):
+2.72 ns from high to low gain and 2.27 ns back.
 The wake-up stretch of 0.5 us is missed at ss_hot, where the stage-1 current
 settles last, 0.26 us after fast_settle falls.
 
