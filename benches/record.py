@@ -352,14 +352,35 @@ def transistor_names():
             bias = f"ib{stage}{half}"
             names[("sg13_lv_nmos", bias, frozenset({bias, "vss"}))] = f"MB{stage}{tag}"
             names[("sg13_lv_pmos", "xbias_vgp", frozenset({bias, "vdd"}))] = f"XO{stage}{half.upper()}"
+            names[("sg13_lv_nmos", "en_b", frozenset({bias, "vss"}))] = f"XOFF{stage}{tag}"
+
+        # mode switches
+        local = f"xh{half}_"
+        names[("sg13_lv_pmos", "lg_b", frozenset({f"d1{half}", local + "fbs"}))] = "XSWFB" + tag
+        names[("sg13_lv_nmos", "lg", frozenset({local + "lgs", "vss"}))] = "XSWLG" + tag
+        names[("sg13_lv_pmos", "lg_b", frozenset({local + "l3s", "vdd"}))] = "XSWL3" + tag
+        names[("sg13_lv_nmos", "lg", frozenset({f"ib3{half}", local + "st3"}))] = "XST3" + tag
+        names[("sg13_lv_nmos", "fs", frozenset({f"ib1{half}", local + "g1"}))] = "XBYN" + tag
+        names[("sg13_lv_pmos", "fs_b", frozenset({f"ib1{half}", local + "g1"}))] = "XBYP" + tag
+
+    # pin inverters
+    for pin, inverted, buffered in (("enable", "en_b", "en"), ("low_gain", "lg_b", "lg"),
+                                    ("fast_settle", "fs_b", "fs")):
+        names[("sg13_lv_nmos", pin, frozenset({inverted, "vss"}))] = f"{pin} inverter nMOS"
+        names[("sg13_lv_pmos", pin, frozenset({inverted, "vdd"}))] = f"{pin} inverter pMOS"
+        names[("sg13_lv_nmos", inverted, frozenset({buffered, "vss"}))] = f"{inverted} inverter nMOS"
+        names[("sg13_lv_pmos", inverted, frozenset({buffered, "vdd"}))] = f"{inverted} inverter pMOS"
     names.update({
         ("sg13_lv_nmos", "xbias_n1", frozenset({"xbias_n1", "vss"})): "MN1",
         ("sg13_lv_nmos", "xbias_n1", frozenset({"xbias_ns", "xbias_vgp"})): "MN2",
         ("sg13_lv_pmos", "xbias_vgp", frozenset({"xbias_n1", "vdd"})): "MP1",
         ("sg13_lv_pmos", "xbias_vgp", frozenset({"xbias_vgp", "vdd"})): "MP2",
         ("sg13_lv_nmos", "xbias_n1", frozenset({"xbias_stb", "vss"})): "XSENSE",
-        ("sg13_lv_nmos", "xbias_stb", frozenset({"xbias_n1", "xbias_vgp"})): "XINJ",
-        ("sg13_lv_pmos", "vss", frozenset({"xbias_stb", "vdd"})): "XPW",
+        ("sg13_lv_nmos", "xbias_stb", frozenset({"xbias_vgp", "vss"})): "XINJ",
+        ("sg13_lv_pmos", "en_b", frozenset({"xbias_stb", "vdd"})): "XPW",
+        ("sg13_lv_pmos", "en", frozenset({"xbias_vgp", "vdd"})): "XOFFVGP",
+        ("sg13_lv_nmos", "en_b", frozenset({"xbias_n1", "vss"})): "XOFFN1",
+        ("sg13_lv_nmos", "en_b", frozenset({"xbias_stb", "vss"})): "XOFFSTB",
     })
     return names
 
@@ -401,7 +422,8 @@ vlo vlo 0 {{vdd}}
 vsrc emf 0 dc 0
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
-xcore inp inn outp outn d1p d1n d2p d2n vdd 0 touwave_core
+xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
+xpins enable low_gain fast_settle vdd 0 tw_pins
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 

@@ -12,9 +12,9 @@ Vds and Vdsat are the kit model's vds and vdss (PSP 103) of the finger with the 
 
 | device | fingers | Id (uA) | Vds (V) | Vdsat (V) | margin (V) |
 |---|---|---|---|---|---|
-| M1 (P) | 50 | 4511.6 | 0.995 | 0.182 | 0.813 |
-| M2 (P) | 16 | 2120.5 | 1.045 | 0.195 | 0.850 |
-| M3 (P) | 20 | 961.3 | 0.938 | 0.224 | 0.714 |
+| M1 (P) | 50 | 4512.2 | 0.995 | 0.182 | 0.813 |
+| M2 (P) | 16 | 2120.7 | 1.045 | 0.195 | 0.850 |
+| M3 (P) | 20 | 961.4 | 0.938 | 0.224 | 0.714 |
 | MB1 (P) | 3 | 219.5 | 0.585 | 0.181 | 0.404 |
 | MB2 (P) | 1 | 109.5 | 0.611 | 0.194 | 0.417 |
 | MB3 (P) | 4 | 169.8 | 0.569 | 0.224 | 0.346 |
@@ -58,9 +58,9 @@ Least margin: MN1, 0.291 V.
 
 | device | fingers | Id (uA) | Vds (V) | Vdsat (V) | margin (V) |
 |---|---|---|---|---|---|
-| M1 (P) | 50 | 4392.5 | 0.998 | 0.172 | 0.826 |
-| M2 (P) | 16 | 2061.4 | 1.046 | 0.185 | 0.861 |
-| M3 (P) | 20 | 942.9 | 0.950 | 0.197 | 0.753 |
+| M1 (P) | 50 | 4392.7 | 0.998 | 0.172 | 0.826 |
+| M2 (P) | 16 | 2061.5 | 1.046 | 0.185 | 0.861 |
+| M3 (P) | 20 | 943.0 | 0.950 | 0.197 | 0.753 |
 | MB1 (P) | 3 | 208.6 | 0.556 | 0.172 | 0.385 |
 | MB2 (P) | 1 | 104.1 | 0.580 | 0.184 | 0.396 |
 | MB3 (P) | 4 | 161.6 | 0.526 | 0.197 | 0.330 |
@@ -84,7 +84,7 @@ Drain currents at the end of the 20 ns ramp, summed over the fingers. The refere
 | corner | vdd (V) | M1 P (mA) | M1 N (mA) | M2 P (mA) | M2 N (mA) | M3 P (mA) | M3 N (mA) | reference (uA) | Idd (mA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.2 | 4.853 | 4.853 | 2.270 | 2.270 | 1.028 | 1.028 | 42.1 | 17.36 |
-| ss_hot | 1.08 | 4.512 | 4.512 | 2.120 | 2.120 | 0.961 | 0.961 | 41.1 | 16.23 |
+| ss_hot | 1.08 | 4.512 | 4.512 | 2.121 | 2.121 | 0.961 | 0.961 | 41.1 | 16.23 |
 | ss_cold | 1.08 | 3.024 | 3.024 | 1.418 | 1.418 | 0.668 | 0.668 | 27.9 | 10.91 |
 | ff_cold | 1.32 | 5.297 | 5.297 | 2.472 | 2.472 | 1.132 | 1.132 | 44.8 | 18.91 |
 | tt | 1.08 | 4.393 | 4.393 | 2.061 | 2.061 | 0.943 | 0.943 | 39.4 | 15.78 |
@@ -112,6 +112,8 @@ From the schematic (cells/lna_half.spice and cells/bias_ref.spice, one half and 
 | lna_half | XRB1 | rhigh | 0.5 | 4.5 | 1.489e+04 ohm |
 | lna_half | XMB1 | sg13_lv_nmos | 13.5 | 0.13 | 3 x 4.5 um |
 | lna_half | XCB1 | cap_cmim | 30 | 30 | 1.35 pF |
+| lna_half | XBYN | sg13_lv_nmos | 2 | 0.13 | 1 x 2 um |
+| lna_half | XBYP | sg13_lv_pmos | 2 | 0.13 | 1 x 2 um |
 | lna_half | XCC2 | cap_cmim | 38 | 38 | 2.17 pF |
 | lna_half | XM2A | sg13_lv_nmos | 20 | 0.13 | 4 x 5 um, RF |
 | lna_half | XM2B | sg13_lv_nmos | 20 | 0.13 | 4 x 5 um, RF |
@@ -134,6 +136,19 @@ From the schematic (cells/lna_half.spice and cells/bias_ref.spice, one half and 
 | lna_half | XCB3 | cap_cmim | 30 | 30 | 1.35 pF |
 | lna_half | XRL3 | rppd | 2 | 0.8 | 138.4 ohm |
 | lna_half | XCOUT | cap_cmim | 40 | 40 | 2.41 pF |
+| lna_half | XRL3LG | rppd | 2 | 0.8 | 138.4 ohm |
+| lna_half | XSWL3 | sg13_lv_pmos | 20 | 0.13 | 4 x 5 um |
+| lna_half | XST3 | sg13_lv_nmos | 1 | 0.13 | 1 x 1 um |
+| lna_half | XRST3 | rhigh | 0.5 | 3.5 | 1.165e+04 ohm |
+| lna_half | XCLG | cap_cmim | 20 | 20 | 0.603 pF |
+| lna_half | XRLG | rppd | 8 | 0.6 | 28.24 ohm |
+| lna_half | XSWLG | sg13_lv_nmos | 20 | 0.13 | 4 x 5 um |
+| lna_half | XRHOLD | rhigh | 0.5 | 10 | 3.27e+04 ohm |
+| lna_half | XRFB | rppd | 4 | 3 | 211.9 ohm |
+| lna_half | XSWFB | sg13_lv_pmos | 25 | 0.13 | 5 x 5 um |
+| lna_half | XOFF1 | sg13_lv_nmos | 1 | 0.13 | 1 x 1 um |
+| lna_half | XOFF2 | sg13_lv_nmos | 1 | 0.13 | 1 x 1 um |
+| lna_half | XOFF3 | sg13_lv_nmos | 1 | 0.13 | 1 x 1 um |
 | bias_ref | XMN1 | sg13_lv_nmos | 4 | 1 | 1 x 4 um |
 | bias_ref | XMN2A | sg13_lv_nmos | 4 | 1 | 1 x 4 um |
 | bias_ref | XMN2B | sg13_lv_nmos | 4 | 1 | 1 x 4 um |
@@ -152,3 +167,6 @@ From the schematic (cells/lna_half.spice and cells/bias_ref.spice, one half and 
 | bias_ref | XO2N | sg13_lv_pmos | 110 | 1 | 11 x 10 um |
 | bias_ref | XO3P | sg13_lv_pmos | 170 | 1 | 17 x 10 um |
 | bias_ref | XO3N | sg13_lv_pmos | 170 | 1 | 17 x 10 um |
+| bias_ref | XOFFVGP | sg13_lv_pmos | 1 | 0.13 | 1 x 1 um |
+| bias_ref | XOFFN1 | sg13_lv_nmos | 1 | 0.13 | 1 x 1 um |
+| bias_ref | XOFFSTB | sg13_lv_nmos | 1 | 0.13 | 1 x 1 um |
