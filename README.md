@@ -45,23 +45,23 @@ corner in the same run; the datasheet gives the same table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Least gain, 3.1-4.8 GHz (dB) | 12 min | 20.09 (19.82) | 19.18 (18.77) | 17.95 (17.71) | 20.75 | extracted |
-| Gain ripple (dB) | 3 max | 1.84 (1.33) | 1.82 (1.36) | 1.88 (1.49) | 1.89 (1.33) | extracted |
-| Worst S11 (dB) | -6 max | -7.70 (-8.05) | -7.35 (-7.70) | -7.25 (-7.55) | -7.89 (-8.18) | extracted |
-| Worst NF (dB) | 5 max | 3.33 (3.62) | 3.95 (4.26) | 3.51 (3.76) | 2.81 (3.10) | extracted |
-| NF stretch at tt (dB) | 3.5 max | 3.33 (3.62) | | | | extracted |
-| Input 1 dB compression (dBm) | -22 min | -14.57 (-13.81) | | | | extracted |
-| PSR, worst of 30 samples (dB) | 25 min | 41.12 (39.79) | | | | extracted |
+| Least gain, 3.1-4.8 GHz (dB) | 12 min | 19.51 | 18.23 | 17.04 (17.24) | 20.47 | extracted |
+| Gain ripple (dB) | 3 max | 1.15 | 1.34 | 1.37 | 1.17 | extracted |
+| Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 (-8.72) | extracted |
+| Worst NF (dB) | 5 max | 3.44 (3.68) | 4.13 (4.35) | 3.68 | 2.86 (3.12) | extracted |
+| NF stretch at tt (dB) | 3.5 max | 3.44 (3.68) | | | | extracted |
+| Input 1 dB compression (dBm) | -22 min | -13.81 (-13.57) | | | | extracted |
+| PSR, worst of 30 samples (dB) | 25 min | 42.03 (38.74) | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
-| Transient gain at 4 GHz after power-up (dB) | 12 min | 21.30 (20.72) | 20.26 (19.76) | 19.15 (18.69) | 22.12 (21.48) | extracted |
+| Transient gain at 4 GHz after power-up (dB) | 12 min | 20.54 | 19.40 | 18.24 | 21.46 (21.21) | extracted |
 | Least mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |
-| Start-up settling, 20 ns ramp (us) | 2 max | 0.91 | 1.16 | 1.24 | 0.70 | extracted |
+| Start-up settling, 20 ns ramp (us) | 2 max | 0.52 | 0.70 | 0.76 | 0.33 | extracted |
 | Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
-| Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 1.32 | | extracted |
-| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.019 | 0.022 | 0.022 | 0.012 | model and extracted |
-| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.106 | 0.117 | 0.130 | 0.101 | model and extracted |
-| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.17 | 0.002 | 0.038 | 0.040 | model and extracted |
-| Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.66 | 0.27 | 0.33 | 0.72 | model and extracted |
+| Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.87 | | extracted |
+| Model gain at 4 GHz against the transistors (dB) | 1 max | 0.028 | 0.030 | 0.026 | 0.016 | model and extracted |
+| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.067 | model and extracted |
+| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.262 | 0.052 | 0.122 | model and extracted |
+| Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.54 | 0.24 | 0.25 | 0.54 | model and extracted |
 
 Gain and ripple are the worse of two definitions: against the pkg voltage and
 against half the source EMF, so a poor match cannot hide its loss. The least
@@ -69,7 +69,7 @@ mu sits at 10 MHz, where the coupling capacitors leave the two-port nearly
 lossless, and the margin there is thin. Start-up settling is measured against
 the started operating point of the same corner, so a reference that never
 starts fails the row. The last start-up row is the project's own: 30 mismatch
-samples at ss_cold, the slowest start-up corner. So are the model's NF,
+samples at ss_cold, the slowest start-up corner. So are the model's gain row at tt alone and its NF,
 compression and IIP3 rows.
 
 The noise figure on the extraction carries the kit's RF gate resistance of each
