@@ -287,11 +287,13 @@ step several times slower.
 |---|---|
 | `cells/touwave.spice` | top: core and the four inductors (`touwave_tanks`) |
 | `cells/touwave_core.spice` | both halves, bias reference and decoupling (the drawn unit) |
-| `cells/lna_half.spice` | one half: three stages, feedback, bias replicas |
-| `cells/bias_ref.spice` | beta multiplier, start-up, six current outputs |
+| `cells/lna_half.spice` | one half: three stages, feedback, bias replicas, low-gain branches, RB1 bypass, pull-downs |
+| `cells/bias_ref.spice` | beta multiplier, start-up, power-down, six current outputs |
+| `cells/mode_pins.spice` | two inverters on each of enable, low_gain and fast_settle |
 | `cells/ind_q10.spice` | lumped inductor, Q = 10 at 4 GHz |
 | `layout/touwave_core.py` | the drawn core from the kit's PCells |
 | `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing |
+| `layout/returns.py` | each stage's source return estimated from the drawn GDS |
 | `layout/devices.py`, `layout/picture.py` | extracted devices against the schematic, layout picture |
 | `benches/` | ngspice decks, fixtures, post scripts and the record script |
 | `measure/` | measurement module used by the post scripts |
