@@ -205,3 +205,18 @@ With a 5 ps print step over 2.1 us, the wake-up transient stopped with
 "timestep too small" at the enable edge. It now prints at 50 ps with a 2 ns
 step limit and lets the truncation-error control resolve the edge and the
 tone.
+
+## CI over its CPU budget with the modes
+With the mode benches, the model's two-tone fits and its fault, `signoff run
+signoff/touwave.toml` alone took 113.6 CPU-minutes (20 min 14 s wall), against
+90 for the whole CI. By run folder the model bench took 23 minutes at four
+corners and again 19 in its fault's copy, because it refitted every parameter
+that `make params` had already fitted; the 50 us start-up ramps took most of
+the start-up bench's steps at 5 ns; and the gain-switching bursts held the tone
+20 ns after each edge that settles in about 2 ns. The model bench now runs the
+committed parameters, which signoff's rebuilt check holds equal to a fresh
+fit, its fault is judged on a model row at tt alone, the start-up step is
+capped at 5 ns or a two-thousandth of the ramp, whichever is longer, and the
+bursts last 10 ns after each edge. At tt the model bench went from about
+350 s to 192 s and the gain-switching run from 14,158 to 10,053 steps, with
+the same figures.
