@@ -91,7 +91,7 @@ hot fast crossings, 2.53 uA at ff, 85 C and 1.08 V and 1.26 uA at fs and
 transistors, whose gates are at vss while their drains sit at vdd through
 the loads, and the case is listed in `signoff/pending`. Over 300 mismatch
 samples the PSR is 39.1 dB at worst at tt (`doc/records/psr_300.md`) and
-the start-up after a 20 ns ramp STARTUP300 us at worst at ss_cold
+the start-up after a 20 ns ramp 0.87 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
 `signoff/pending` lists what is not yet met or built: the wake-up stretch at

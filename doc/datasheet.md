@@ -97,7 +97,7 @@ samples outside CI give 39.1 dB at worst (`doc/records/psr_300.md`). Start-up
 is timed from the end of the supply ramp until all six stage currents stay
 within 2 % of the started operating point. The start-up row under mismatch
 (ss_cold, the slowest start-up corner) and the last three model limits are the
-project's own. Over 300 samples the start-up is STARTUP300 us at worst
+project's own. Over 300 samples the start-up is 0.87 us at worst
 (`doc/records/startup_300.md`). Ten crossing corners outside the four above
 (fast and hot at 1.08 V, the skewed processes, passives against transistors)
 meet every high-gain row with at least 17.3 dB of gain

@@ -6,7 +6,7 @@ Command: `signoff sim signoff/touwave.toml startup --corner ss_cold --samples 30
 
 | samples | least | mean | greatest | sigma | unit |
 |---|---|---|---|---|---|
-| 300 | 1.189 | 1.263 | 1.354 | 0.0284 | us |
+| 300 | 0.7315 | 0.7944 | 0.8715 | 0.0241 | us |
 
 ## Rows not met
 
