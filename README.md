@@ -145,10 +145,14 @@ The wake-up stretch is missed at ss_hot: the stage-1 current settles last,
 switching is timed until a -40 dBm tone stays within 0.5 dB of its final
 level; the tone runs only in bursts around each edge, 2.20 ns high to low and
 1.96 ns back at tt. The same run at ss_cold is a record outside CI
-(`make gainswitch`, `doc/records/gain_switch_ss_cold.md`): 2.72 and 2.27 ns. The datasheet shows
-the wake-up and gain-switching curves. The planted fault
-`feedback_switch_inverter` drives the feedback pMOS from the wrong inverter in
-both the schematic and the layout, and the gain step falls to 3.8 to 5.6 dB.
+(`make gainswitch`, `doc/records/gain_switch_ss_cold.md`): 2.72 and 2.27 ns.
+
+![Stage currents at wake-up, ss_cold](doc/plots/wakeup.png)
+![Gain switching, tt](doc/plots/gain_switch.png)
+
+The planted fault `feedback_switch_inverter` drives the feedback pMOS from
+the wrong inverter in both the schematic and the layout, and the gain step
+falls to 3.8 to 5.6 dB.
 
 ## Real-number model
 
