@@ -415,7 +415,10 @@ are not modelled yet.
 
 `make model-sweep` sweeps the model's ICP and two-tone IIP3 across the band at
 every corner (`doc/records/model_sweep.md`) and checks them against the
-twotone and p1db benches on the extracted core. SWEEP_SENTENCE
+twotone and p1db benches on the extracted core. With tones at 4.00 and
+4.02 GHz, which the fit never saw, the model's IIP3 lies within 0.37 dB of the
+transistors' at every corner (-5.83 against -5.69 dBm at tt), and at tt its
+4 GHz compression point is -13.46 dBm against the p1db bench's -13.81 dBm.
 
 The model's phase follows its sections only. The transistors lag it by a
 further 45 to 70 degrees in band, about 30 ps of delay, which the model does
