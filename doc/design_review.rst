@@ -296,8 +296,8 @@ Records of the runs outside CI are in ``doc/records``.
        model bench compares the committed parameters instead of refitting,
        and the slow start-up ramp takes at most 2,000 steps.
      - Step counts at tt: wakeup 5,830, gain_switch 10,053, p1db 7,563 in
-       high gain and 11,536 in low gain, off 804, model 9,308. The clean-
-       clone CI time is in the README.
+       high gain and 11,536 in low gain, off 804, model 9,308. The whole of
+       ``.ci/run`` on a clean clone: 12 min 49 s wall and 69.5 CPU-minutes.
    * - 21
      - The model's IIP3. The fitted cubic expanded at every corner, and at
        the slow corners the Rapp curve cancelled part of its third-order

@@ -270,20 +270,35 @@ check` and gate nothing.
 
 ### Run times
 
-The whole of `.ci/run` took 17 min 28 s wall and 73 CPU-minutes on 8 cores
-from a clean clone with an empty HOME (2026-12-24), against the 90 CPU-minute
-budget. Before `signoff run`, `make check` runs the tests, the model's
-testbench (8 s) and `make params` (about 80 s wall, four corners at once).
-The `signoff run` of `signoff/touwave.toml` took 930 s (spec 567 s, faults
-362 s) and that of `signoff/touwave_core.toml` 18 s (DRC 10 s, LVS 3 s,
-extraction 3 s, spec 6 s, fault 7 s). On the extraction one run at tt takes
-about 20 s for power, 91 s for function (5,917 steps), 102 s for the 50 us
-start-up ramp, 18 s for a start-up mismatch sample, 173 to 189 s for the model
-bench at each corner and 562 s for the p1db sweep, which sets the wall time
-(times from the run folders of that CI run, with the other runs beside them).
-The extraction splits every transistor into its fingers, 316 transistors
-against 64 transistor instances on the schematic, which makes each transient
-step several times slower.
+The whole of `.ci/run` took 12 min 49 s wall and 69.5 CPU-minutes (68.8 user,
+0.7 system) on 8 cores from a clean clone with an empty HOME (2026-12-24),
+against the 90 CPU-minute budget. Before `signoff run`, `make check` runs the
+tests, the model's testbench and `make params` (four corners at once), about
+100 s together. The `signoff run` of `signoff/touwave.toml` took 646 s (spec
+463 s, faults 182 s) and that of `signoff/touwave_core.toml` 25 s (DRC 16 s,
+LVS 6 s, extraction 4 s, spec 8 s, fault 8 s).
+
+The run folders of that CI run give each bench's time, with up to eight runs
+beside each other, so a run alone is somewhat faster. The new transients are
+budgeted in steps:
+
+| Bench | Runs | Steps at tt | Time at tt (s) | CPU in the run (min) |
+|---|---|---|---|---|
+| wakeup | 4 corners | 5,830 (5,766 to 5,886) | 136 | 8.6 |
+| gain_switch | tt | 10,053 | 240 | 4.0 |
+| p1db | tt, both modes | 7,563 high gain, 11,536 low gain | 152 and 225 | 6.3 |
+| off | 4 corners | 804 (787 to 1,112) | 12 | 2.0 |
+| lg_ac, noise in low gain | 4 corners each | ac and .noise | 3 to 4 | 0.5 |
+| power | tt, both modes | one transient to 3.5 us | 29 | 0.5 |
+| model | 4 corners | 9,308 | 213 | 13.8 |
+
+The other large ones are function (134 to 147 s a corner, 5,964 steps at tt),
+start-up (18 to 22 s after a 20 ns ramp, 33 to 40 s after a 50 us ramp, and
+30 mismatch samples at ss_cold), and the faults' copies (the model at tt
+172 s, function at tt 102 s, the eight start-up runs 2.8 minutes). The
+extraction splits every transistor into its fingers, 316 transistors against
+64 transistor instances on the schematic, which makes each transient step
+several times slower.
 
 ## Files
 
