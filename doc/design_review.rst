@@ -256,7 +256,8 @@ Records of the runs outside CI are in ``doc/records``.
        new MIM or floating node sits at g1 and no charge moves at wake-up.
        The new loads at g1 are the feedback pMOS through Cf and the RB1
        bypass. L1 stays at 8 nH: re-centring to 7.6 and 7.8 nH for the
-       switches at d1 cost 0.5 and 0.25 dB of S11 for 0.07 dB of gain.
+       switches at d1 cost 0.5 and 0.25 dB of S11 for 0.07 dB of gain, in
+       ac runs at tt on copies of the bench that are not kept as a record.
      - On the extraction: start-up after a 20 ns ramp 0.76 us at ss_cold,
        0.87 us at worst of 30 samples; wake-up 0.30 to 0.56 us; high-gain
        S11 -8.33 dB at worst (ss_cold), 2.33 dB inside the limit; low-gain
