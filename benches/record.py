@@ -68,9 +68,12 @@ def simulate(config, bench, corner, samples=None, schematic=False, at=None, core
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    statuses = {line.split(", ", 1)[1].split(":")[0] for line in result.stdout.splitlines()
-                if line.startswith("row ") and ", " in line}
-    # a missed row is a figure to record; anything else that fails stops the record
+
+    # "row NAME, STATUS: ..." lines; a missed row is a figure to record, anything
+    # else that fails stops the record
+    reported = [(line.strip(), line.split()[1].rstrip(","), line.split(", ", 1)[1].split(":")[0])
+                for line in result.stdout.splitlines() if line.startswith("row ") and ", " in line]
+    statuses = {status for _, _, status in reported}
     if result.returncode != 0 and not (misses_only and statuses and statuses <= {"met", "missed"}):
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
@@ -78,9 +81,7 @@ def simulate(config, bench, corner, samples=None, schematic=False, at=None, core
     rows = read_values(folder / "values.csv")
     for row in rows:
         row["netlist"] = core_netlist(folder / bench)
-    misses = [line.strip() for line in result.stdout.splitlines()
-              if line.startswith("row ") and not line.split(", ", 1)[1].startswith("met")
-              and line.split()[1].rstrip(",") not in STRETCH]
+    misses = [line for line, row, status in reported if status != "met" and row not in STRETCH]
     return rows, " ".join(command), misses
 
 
@@ -656,10 +657,7 @@ def estimated_returns():
     """Stage -> ohms, as layout/returns.py estimates them from the GDS."""
     command = [sys.executable, "layout/returns.py", "build/gds/touwave_core.gds"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    statuses = {line.split(", ", 1)[1].split(":")[0] for line in result.stdout.splitlines()
-                if line.startswith("row ") and ", " in line}
-    # a missed row is a figure to record; anything else that fails stops the record
-    if result.returncode != 0 and not (misses_only and statuses and statuses <= {"met", "missed"}):
+    if result.returncode != 0:
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     found = dict(re.findall(r"^return_m(\d)_ohm = (\S+)$", result.stdout, re.MULTILINE))
     if set(found) != set(RETURN_GATES):
