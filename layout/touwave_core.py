@@ -848,6 +848,15 @@ def via1(draw, x, y):
     draw.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+def gate_drop(draw, x, device):
+    """A control wire up the strip on Metal2 at x, over on Metal1 to the device's gate bar."""
+    gy = device["gate"][1]
+    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
+    via1(draw, x, gy)
+    bar = device["bar"][0]
+    draw.rect("Metal1", min(x - 0.15, bar), gy - 0.3, max(x + 0.15, bar + 0.1), gy + 0.3)
+
+
 def pad_via(draw, x, y):
     """Via1 on a source/drain strip with its Metal1 and Metal2 pads."""
     draw.rect("Metal1", x - PAD, y - 0.2, x + PAD, y + 0.2)
@@ -992,11 +1001,7 @@ def draw_low_gain_load(draw, mims, resistors):
     draw.rect("Metal2", hold_bottom[0], foot - 0.2, hold_bottom[2], bar[1])
 
     # lg to the gate bar
-    x = CONTROL_X["lg"]
-    gy = nmos["gate"][1]
-    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
-    via1(draw, x, gy)
-    draw.rect("Metal1", x - 0.15, gy - 0.3, nmos["bar"][0] + 0.1, gy + 0.3)
+    gate_drop(draw, CONTROL_X["lg"], nmos)
 
 
 def draw_stage3_switch(draw, resistors):
@@ -1034,11 +1039,7 @@ def draw_stage3_switch(draw, resistors):
     draw.rect("Metal4", supply[0], 0.0, supply[1], top - 0.4)
 
     # lg_b from the strip to the gate bar
-    x = CONTROL_X["lg_b3"]
-    gy = pmos["gate"][1]
-    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
-    via1(draw, x, gy)
-    draw.rect("Metal1", x - 0.15, gy - 0.3, pmos["bar"][0] + 0.1, gy + 0.3)
+    gate_drop(draw, CONTROL_X["lg_b3"], pmos)
 
 
 def draw_stage3_steal(draw, resistors):
@@ -1070,11 +1071,7 @@ def draw_stage3_steal(draw, resistors):
     draw.rect("Metal1", strap[1] - 0.1, foot[0] + 0.2, strap[1] + 1.2, foot[0] + 0.8)
 
     # lg from the strip to the gate bar
-    x = CONTROL_X["lg3"]
-    gy = nmos["gate"][1]
-    draw.rect("Metal2", x - 0.15, 0.0, x + 0.15, gy + 0.25)
-    via1(draw, x, gy)
-    draw.rect("Metal1", nmos["bar"][0], gy - 0.3, x + 0.15, gy + 0.3)
+    gate_drop(draw, CONTROL_X["lg3"], nmos)
 
 
 def draw_pull_down(draw, ib_x):
