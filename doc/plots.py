@@ -12,9 +12,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import (MeasureError, available_power_dbm, compression_point,  # noqa: E402
-                     differential_impedance, fundamental, noise_figure_db, read_figures,
-                     read_wrdata, s11_db)
+from measure import (MeasureError, differential_impedance, fundamental,  # noqa: E402
+                     noise_figure_db, read_figures, read_wrdata, s11_db)
 
 sys.path.insert(0, str(ROOT / "benches"))
 import post_gain_switch  # noqa: E402
@@ -140,22 +139,25 @@ def compression():
     save(figure, axes, "compression.png", sources)
 
 
-def startup():
-    path = folder("startup", "tt_tramp_20n")
-    names = SIGNALS
-    started = read(path / "started.txt", names)
-    ramp = read(path / "startup.txt", ["time"] + names)
-    labels = STAGE_LABELS
-
-    # each signal over its own started value, which is what the settling row judges
+def stage_curves(path, record, time_name, offset):
+    """The six stage signals of a run over their started values, which is what the
+    settling rows judge, against time from offset in us."""
+    started = read(path / "started.txt", SIGNALS)
+    data = read(path / record, [time_name] + SIGNALS)
     figure, axes = plt.subplots(figsize=(6, 4))
-    for name in names:
+    for name in SIGNALS:
         target = float(started[name].real[0])
         style = "-" if name.endswith("p") else "--"
-        axes.plot(ramp["time"].real * 1e6, 100 * ramp[name].real / target, style,
-                  label=f"{labels[name[:2]]}, {name[-1].upper()}")
-    axes.set_xlabel("Time from the start of the 20 ns supply ramp (us)")
+        axes.plot((data[time_name].real - offset) * 1e6, 100 * data[name].real / target, style,
+                  label=f"{STAGE_LABELS[name[:2]]}, {name[-1].upper()}")
     axes.set_ylabel("Share of the started value (%)")
+    return figure, axes
+
+
+def startup():
+    path = folder("startup", "tt_tramp_20n")
+    figure, axes = stage_curves(path, "startup.txt", "time", 0.0)
+    axes.set_xlabel("Time from the start of the 20 ns supply ramp (us)")
     axes.set_xlim(0, 2)
     axes.set_title("Stage currents after power-up, tt", fontsize=10)
     axes.legend(fontsize=7)
@@ -164,22 +166,15 @@ def startup():
 
 def wakeup():
     path = folder("wakeup", "ss_cold")
-    started = read(path / "started.txt", ["trise_s", "tone_start_s", "tone_stop_s"] + SIGNALS)
-    wake = read(path / "wakeup.txt", ["time"] + SIGNALS)
-    rise = float(started["trise_s"].real[0])
+    times = read(path / "started.txt", ["trise_s", "tone_start_s", "tone_stop_s"] + SIGNALS)
+    rise = float(times["trise_s"].real[0])
     settle = figures(path / "post.log")["wakeup_us"]
 
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for name in SIGNALS:
-        target = float(started[name].real[0])
-        style = "-" if name.endswith("p") else "--"
-        axes.plot((wake["time"].real - rise) * 1e6, 100 * wake[name].real / target, style,
-                  label=f"{STAGE_LABELS[name[:2]]}, {name[-1].upper()}")
+    figure, axes = stage_curves(path, "wakeup.txt", "time", rise)
     axes.axvline(settle, color="gray", linestyle=":")
-    axes.axvspan((float(started["tone_start_s"].real[0]) - rise) * 1e6,
-                 (float(started["tone_stop_s"].real[0]) - rise) * 1e6, color="gold", alpha=0.4)
+    axes.axvspan((float(times["tone_start_s"].real[0]) - rise) * 1e6,
+                 (float(times["tone_stop_s"].real[0]) - rise) * 1e6, color="gold", alpha=0.4)
     axes.set_xlabel("Time from enable rising (us)")
-    axes.set_ylabel("Share of the started value (%)")
     axes.set_xlim(-0.1, 1.2)
     axes.set_title(f"Stage currents at wake-up, ss_cold, within 2 % after {settle:.2f} us; "
                    "tone window shaded", fontsize=9)
