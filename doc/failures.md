@@ -220,3 +220,19 @@ capped at 5 ns or a two-thousandth of the ramp, whichever is longer, and the
 bursts last 10 ns after each edge. At tt the model bench went from about
 350 s to 192 s and the gain-switching run from 14,158 to 10,053 steps, with
 the same figures. The clean-clone CI then took 69.5 CPU-minutes.
+
+## Injector fault that crashed instead of failing
+With XINJ's source moved to vss, the planted fault first tied XINJ's gate to
+n1. In the started state n1 sits near MN1's Vgs, so the faulty injector
+conducted and pulled vgp down as well; the model bench's compression
+transient then stopped with "timestep too small" at d2p, and signoff counts a
+crash as no catch. The fault now puts the gate contact on XINJ's own source
+strip, a reference that simply never starts, and the model's gain row fails
+by about 74 dB at tt.
+
+## Crossings record stopped by a missed row
+`signoff sim` exits non-zero when a row is missed, and the record script took
+that as a failed run. The off current misses 1 uA at the hot fast crossings,
+so the first crossings run with the mode benches stopped without a record.
+The script now records a run whose every row line reads met or missed, and
+still stops on anything else.
