@@ -298,7 +298,8 @@ Records of the runs outside CI are in ``doc/records``.
        and the slow start-up ramp takes at most 2,000 steps.
      - Step counts at tt: wakeup 5,830, gain_switch 10,053, p1db 7,563 in
        high gain and 11,536 in low gain, off 804, model 9,308. The whole of
-       ``.ci/run`` on a clean clone: 12 min 49 s wall and 69.5 CPU-minutes.
+       ``.ci/run`` on a clean clone: 12 min 49 s wall and 69.5 CPU-minutes,
+       and 13 min 20 s and 76.8 CPU-minutes in a second run.
    * - 21
      - The model's IIP3. The fitted cubic expanded at every corner, and at
        the slow corners the Rapp curve cancelled part of its third-order

@@ -272,7 +272,10 @@ check` and gate nothing.
 
 The whole of `.ci/run` took 12 min 49 s wall and 69.5 CPU-minutes (68.8 user,
 0.7 system) on 8 cores from a clean clone with an empty HOME (2026-12-24),
-against the 90 CPU-minute budget. Before `signoff run`, `make check` runs the
+against the 90 CPU-minute budget. A second clean-clone run after a layout
+script tidy that leaves the GDS unchanged took 13 min 20 s wall and
+76.8 CPU-minutes (76.0 user, 0.8 system), so the CPU time varies by about
+10 % between runs. Before `signoff run`, `make check` runs the
 tests, the model's testbench and `make params` (four corners at once), about
 100 s together. The `signoff run` of `signoff/touwave.toml` took 646 s (spec
 463 s, faults 182 s) and that of `signoff/touwave_core.toml` 25 s (DRC 16 s,

@@ -219,7 +219,8 @@ fit, its fault is judged on a model row at tt alone, the start-up step is
 capped at 5 ns or a two-thousandth of the ramp, whichever is longer, and the
 bursts last 10 ns after each edge. At tt the model bench went from about
 350 s to 192 s and the gain-switching run from 14,158 to 10,053 steps, with
-the same figures. The clean-clone CI then took 69.5 CPU-minutes.
+the same figures. Two clean-clone CI runs then took 69.5 and 76.8
+CPU-minutes.
 
 ## Injector fault that crashed instead of failing
 With XINJ's source moved to vss, the planted fault first tied XINJ's gate to
