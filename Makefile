@@ -6,7 +6,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model lg_ac off wakeup gain_switch
 SIM_DIR := build/signoff/touwave.sim
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names and deletes them after the import, so each KLayout
+# run gets a folder of its own (fault builds run side by side).
+KLAYOUT = tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp \
+  klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status; }
 
 .PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
 
@@ -93,10 +97,10 @@ plots: deps
 
 # the drawn core, build/gds/touwave_core.gds
 layout:
-	$(KLAYOUT) -r layout/touwave_core.py
+	@$(call KLAYOUT,layout/touwave_core.py)
 
 layout-png: layout
-	$(KLAYOUT) -r layout/picture.py
+	@$(call KLAYOUT,layout/picture.py)
 
 # extracted transistors against the schematic's fingers and rfmode
 devices: layout
