@@ -6,10 +6,10 @@
 // after it falls or after reset, so the core is always fully reset before it
 // wakes again.
 module touwave_ctrl #(
-  parameter int FAST   = 24,
-  parameter int WAIT   = 24,
-  parameter int SETTLE = 2,
-  parameter int OFF    = 2
+  parameter int FAST   = 19,
+  parameter int WAIT   = 25,
+  parameter int SETTLE = 1,
+  parameter int OFF    = 1
 ) (
   input  logic clk,
   input  logic rst_n,
