@@ -139,10 +139,12 @@ def fit(runs):
 
 # the model in Icarus
 
-def model_run(folder, parameter_file, samples, noise):
-    """Output samples of the model for the input samples, one a clock. The
-    parameter file is built into the compiled model, so each file and noise
-    setting has its own."""
+def model_run(folder, parameter_file, samples, noise, low_gain=0):
+    """Output samples of the model for the input samples, one a clock, and
+    low_gain (0, 1 or one value a sample). enable rises wake_s ahead of the
+    first sample, so the first sample meets a woken amplifier. The parameter
+    file is built into the compiled model, so each file and noise setting has
+    its own."""
     build = folder / f"drive_{Path(parameter_file).stem}_noise{int(noise)}.vvp"
     if not build.exists():
         command = ["iverilog", "-g2012", f"-Pdrive_touwave.PARAMS=\"{parameter_file}\"",
@@ -152,16 +154,26 @@ def model_run(folder, parameter_file, samples, noise):
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+
+    p = params.read(Path(parameter_file))
+    wake = int(p["wake_s"] * p["fs_hz"] + 0.5)
+    samples = np.asarray(samples, dtype=float)
+    low_gain = np.broadcast_to(np.asarray(low_gain, dtype=int), samples.shape)
+    columns = np.column_stack([np.concatenate([np.zeros(wake), samples]),
+                               np.ones(wake + samples.size, dtype=int),
+                               np.concatenate([np.full(wake, low_gain[0]), low_gain])])
     source, sink = folder / "model_in.txt", folder / "model_out.txt"
-    np.savetxt(source, samples, fmt="%.9e")
+    np.savetxt(source, columns, fmt=["%.9e", "%d", "%d"])
     result = subprocess.run(["vvp", "-n", str(build), f"+in={source}", f"+out={sink}"],
                             capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
         raise BenchError(f"the model run failed:\n{result.stdout}{result.stderr}")
     out = np.loadtxt(sink, ndmin=1)
-    if out.size != samples.size or not np.all(np.isfinite(out)):
-        raise BenchError(f"the model gave {out.size} finite samples for {samples.size}")
-    return out
+    if out.size != wake + samples.size or not np.all(np.isfinite(out)):
+        raise BenchError(f"the model gave {out.size} finite samples for {wake + samples.size}")
+    if np.any(out[:wake] != 0):
+        raise BenchError("the model's output is not zero while it wakes")
+    return out[wake:]
 
 
 def tone_gain(folder, parameter_file, freq, amplitude, settle=1024, measure=2560):

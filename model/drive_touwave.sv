@@ -1,4 +1,5 @@
-// Runs touwave over a file of input samples and writes its output samples.
+// Runs touwave over a file of input samples and pin states (vin enable
+// low_gain, one sample a line) and writes its output samples.
 module drive_touwave #(
   parameter     PARAMS = "model/params/tt.txt",
   parameter int SEED   = 1,
@@ -9,13 +10,15 @@ module drive_touwave #(
 
   logic clk = 0;
   real  vin = 0.0;
+  logic enable = 0, low_gain = 0;
   real  vout;
 
-  touwave #(.PARAMS(PARAMS), .SEED(SEED), .NOISE(NOISE)) model (.clk(clk), .vin(vin), .vout(vout));
+  touwave #(.PARAMS(PARAMS), .SEED(SEED), .NOISE(NOISE)) model (
+    .clk(clk), .vin(vin), .enable(enable), .low_gain(low_gain), .vout(vout));
 
   initial begin
     string in_path, out_path, line;
-    int in_file, out_file, count;
+    int in_file, out_file, count, enable_value, low_gain_value;
     longint period, high;
 
     if (!$value$plusargs("in=%s", in_path)) $fatal(1, "drive_touwave: +in=FILE missing");
@@ -34,8 +37,11 @@ module drive_touwave #(
     // verilator lint_off ZERODLY
     while ($fgets(line, in_file) != 0) begin
       count++;
-      if ($sscanf(line, "%f", vin) != 1)
-        $fatal(1, "drive_touwave: %s:%0d: not a number", in_path, count);
+      if ($sscanf(line, "%f %d %d", vin, enable_value, low_gain_value) != 3
+          || enable_value < 0 || enable_value > 1 || low_gain_value < 0 || low_gain_value > 1)
+        $fatal(1, "drive_touwave: %s:%0d: expected vin enable low_gain", in_path, count);
+      enable = enable_value[0];
+      low_gain = low_gain_value[0];
       #(period - high) clk = 1;
       #(high) $fdisplay(out_file, "%.9e", vout);
       clk = 0;

@@ -27,8 +27,12 @@ SOURCE_OHM = 100.0
 RAPP_ORDERS = np.arange(1.0, 12.01, 0.5)
 SATURATION_IM3_MAX_DB = -40.0
 
-NAMES = ["fs_hz", "gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz",
-         "noise_v_rthz", "comp_hz", "vsat_v", "rapp_p", "cubic_per_v2"]
+# each mode's set; the low-gain names carry the prefix lg_
+MODE_NAMES = ["gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz",
+              "noise_v_rthz", "comp_hz", "vsat_v", "rapp_p", "cubic_per_v2"]
+LOW_GAIN = "lg_"
+NAMES = (["fs_hz"] + MODE_NAMES + ["wake_s", "switch_s"]
+         + [LOW_GAIN + name for name in MODE_NAMES])
 
 
 class FitError(Exception):

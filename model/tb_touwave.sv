@@ -36,11 +36,16 @@ module tb_touwave;
   real  linear_in = 0.0, knee_in = 0.0, half_in = 0.0, noise_in = 0.0, cubic_in = 0.0;
   real  linear_out, knee_out, half_out, noise_out, cubic_out;
 
-  touwave #(.PARAMS(PARAMS), .NOISE(0)) linear_model (.clk(tone_clk), .vin(linear_in), .vout(linear_out));
-  touwave #(.PARAMS(PARAMS), .NOISE(0)) knee_model (.clk(tone_clk), .vin(knee_in), .vout(knee_out));
-  touwave #(.PARAMS(PARAMS), .NOISE(0)) half_model (.clk(tone_clk), .vin(half_in), .vout(half_out));
-  touwave #(.PARAMS(CUBIC_PARAMS), .NOISE(0)) cubic_model (.clk(tone_clk), .vin(cubic_in), .vout(cubic_out));
-  touwave #(.PARAMS(PARAMS), .SEED(7), .NOISE(1)) noise_model (.clk(noise_clk), .vin(noise_in), .vout(noise_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) linear_model (
+    .clk(tone_clk), .vin(linear_in), .enable(1'b1), .low_gain(1'b0), .vout(linear_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) knee_model (
+    .clk(tone_clk), .vin(knee_in), .enable(1'b1), .low_gain(1'b0), .vout(knee_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) half_model (
+    .clk(tone_clk), .vin(half_in), .enable(1'b1), .low_gain(1'b0), .vout(half_out));
+  touwave #(.PARAMS(CUBIC_PARAMS), .NOISE(0)) cubic_model (
+    .clk(tone_clk), .vin(cubic_in), .enable(1'b1), .low_gain(1'b0), .vout(cubic_out));
+  touwave #(.PARAMS(PARAMS), .SEED(7), .NOISE(1)) noise_model (
+    .clk(noise_clk), .vin(noise_in), .enable(1'b1), .low_gain(1'b0), .vout(noise_out));
 
   int failures = 0;
   int outputs = 0;

@@ -1,9 +1,11 @@
 // Real-number model of the Touwave LNA for receiver simulations. Each rising
-// clock edge takes one input sample, adds the input-referred noise and filters
-// it through the gain and the first tank, a cubic term, then the second tank
-// and the coupling high-pass, each filter a bilinear section prewarped at its
-// own frequency. A Rapp curve limits the output, and every value comes from a
-// parameter file read at time zero.
+// clock edge takes one input sample, adds the input-referred noise and passes
+// it through the gain and first tank, a cubic term, the second tank, the
+// coupling high-pass and a Rapp limiter, with one parameter set for high gain
+// and one (names prefixed lg_) for low gain, all read from one file at time
+// zero. While enable is low the output is zero and the filters are cleared;
+// after enable rises the output stays zero for wake_s, and a low_gain change
+// takes effect switch_s later with the filter states carried over.
 module touwave #(
   parameter     PARAMS = "model/params/tt.txt",
   parameter int SEED   = 1,
@@ -11,32 +13,43 @@ module touwave #(
 ) (
   input  logic clk,
   input  real  vin,
+  input  logic enable,
+  input  logic low_gain,
   output real  vout
 );
   timeunit 1fs;
   timeprecision 1fs;
 
   localparam real PI = 3.14159265358979323846;
-  localparam int  NAME_COUNT = 12;
+  localparam int  MODE_NAMES = 11;
+  localparam int  NAME_COUNT = 3 + 2 * MODE_NAMES;
   localparam int  SECTIONS = 3;
 
-  // parameter file
-  function automatic string param_name(int index);
+  // parameter file: the shared names, then each mode's set
+  function automatic string mode_name(int index);
     case (index)
-      0:  return "fs_hz";
-      1:  return "gain";
-      2:  return "tank1_hz";
-      3:  return "tank1_q";
-      4:  return "tank2_hz";
-      5:  return "tank2_q";
-      6:  return "hp_hz";
-      7:  return "noise_v_rthz";
-      8:  return "comp_hz";
-      9:  return "vsat_v";
-      10: return "rapp_p";
-      11: return "cubic_per_v2";
+      0:  return "gain";
+      1:  return "tank1_hz";
+      2:  return "tank1_q";
+      3:  return "tank2_hz";
+      4:  return "tank2_q";
+      5:  return "hp_hz";
+      6:  return "noise_v_rthz";
+      7:  return "comp_hz";
+      8:  return "vsat_v";
+      9:  return "rapp_p";
+      10: return "cubic_per_v2";
       default: return "";
     endcase
+  endfunction
+
+  function automatic string param_name(int index);
+    if (index == 0) return "fs_hz";
+    if (index == 1) return "wake_s";
+    if (index == 2) return "switch_s";
+    if (index < 3 + MODE_NAMES) return mode_name(index - 3);
+    if (index < NAME_COUNT) return {"lg_", mode_name(index - 3 - MODE_NAMES)};
+    return "";
   endfunction
 
   function automatic int param_index(string name);
@@ -122,13 +135,16 @@ module touwave #(
       if (!seen[i]) $fatal(1, "%s: %s missing", path, param_name(i));
   endtask
 
-  real fs_hz, gain, tank1_hz, tank1_q, tank2_hz, tank2_q, hp_hz;
-  real noise_v_rthz, comp_hz, vsat_v, rapp_p, cubic_per_v2;
-  real sigma, vo, cubic, cubic_peak, comp_gain, first_gain;
+  real fs_hz, wake_s, switch_s;
+  int  wake_samples, switch_samples;
   bit  loaded = 0;
 
-  // biquad sections, transposed direct form II
-  real b0 [SECTIONS], b1 [SECTIONS], b2 [SECTIONS], a1 [SECTIONS], a2 [SECTIONS];
+  // per mode, index 0 high gain and 1 low gain
+  real gain [2], sigma [2], vo [2], cubic [2], cubic_peak [2], rapp_p [2];
+
+  // biquad sections, transposed direct form II; coefficients of section i
+  // in mode m at m * SECTIONS + i, states shared by both modes
+  real b0 [2 * SECTIONS], b1 [2 * SECTIONS], b2 [2 * SECTIONS], a1 [2 * SECTIONS], a2 [2 * SECTIONS];
   real s1 [SECTIONS], s2 [SECTIONS];
 
   // BP(s) = (w/Q) s / (s^2 + (w/Q) s + w^2)
@@ -163,12 +179,20 @@ module touwave #(
     return $sqrt((num_re * num_re + num_im * num_im) / (den_re * den_re + den_im * den_im));
   endfunction
 
-  function automatic real section(int i, real x);
-    real y = b0[i] * x + s1[i];
-    s1[i] = b1[i] * x - a1[i] * y + s2[i];
-    s2[i] = b2[i] * x - a2[i] * y;
+  function automatic real section(int mode, int i, real x);
+    int k = mode * SECTIONS + i;
+    real y = b0[k] * x + s1[i];
+    s1[i] = b1[k] * x - a1[k] * y + s2[i];
+    s2[i] = b2[k] * x - a2[k] * y;
     return y;
   endfunction
+
+  task automatic clear_states();
+    for (int i = 0; i < SECTIONS; i++) begin
+      s1[i] = 0.0;
+      s2[i] = 0.0;
+    end
+  endtask
 
   // noise source, xorshift64* and Box-Muller
   longint unsigned state;
@@ -203,49 +227,65 @@ module touwave #(
     return bits[62:52] != 11'h7ff;
   endfunction
 
-  // start-up
-  initial begin
-    read_params();
-    fs_hz        = param("fs_hz");
-    gain         = param("gain");
-    tank1_hz     = param("tank1_hz");
-    tank1_q      = param("tank1_q");
-    tank2_hz     = param("tank2_hz");
-    tank2_q      = param("tank2_q");
-    hp_hz        = param("hp_hz");
-    noise_v_rthz = param("noise_v_rthz");
-    comp_hz      = param("comp_hz");
-    vsat_v       = param("vsat_v");
-    rapp_p       = param("rapp_p");
-    cubic_per_v2 = param("cubic_per_v2");
+  function automatic real abs_real(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
 
-    set_band_pass(0, tank1_hz, tank1_q);
-    set_band_pass(1, tank2_hz, tank2_q);
-    set_high_pass(2, hp_hz);
+  // one mode's filters and nonlinearity from its names (prefix "" or "lg_")
+  task automatic set_mode(int mode, string prefix);
+    real comp_hz, comp_gain, first_gain, theta;
+    int base = mode * SECTIONS;
+
+    gain[mode] = param({prefix, "gain"});
+    set_band_pass(base, param({prefix, "tank1_hz"}), param({prefix, "tank1_q"}));
+    set_band_pass(base + 1, param({prefix, "tank2_hz"}), param({prefix, "tank2_q"}));
+    set_high_pass(base + 2, param({prefix, "hp_hz"}));
 
     // vsat_v and cubic_per_v2 are referred to the input at comp_hz, so the
     // gain up to each one's place takes it there
-    first_gain = abs_real(gain) * section_magnitude(0, 2.0 * PI * comp_hz / fs_hz);
+    comp_hz = param({prefix, "comp_hz"});
+    theta = 2.0 * PI * comp_hz / fs_hz;
+    first_gain = abs_real(gain[mode]) * section_magnitude(base, theta);
     comp_gain = first_gain;
     for (int i = 1; i < SECTIONS; i++)
-      comp_gain *= section_magnitude(i, 2.0 * PI * comp_hz / fs_hz);
-    vo = vsat_v * comp_gain;
-    cubic = cubic_per_v2 / (first_gain * first_gain);
-    cubic_peak = cubic < 0.0 ? 1.0 / $sqrt(-3.0 * cubic) : 0.0;
-    sigma = noise_v_rthz * $sqrt(fs_hz / 2.0);
+      comp_gain *= section_magnitude(base + i, theta);
+    vo[mode] = param({prefix, "vsat_v"}) * comp_gain;
+    cubic[mode] = param({prefix, "cubic_per_v2"}) / (first_gain * first_gain);
+    cubic_peak[mode] = cubic[mode] < 0.0 ? 1.0 / $sqrt(-3.0 * cubic[mode]) : 0.0;
+    rapp_p[mode] = param({prefix, "rapp_p"});
+    sigma[mode] = param({prefix, "noise_v_rthz"}) * $sqrt(fs_hz / 2.0);
+  endtask
+
+  // start-up
+  initial begin
+    read_params();
+    fs_hz = param("fs_hz");
+    wake_s = param("wake_s");
+    switch_s = param("switch_s");
+    if (wake_s < 0.0 || switch_s < 0.0)
+      $fatal(1, "touwave: %s: wake_s and switch_s must not be negative", PARAMS);
+    wake_samples = $rtoi(wake_s * fs_hz + 0.5);
+    switch_samples = $rtoi(switch_s * fs_hz + 0.5);
+    set_mode(0, "");
+    set_mode(1, "lg_");
+    clear_states();
 
     // The constant keeps the state nonzero for every SEED.
     state = 64'h9E3779B97F4A7C15 ^ longint'(SEED);
     loaded = 1;
   end
 
-  // one sample per rising edge
+  // Read by testbenches: samples taken with enable or low_gain unknown.
+  int unknown_inputs = 0;
+
+  // mode sequencing
+  bit on = 0;
+  int wake_left = 0;
+  int mode = 0, requested = 0;
+  int switch_left = 0;
+
   realtime first_edge;
   int edges;
-
-  function automatic real abs_real(real x);
-    return x < 0.0 ? -x : x;
-  endfunction
 
   // The output is written nonblocking so that blocks sampling vout on the
   // same edge see the previous sample and never race with this one.
@@ -259,22 +299,56 @@ module touwave #(
              ($realtime - first_edge) * 1e-15, 1.0 / fs_hz);
     if (edges < 2) edges++;
 
-    u = vin;
-    if (NOISE) u += sigma * normal();
+    // An unknown pin is taken as off, so the amplifier wakes again once the
+    // pins are known.
+    if ($isunknown(enable) || $isunknown(low_gain)) begin
+      unknown_inputs++;
+      on = 0;
+      clear_states();
+      vout <= 0.0;
+    end else if (!enable) begin
+      on = 0;
+      clear_states();
+      vout <= 0.0;
+    end else begin
+      if (!on) begin
+        on = 1;
+        wake_left = wake_samples;
+        mode = int'(low_gain);
+        requested = int'(low_gain);
+        switch_left = 0;
+      end
 
-    // The cubic term sits after the first tank, so that its intercept follows
-    // the tank across the band as the transistors' does.
-    a = gain * section(0, u);
+      // the old set holds for switch_samples after each low_gain change
+      if (int'(low_gain) != requested) begin
+        requested = int'(low_gain);
+        switch_left = switch_samples;
+      end
+      if (switch_left > 0) switch_left--;
+      else mode = requested;
 
-    // a compressive cubic term is held at its peak, so the curve never folds back
-    if (cubic < 0.0 && a > cubic_peak) a = cubic_peak;
-    if (cubic < 0.0 && a < -cubic_peak) a = -cubic_peak;
-    b = a * (1.0 + cubic * a * a);
+      if (wake_left > 0) begin
+        wake_left--;
+        vout <= 0.0;
+      end else begin
+        u = vin;
+        if (NOISE) u += sigma[mode] * normal();
 
-    v = section(2, section(1, b));
-    y = v / $pow(1.0 + $pow((v / vo) * (v / vo), rapp_p), 1.0 / (2.0 * rapp_p));
+        // The cubic term sits after the first tank, so that its intercept
+        // follows the tank across the band as the transistors' does.
+        a = gain[mode] * section(mode, 0, u);
 
-    if (!finite(y)) $fatal(1, "touwave: output %g at %t", y, $realtime);
-    vout <= y;
+        // a compressive cubic term is held at its peak, so the curve never folds back
+        if (cubic[mode] < 0.0 && a > cubic_peak[mode]) a = cubic_peak[mode];
+        if (cubic[mode] < 0.0 && a < -cubic_peak[mode]) a = -cubic_peak[mode];
+        b = a * (1.0 + cubic[mode] * a * a);
+
+        v = section(mode, 2, section(mode, 1, b));
+        y = v / $pow(1.0 + $pow((v / vo[mode]) * (v / vo[mode]), rapp_p[mode]), 1.0 / (2.0 * rapp_p[mode]));
+
+        if (!finite(y)) $fatal(1, "touwave: output %g at %t", y, $realtime);
+        vout <= y;
+      end
+    end
   end
 endmodule

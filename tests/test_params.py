@@ -20,6 +20,9 @@ CASES = Path(__file__).parent / "cases"
 KNOWN = {"fs_hz": 64e9, "gain": -12.0, "tank1_hz": 3.1e9, "tank1_q": 1.0, "tank2_hz": 4.9e9,
          "tank2_q": 1.3, "hp_hz": 0.7e9, "noise_v_rthz": 6e-10, "comp_hz": 3.5e9,
          "vsat_v": 0.07, "rapp_p": 3.0, "cubic_per_v2": 15.0}
+KNOWN.update({"wake_s": 20e-9, "switch_s": 3e-9})
+KNOWN.update({params.LOW_GAIN + name: KNOWN[name] for name in params.MODE_NAMES})
+KNOWN[params.LOW_GAIN + "gain"] = -3.0
 
 
 def test_response_is_the_gain_where_both_tanks_peak():
@@ -200,7 +203,7 @@ def test_parameter_file_round_trip(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("hp_hz", "hp1_hz"), "unknown"),
     (lambda text: text + "gain = 3\n", "repeated"),
-    (lambda text: text.replace("rapp_p = 3\n", ""), "missing"),
+    (lambda text: text.replace("\nrapp_p = 3\n", "\n"), "missing"),
 ])
 def test_parameter_file_errors(tmp_path, change, message):
     path = tmp_path / "tt.txt"
