@@ -12,7 +12,7 @@ SIM_DIR := build/signoff/touwave.sim
 KLAYOUT = tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp \
   klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status; }
 
-.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
+.PHONY: deps sim test check pending params logic-test timing model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
 
 # Python packages the post scripts and tests import
 deps:
@@ -44,6 +44,20 @@ model-test-verilator:
 	verilator --binary --timing -j 1 --top-module tb_touwave -Mdir build/model/verilator \
 	  model/touwave.sv model/tb_touwave.sv >build/model/verilator_build.log
 	build/model/verilator/Vtb_touwave
+
+# the control block's testbench around the model, on the RTL and the flow's
+# synthesised netlist (the signoff bench `logic`)
+logic-test:
+	$(PYTHON) logic/bench.py
+
+# the datasheet's timing diagram: a directed run of the control block and the
+# model at ss_hot, into doc/plots/ctrl_timing.png
+timing:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@mkdir -p build/logic
+	iverilog -g2012 -s tb_timing -o build/logic/timing.vvp model/touwave.sv logic/touwave_ctrl.sv logic/tb_timing.sv
+	vvp -n build/logic/timing.vvp
+	$(PYTHON) logic/timing_plot.py
 
 # model ICP and IIP3 across the band at every corner, into doc/records
 model-sweep: deps
