@@ -6,13 +6,17 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model lg_ac off wakeup gain_switch
 SIM_DIR := build/signoff/touwave.sim
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CORES ?= 2
+ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath logic/config.mk) \
+  WORK_HOME=$(abspath build/flow) NUM_CORES=$(FLOW_CORES)
 # The kit's PCell library writes its preprocessed modules into the temporary
 # folder under fixed names and deletes them after the import, so each KLayout
 # run gets a folder of its own (fault builds run side by side).
 KLAYOUT = tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp \
   klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status; }
 
-.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
+.PHONY: deps sim test check pending flow synth params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
 
 # Python packages the post scripts and tests import
 deps:
@@ -49,18 +53,34 @@ model-test-verilator:
 model-sweep: deps
 	$(PYTHON) model/sweep.py
 
-check: test model-test params
-	@for config in $(CONFIGS); do \
+# Every configuration runs and the pending list is printed even when one
+# fails, and the failure is then passed on.
+check: test model-test params flow
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config || status=1; \
 	  echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
-	done
-	@$(MAKE) --no-print-directory pending
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the control block through the kit's stock OpenROAD flow, RTL to a routed
+# block in build/flow (the flow bench reads its reports)
+# The flow starts from an empty folder each time, because a step that fails
+# still leaves its log, and the flow's make then takes the step as done.
+flow:
+	rm -rf build/flow
+	$(ORFS) finish
+
+# synthesis alone, into the same folder
+synth:
+	$(ORFS) synth
 
 # stage-1 sizing sweep at tt and ss_hot, one line a point
 stage1: deps layout

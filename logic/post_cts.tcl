@@ -1,0 +1,9 @@
+# Timing repair after the clock tree, in place of the flow's own: the
+# constraints are read again with the tree built, so that port delays and
+# clocks follow the real tree at both corners.
+set ::clock_tree_built 1
+read_sdc $::env(TOUWAVE_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
