@@ -78,8 +78,9 @@ flow:
 	rm -rf build/flow
 	$(ORFS) finish
 
-# synthesis alone, into the same folder
+# synthesis alone, into the same folder, from a fresh start
 synth:
+	$(ORFS) clean_synth
 	$(ORFS) synth
 
 # stage-1 sizing sweep at tt and ss_hot, one line a point

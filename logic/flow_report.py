@@ -1,6 +1,7 @@
 """Figures of the routed control block, read from what `make flow` left in build/flow."""
 
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ CHECKS = ("setup", "hold")
 SOURCES = ("touwave_ctrl.sv", "touwave_ctrl.sdc", "config.mk", "tracks.tcl", "fastroute.tcl",
            "post_cts.tcl", "corner_slack.tcl")
 SLACK_LINE = re.compile(r"(\S+) (\S+) slack (\S+)")
+UNTIMED_NS = 1e6
 
 
 def read_text(path):
@@ -54,6 +56,9 @@ def corner_slacks(path):
             slack = float(value)
         except ValueError:
             raise MeasureError(f"{path}: slack {value!r} is not a number") from None
+        # The timer gives an endless slack (1e30) where it timed no path.
+        if not math.isfinite(slack) or abs(slack) > UNTIMED_NS:
+            raise MeasureError(f"{path}: {corner} {check} slack is {value}, so no path was timed")
         if (corner, check) in slacks:
             raise MeasureError(f"{path}: {corner} {check} slack is given twice")
         slacks[corner, check] = slack
@@ -66,7 +71,7 @@ def corner_slacks(path):
 
 def drc_count(path):
     """Violations listed in the detailed router's report (empty when clean)."""
-    return sum(line.startswith("violation type:") for line in read_text(path).splitlines())
+    return sum(line.lstrip().startswith("violation type:") for line in read_text(path).splitlines())
 
 
 def read_flow(work_home, logic=None):
