@@ -71,9 +71,9 @@ pending:
 	@cat signoff/pending
 
 # the control block through the kit's stock OpenROAD flow, RTL to a routed
-# block in build/flow (the flow bench reads its reports)
-# The flow starts from an empty folder each time, because a step that fails
-# still leaves its log, and the flow's make then takes the step as done.
+# block in build/flow, whose reports the flow bench reads. The folder is
+# emptied first because a step that fails still leaves its log, and the
+# flow's make then takes the step as done.
 flow:
 	rm -rf build/flow
 	$(ORFS) finish

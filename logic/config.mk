@@ -31,8 +31,7 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOGIC_DIR)/post_cts.tcl
 
-# Decap cells are left out of the fill, because placed after detailed
-# routing they break the rules and this block draws little current.
+# fill, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # per-corner slack after extraction

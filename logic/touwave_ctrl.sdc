@@ -12,8 +12,8 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-# The flow sets ::clock_tree_built before it reads this file again after
-# clock tree synthesis, so repair then sees the real tree.
+# The hook after clock tree synthesis sets ::clock_tree_built and reads this
+# file again, so timing repair from then on sees the real tree.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk]
 }
@@ -30,11 +30,12 @@ set_timing_derate -late 1.05
 set_output_delay -max [expr {0.2 * $period}] -clock clk $outputs
 set_output_delay -min 0 -clock clk $outputs
 
-# The requests and rst_n come from other clock domains and enter through
-# two-flop synchronisers (rst_n is asserted at once and released through
-# reset_sync), so they have no hold check. Their wire to the first stage is
-# kept under 2 ns, so the two requests land within one cycle of each other
-# and the synchroniser keeps almost a full period to resolve.
+# The requests and rst_n are asynchronous to clk and each enters through a
+# two-flop synchroniser (rst_n is asserted at once and released through
+# reset_sync), so they get no hold or removal check. Their path to the first
+# stage is bounded at 2 ns instead, so requests that change together reach
+# their synchronisers within one clock of each other and the latency stays
+# at two to three cycles.
 set_input_delay 0 -clock clk [concat $requests [get_ports rst_n]]
 set_max_delay 2.0 -ignore_clock_latency -from [concat $requests [get_ports rst_n]]
 set_false_path -hold -from [concat $requests [get_ports rst_n]]
