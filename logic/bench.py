@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-NETLIST = ROOT / "build/flow/results/ihp-sg13g2/touwave_ctrl/base/1_synth.v"
+NETLIST = ROOT / "build/flow/results/ihp-sg13g2/touwave_ctrl/base/1_2_yosys.v"
 PARAMS = "model/params/ss_hot.txt"
 FIGURES = ("failures", "unknown_outputs")
 
@@ -36,7 +36,7 @@ def cell_models(folder):
     copy = Path(folder) / "sg13g2_stdcell.v"
     text = re.sub(r"^(\s*)ifnone\s*$", r"\1", source.read_text(), flags=re.M)
     copy.write_text(text)
-    return [copy, primitives]
+    return [primitives, copy]
 
 
 def compile_run(name, sources, folder):
