@@ -68,15 +68,19 @@ model-sweep: deps
 	$(PYTHON) model/sweep.py
 
 # Every configuration runs and the pending list is printed even when one
-# fails, and the failure is then passed on.
-check: test model-test params flow
+# fails, or when a step before them fails, and the failure is then passed on.
+check:
 	@status=0; \
-	for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || status=1; \
-	  echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
-	done; \
+	if $(MAKE) --no-print-directory test model-test params flow; then \
+	  for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) run $$config || status=1; \
+	    echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
+	  done; \
+	else \
+	  echo "== make check: a step before the configurations failed"; status=1; \
+	fi; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -123,9 +123,11 @@ module tb_touwave_ctrl #(
       if (window_ready) begin
         level = window_low ? low_level : high_level;
         level_checks++;
-        if (peak <= 0.0 || (db_of(peak / level) > LEVEL_DB || db_of(peak / level) < -LEVEL_DB))
-          fail($sformatf("ready high with output peak %g V against %g V in %s gain",
-                         peak, level, window_low ? "low" : "high"));
+        if (peak <= 0.0 || (db_of(peak / level) > LEVEL_DB || db_of(peak / level) < -LEVEL_DB)) begin
+          // a ternary of two literals pads the shorter one with a NUL in Icarus
+          if (window_low) fail($sformatf("ready high with output peak %g V against %g V in low gain", peak, level));
+          else fail($sformatf("ready high with output peak %g V against %g V in high gain", peak, level));
+        end
       end
       if (window_off) begin
         off_checks++;

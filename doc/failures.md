@@ -237,3 +237,53 @@ that as a failed run. The off current misses 1 uA at the hot fast crossings,
 so the first crossings run with the mode benches stopped without a record.
 The script now records a run whose every row line reads met or missed, and
 still stops on anything else.
+
+## Fault builds that lost each other's PCell files
+A clean-clone CI run failed with SIGNOFF FAIL though every row passed: the
+fault `startup_pullup_gate` could not be built, with "FileNotFoundError: ...
+bondpad_code_pre.py". The kit's PCell library writes each preprocessed module
+into the system temporary folder under a fixed name and deletes it after the
+import, and signoff builds the fault copies side by side, so one KLayout run
+deleted another's file. Every KLayout run of the project (`make layout`,
+`make layout-png`) now gets a temporary folder of its own through TMPDIR.
+Side by side in separate clones, `make -B layout` failed as follows:
+
+| Runs at once | Rounds | Before | With a TMPDIR a run |
+|---|---|---|---|
+| 4 | 5 | 0 of 20 | 0 of 20 |
+| 8 | 10 | 8 of 80 | 0 of 80 |
+
+Four at once did not show the race on this machine, so the eight-wide run was
+added. Its eight failures lost `rfpmos_code_pre.py`, `via_stack_code_pre.py`
+(four times), `bondpad_code_pre.py`, and the kit's own `ptap1_code.py` and
+`pnpMPA_code.py`.
+
+## Pending list hidden by a failed step
+`make check` ran the unit tests, the model test, the fit and the flow as
+prerequisites, so a failure there stopped make before the pending list was
+printed. The recipe now runs those steps itself and prints the list in every
+case before it passes the failure on.
+
+## Unknown outputs that were not there
+The control block's testbench first checked its outputs with `$isunknown` on a
+concatenation of the four 1-bit outputs. Icarus 13 returned 1 for it with
+every bit at 0 or 1, so every cycle counted as an unknown output. The check
+now reduces the outputs with XOR and compares the result with `1'bx` by case
+equality, which is 1 exactly when a bit is X or Z.
+
+## Std-cell models that Icarus refused
+The kit's std-cell Verilog models hold `ifnone` conditions in their specify
+blocks, which Icarus 13 does not parse. The logic bench copies the cell
+models into its run folder with those lines left out (they only select path
+delays, which the zero-delay netlist run does not use) and reads the kit's
+primitive models ahead of them.
+
+## No synthesised netlist where expected
+The logic bench first read `1_synth.v` from the flow's results, which this
+version of the flow does not write. It now reads `1_2_yosys.v`, the netlist
+that floorplanning takes in, and fails when that file is missing.
+
+## Flow steps taken as done after a failure
+A flow step that fails still leaves its log, and the flow's make then takes
+the step as done on the next run, so a rerun went on from a broken netlist.
+`make flow` now empties `build/flow` first.
