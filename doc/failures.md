@@ -272,11 +272,11 @@ now reduces the outputs with XOR and compares the result with `1'bx` by case
 equality, which is 1 exactly when a bit is X or Z.
 
 ## Std-cell models that Icarus refused
-The kit's std-cell Verilog models hold `ifnone` conditions in their specify
-blocks, which Icarus 13 does not parse. The logic bench copies the cell
-models into its run folder with those lines left out (they only select path
-delays, which the zero-delay netlist run does not use) and reads the kit's
-primitive models ahead of them.
+The kit's std-cell Verilog models hold `ifnone` before edge-sensitive paths
+in their specify blocks, which Icarus 13 refuses. The logic bench copies the
+cell models into its run folder with the keyword dropped and reads the kit's
+primitive models ahead of them. Icarus does not simulate specify blocks
+unless asked to, so the copy changes nothing that the run sees.
 
 ## No synthesised netlist where expected
 The logic bench first read `1_synth.v` from the flow's results, which this
