@@ -4,6 +4,9 @@ Touwave stability bench: mixed-mode two-ports from 10 MHz to 20 GHz
 .include fixtures.spice
 .include bias_nodeset.spice
 
+* low = 1 runs the low-gain mode
+.param low=0
+
 * supply through 1 nH and 0.2 ohm of package
 vdd vddpkg 0 {vdd}
 lsupply vddpkg vddr 1n
@@ -17,7 +20,7 @@ vport3 outp 0 dc 0 ac 0 portnum 3 z0 50
 vport4 outn 0 dc 0 ac 0 portnum 4 z0 50
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
-xpins enable low_gain fast_settle vdd 0 tw_pins
+xpins enable low_gain fast_settle vdd 0 tw_pins low={low}
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 
 .control
