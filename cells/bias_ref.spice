@@ -43,7 +43,10 @@ xo3p ib3p vgp vdd vdd sg13_lv_pmos w=170u l=1u ng=17
 xo3n ib3n vgp vdd vdd sg13_lv_pmos w=170u l=1u ng=17
 
 * power-down: loop held at its zero-current state, start-up held off
-xoffvgp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* XOFFVGP lifts vgp (about 10 pF) to vdd within one 16 ns clock, so that a
+* short off resets the loop. At ss_hot 8 um gets within 2 mV of vdd, where
+* 1 um left vgp at 0.70 V and the restart crept for 0.8 us.
+xoffvgp vgp en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xoffn1 n1 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffstb stb en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bias_ref

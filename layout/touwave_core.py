@@ -1190,6 +1190,7 @@ DROPS = {"en_b": [26.0, 121.0, 216.0], "fs_b": [32.0], "fs": [34.0], "lg_b": [92
 
 # power-down devices: lower left corners of their active areas
 OFF_UNIT = {"w": "1u", "l": "0.13u", "ng": "1"}
+OFF_VGP_UNIT = {"w": "8u", "l": "0.13u", "ng": "4"}
 OFF_N1 = (158.0, 14.2)
 OFF_STB = (164.5, 12.5)
 OFF_VGP = (173.0, 27.0)
@@ -1531,7 +1532,7 @@ class Bias:
         d = self.d
         n1 = switch(d, "nmos", OFF_UNIT, *OFF_N1, "inner")
         stb = switch(d, "nmos", OFF_UNIT, *OFF_STB, "inner")
-        vgp = switch(d, "pmos", OFF_UNIT, *OFF_VGP, "outer")
+        vgp = switch(d, "pmos", OFF_VGP_UNIT, *OFF_VGP, "outer")
         ptap_top = CORE_PTAP[1] + 0.9
         line = (n1["top"] + BAR_M1[0], n1["top"] + BAR_M1[1])
 
@@ -1557,11 +1558,12 @@ class Bias:
         d.rect("Metal1", source - 0.08, ptap_top - 0.6, source + 0.08, stb["top"] - 0.9)
         d.rect("Metal1", CORE_PTAP[0] + CORE_PTAP[2] - 0.3, ptap_top - 0.6, source + 0.08, ptap_top)
 
-        # XOFFVGP: source to the row's tap, drain to the vgp jumper, gate to en
-        source, drain = vgp["strips"]
-        d.rect("Metal1", source - 0.08, vgp["top"] - 0.1, source + 0.08, NTAP_Y[1] + 0.3)
-        pad_via(d, drain, vgp["top"] - 0.5)
-        d.rect("Metal2", drain - PAD, vgp["top"] - 0.7, drain + PAD, ROW_Y + sum(TOP_BAR_METAL) / 2 + 0.1)
+        # XOFFVGP: sources to the row's tap, drains to the vgp jumper, gate to en
+        for source in vgp["strips"][0::2]:
+            d.rect("Metal1", source - 0.08, vgp["top"] - 0.1, source + 0.08, NTAP_Y[1] + 0.3)
+        for drain in vgp["strips"][1::2]:
+            pad_via(d, drain, vgp["top"] - 0.5)
+            d.rect("Metal2", drain - PAD, vgp["top"] - 0.7, drain + PAD, ROW_Y + sum(TOP_BAR_METAL) / 2 + 0.1)
         x = EN_RISER
         gy = vgp["gate"][1]
         d.rect("Metal1", vgp["bar"][0], gy - 0.3, x + 0.3, gy + 0.3)
