@@ -12,7 +12,7 @@ SIM_DIR := build/signoff/touwave.sim
 KLAYOUT = tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp \
   klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status; }
 
-.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch
+.PHONY: deps sim test check pending params model-test model-test-verilator model-sweep stage1 device crossings psr300 startup300 results supply headroom plots layout layout-png devices returns gainswitch wakeup-matrix wakeup-mismatch wakeup-off
 
 # Python packages the post scripts and tests import
 deps:
@@ -77,7 +77,7 @@ device: layout
 	$(SIGNOFF) sim signoff/touwave.toml device --corner tt
 
 # records outside CI, written to doc/records
-crossings psr300 startup300 results supply gainswitch: deps layout
+crossings psr300 startup300 results supply gainswitch wakeup-matrix wakeup-mismatch wakeup-off: deps layout
 	$(PYTHON) benches/record.py $@
 
 # operating points on a fresh extraction of the core

@@ -4,13 +4,14 @@ Touwave gain-switching bench: low_gain edges both ways under a -40 dBm tone at 4
 .include fixtures.spice
 .include bias_nodeset.spice
 
-* low_gain rises at tlow and falls at thigh
-.param tlow=20n thigh=100n
 * tone windows around each edge: from tpre before it to tsettle after it,
-* and again from tfinal to tend after it for the final level. The output
-* follows the tone's start within 2 ns, so a short lead and final window
-* keep the run near 10000 steps at about 210 steps per ns of tone.
-.param tpre=5n tsettle=10n tfinal=40n tend=48n
+* and again from tfinal to tend after it for the final level. low_gain falls
+* at the end of the first final window, so that window's burst runs on
+* through the second edge. The output follows the tone's start within 2 ns.
+.param tpre=2n tsettle=6n tfinal=40n tend=48n
+
+* low_gain rises at tlow and falls at thigh
+.param tlow=20n thigh={tlow+tend}
 
 * A burst of whole periods at 4 GHz. The second source cancels the first at
 * stop, so the steps can grow between bursts.
@@ -31,12 +32,11 @@ rfast fast_settle 0 1k
 vlg lgdrive 0 dc {low*vdd} pwl(0 0 {tlow} 0 {tlow+100p} {vdd} {thigh} {vdd} {thigh+100p} 0)
 rlg lgdrive low_gain 1k
 
-* -40 dBm available from 100 ohm is 8.944 mV peak EMF, in four bursts
+* -40 dBm available from 100 ohm is 8.944 mV peak EMF, in three bursts
 vac emf b1 dc 0 ac 1
 xb1 b1 b2 tone_burst start={tlow-tpre} stop={tlow+tsettle}
-xb2 b2 b3 tone_burst start={tlow+tfinal} stop={tlow+tend}
-xb3 b3 b4 tone_burst start={thigh-tpre} stop={thigh+tsettle}
-xb4 b4 0 tone_burst start={thigh+tfinal} stop={thigh+tend}
+xb2 b2 b3 tone_burst start={tlow+tfinal} stop={thigh+tsettle}
+xb3 b3 0 tone_burst start={thigh+tfinal} stop={thigh+tend}
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core

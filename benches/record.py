@@ -165,6 +165,101 @@ def gain_switch():
     write("gain_switch_ss_cold.md", lines)
 
 
+# wake-up in both modes, from a full off and after one clock off
+WAKEUP_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+WAKEUP_CASES = ["full", "short"]
+WAKEUP_RUNS = ROOT / "build" / "signoff" / "touwave.sim.wakeup" / "spec" / "wakeup"
+RECORD_CONFIG = "signoff/records/touwave.toml"
+# the slowest wake-up corner of the matrix, where the off time is swept
+OFF_CORNER = "ss_hot"
+OFF_TIMES = ["2n", "4n", "8n", "12n", "16.03n"]
+
+
+def wakeup_figures(corner, name, value):
+    """The post.log figures of the wakeup run at corner with parameter name at value."""
+    found = [path for path in WAKEUP_RUNS.glob(f"{corner}_{name}_*")
+             if float(path.name[len(f"{corner}_{name}_"):].rstrip("n")) == float(value.rstrip("n"))]
+    if len(found) != 1:
+        sys.exit(f"expected one wakeup run at {corner} {name}={value} under {WAKEUP_RUNS}, "
+                 f"found {[path.name for path in found]}")
+    return read_figures(found[0] / "post.log")
+
+
+def wakeup_matrix():
+    rows, command, misses = simulate(MAIN, "wakeup", ",".join(WAKEUP_CORNERS), at="low=0,1",
+                                     cores=2, misses_only=True)
+    lines = header("Wake-up in both modes", "make wakeup-matrix")
+    lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Each run holds both cases "
+              "in one transient: enable rises from the DC off state, and once the currents "
+              "have settled enable falls for one 62.4 MHz clock (16.03 ns) and rises again, "
+              "fast_settle rising with it for 300 ns each time. The wake-up is the time from "
+              "enable rising until the six stage currents stay within 2 % of the started "
+              "operating point, and the gain error is the 4 GHz gain in the tone window that "
+              "closes 1 us after enable rises against the settled small-signal gain of the "
+              "same mode.", "",
+              "| corner | mode | off | wakeup_us | gain_error_db |", "|---|---|---|---|---|"]
+    worst = {}
+    for corner in WAKEUP_CORNERS:
+        for mode, low in (("high", "0"), ("low", "1")):
+            printed = wakeup_figures(corner, "low", low)
+            for off in WAKEUP_CASES:
+                wake, error = printed[f"wakeup_{off}_us"], printed[f"gain_error_{off}_db"]
+                lines.append(f"| {corner} | {mode} | {off} | {wake:.4f} | {error:.4f} |")
+                if wake > worst.get(mode, (0.0, ""))[0]:
+                    worst[mode] = (wake, f"{corner}, {off} off")
+    lines += [""] + [f"The slowest wake-up in {mode} gain is {wake:.4f} us ({where})."
+                     for mode, (wake, where) in worst.items()]
+    lines += ["", "## Rows not met", ""]
+    lines += [f"- {line}" for line in misses] or ["None."]
+    write("wakeup_matrix.md", lines)
+
+
+def wakeup_mismatch():
+    rows, command, misses = simulate(RECORD_CONFIG, "wakeup", OFF_CORNER, cores=2, misses_only=True)
+    lines = header(f"Wake-up after one clock off, 30 mismatch samples at {OFF_CORNER}",
+                   "make wakeup-mismatch")
+    lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Each sample runs the whole "
+              "wakeup bench in high gain; the table gives the short-off case's figures over "
+              "the samples.", "",
+              "| figure | samples | least | mean | greatest | unit |", "|---|---|---|---|---|---|"]
+    for row, unit in (("wakeup_short_mismatch_us", "us"), ("wakeup_short_mismatch_gain_error_db", "dB")):
+        values = [float(item["value"]) for item in rows if item["row"] == row and " sample " in item["where"]]
+        if len(values) != 30:
+            sys.exit(f"{row}: {len(values)} samples, expected 30")
+        lines.append(f"| {row} | {len(values)} | {min(values):.4f} | {statistics.mean(values):.4f} | "
+                     f"{max(values):.4f} | {unit} |")
+    lines += ["", "## Rows not met", ""]
+    lines += [f"- {line}" for line in misses] or ["None."]
+    write(f"wakeup_mismatch_{OFF_CORNER}.md", lines)
+
+
+def wakeup_off():
+    rows, command, misses = simulate(MAIN, "wakeup", OFF_CORNER, at="toff=" + ",".join(OFF_TIMES),
+                                     cores=2, misses_only=True)
+    lines = header(f"Least enable-low time at {OFF_CORNER}", "make wakeup-off")
+    lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Enable is held low for "
+              "toff from the started state, and the wake-up after it is set beside the "
+              "wake-up from the DC off state in the same run.", "",
+              "| toff (ns) | full off (us) | after toff (us) | gain error after toff (dB) |",
+              "|---|---|---|---|"]
+    slower = []
+    for value in OFF_TIMES:
+        printed = wakeup_figures(OFF_CORNER, "toff", value)
+        full, short = printed["wakeup_full_us"], printed["wakeup_short_us"]
+        lines.append(f"| {value.rstrip('n')} | {full:.4f} | {short:.4f} | {printed['gain_error_short_db']:.4f} |")
+        if short > full:
+            slower.append(value)
+    # the shortest off after which no longer swept off is slower than a full off
+    least = next((value for index, value in enumerate(OFF_TIMES)
+                  if not set(OFF_TIMES[index:]) & set(slower)), None)
+    lines += ["", f"Least enable-low time: {least.rstrip('n')} ns, the shortest swept off after "
+              "which the wake-up, and after every longer one, is no slower than from a full off."
+              if least else "Every swept off time leaves the wake-up slower than from a full off."]
+    lines += ["", "## Rows not met", ""]
+    lines += [f"- {line}" for line in misses] or ["None."]
+    write(f"wakeup_off_{OFF_CORNER}.md", lines)
+
+
 def samples(bench, corner, row):
     rows, command, misses = simulate(MAIN, bench, corner, samples=300)
     values = [float(item["value"]) for item in rows
@@ -798,7 +893,8 @@ def write(name, lines):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["crossings", "psr300", "startup300", "results",
-                                           "supply", "headroom", "returns", "gainswitch"])
+                                           "supply", "headroom", "returns", "gainswitch",
+                                           "wakeup-matrix", "wakeup-mismatch", "wakeup-off"])
     parser.add_argument("--ohms", type=float, nargs=3, metavar=("M1", "M2", "M3"),
                         help="returns: these resistances per half instead of the estimate")
     arguments = parser.parse_args()
@@ -809,6 +905,12 @@ def main():
         crossings()
     elif record == "gainswitch":
         gain_switch()
+    elif record == "wakeup-matrix":
+        wakeup_matrix()
+    elif record == "wakeup-mismatch":
+        wakeup_mismatch()
+    elif record == "wakeup-off":
+        wakeup_off()
     elif record == "supply":
         supply()
     elif record == "headroom":

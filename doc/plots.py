@@ -18,6 +18,7 @@ from measure import (MeasureError, differential_impedance, fundamental,  # noqa:
 sys.path.insert(0, str(ROOT / "benches"))
 import post_gain_switch  # noqa: E402
 import post_p1db  # noqa: E402
+import post_wakeup  # noqa: E402
 from post_startup import SIGNALS  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "touwave" / "spec"
@@ -166,17 +167,17 @@ def startup():
 
 def wakeup():
     path = folder("wakeup", "ss_cold")
-    times = read(path / "started.txt", ["trise_s", "tone_start_s", "tone_stop_s"] + SIGNALS)
+    times = read(path / "started.txt", post_wakeup.TIMES + SIGNALS)
     rise = float(times["trise_s"].real[0])
-    settle = figures(path / "post.log")["wakeup_us"]
+    settle = figures(path / "post.log")["wakeup_full_us"]
 
     figure, axes = stage_curves(path, "wakeup.txt", "time", rise)
     axes.axvline(settle, color="gray", linestyle=":")
     axes.axvspan((float(times["tone_start_s"].real[0]) - rise) * 1e6,
                  (float(times["tone_stop_s"].real[0]) - rise) * 1e6, color="gold", alpha=0.4)
     axes.set_xlabel("Time from enable rising (us)")
-    axes.set_xlim(-0.1, 1.2)
-    axes.set_title(f"Stage currents at wake-up, ss_cold, within 2 % after {settle:.2f} us; "
+    axes.set_xlim(-0.1, 1.04)
+    axes.set_title(f"Stage currents at wake-up from off, ss_cold, within 2 % after {settle:.2f} us; "
                    "tone window shaded", fontsize=9)
     axes.legend(fontsize=7)
     save(figure, axes, "wakeup.png", [path])
