@@ -11,18 +11,21 @@ from measure import (MeasureError, available_power_dbm, compression_point, emit,
                      fundamental, read_wrdata)
 
 TONE_HZ = 4e9
-POWERS_DBM = [-40, -30, -26, -22, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0, 2]
-STEP_S = 2.5e-9
-# the first 1 ns of each step is left for the amplitude step to settle
-SETTLE_S = 1e-9
+# the deck's powers in each mode; the post script reads each step's power
+# back from the EMF
+HIGH_GAIN_DBM = [-40, -22, -18, -16, -14, -12, -10]
+LOW_GAIN_DBM = [-40, -10, -6, -4, -2, 0, 2]
+STEP_S = 2e-9
+# the first 0.5 ns of each step is left for the amplitude step to settle
+# (within 0.03 dB of a 1 ns settle at tt in both modes)
+SETTLE_S = 0.5e-9
 
 
 def sweep(data):
-    """Available power and gain against half the EMF, one point for each step
-    that the run reached; the high-gain run stops after -8 dBm."""
+    """Available power and gain against half the EMF, one point a step."""
     steps = int(round(float(data["time"].real[-1]) / STEP_S))
-    if not 2 <= steps <= len(POWERS_DBM):
-        raise MeasureError(f"the run ends after {steps} steps of the sweep")
+    if steps != len(HIGH_GAIN_DBM):
+        raise MeasureError(f"the run ends after {steps} steps of the sweep, not {len(HIGH_GAIN_DBM)}")
     available, gain = [], []
     for index in range(steps):
         window = (index * STEP_S + SETTLE_S, (index + 1) * STEP_S)

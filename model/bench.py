@@ -84,24 +84,30 @@ def label(freq):
 
 
 def block_runs(folder, header, netlist):
-    """ac sweep, .noise, the compression sweep and the two-tone runs that the fit uses."""
+    """ac sweeps, .noise runs, the compression sweeps and the two-tone runs
+    that the fit uses."""
     spice(folder, "small_signal", decks.small_signal(header, netlist))
     spice(folder, "compression", decks.compression(header, netlist))
+    spice(folder, "lg_compression", decks.compression(
+        header, netlist, decks.COMPRESSION_HZ, decks.LOW_GAIN_COMPRESSION_DBM, "model_lg_compression.txt",
+        low_gain=1))
     two_tones = []
     for tones in decks.FIT_TONE_PAIRS_HZ:
         name = f"fit_twotone_{label(sum(tones) / 2)}"
         spice(folder, name, decks.two_tone(header, netlist, tones, decks.FIT_WINDOW_S, f"{name}.txt"))
         two_tones.append(two_tone_record(folder / f"{name}.txt", tones, decks.FIT_WINDOW_S))
 
-    ac = read_wrdata(folder / "model_ac.txt", ["frequency", "emf", "outd"])
-    noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
-    return {
-        "ac": (ac["frequency"].real, ac["outd"] / (ac["emf"] / 2)),
-        "noise": (noise["frequency"], noise["inoise_spectrum"]),
-        "compression": sweep_gains(folder / "model_compression.txt", decks.COMPRESSION_HZ,
-                                   decks.COMPRESSION_DBM),
-        "two_tones": two_tones,
-    }
+    runs = {"two_tones": two_tones}
+    for mode in ("", "lg_"):
+        ac = read_wrdata(folder / f"model_{mode}ac.txt", ["frequency", "emf", "outd"])
+        noise = read_wrdata(folder / f"model_{mode}noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+        runs[f"{mode}ac"] = (ac["frequency"].real, ac["outd"] / (ac["emf"] / 2))
+        runs[f"{mode}noise"] = (noise["frequency"], noise["inoise_spectrum"])
+    runs["compression"] = sweep_gains(folder / "model_compression.txt", decks.COMPRESSION_HZ,
+                                      decks.COMPRESSION_DBM)
+    runs["lg_compression"] = sweep_gains(folder / "model_lg_compression.txt", decks.COMPRESSION_HZ,
+                                         decks.LOW_GAIN_COMPRESSION_DBM)
+    return runs
 
 
 def fit(runs):
@@ -134,6 +140,19 @@ def fit(runs):
     figures["fit_compression_steps"] = steps
     figures["saturation_im3_db"] = params.saturation_im3_db(two_tone_amplitude, p["vsat_v"], p["rapp_p"],
                                                             p["cubic_per_v2"])
+
+    # Low gain has no two-tone run, so its cubic term is zero and the Rapp
+    # curve alone carries its compression.
+    low, figures["lg_fit_residual_db"] = params.fit_gain(*runs["lg_ac"])
+    low["noise_v_rthz"] = params.fit_noise(*runs["lg_noise"])
+    low["comp_hz"] = decks.COMPRESSION_HZ
+    powers, amplitudes, gains, steps = runs["lg_compression"]
+    icp_dbm = compression_point(powers, gains)
+    low["vsat_v"], low["rapp_p"] = params.fit_saturation(amplitudes, gains, float(emf_peak_from_dbm(icp_dbm)) / 2)
+    low["cubic_per_v2"] = 0.0
+    p.update({params.LOW_GAIN + name: value for name, value in low.items()})
+    figures["lg_fit_icp_transistor_dbm"] = icp_dbm
+    figures["lg_fit_compression_steps"] = steps
     return p, figures
 
 
@@ -176,13 +195,13 @@ def model_run(folder, parameter_file, samples, noise, low_gain=0):
     return out[wake:]
 
 
-def tone_gain(folder, parameter_file, freq, amplitude, settle=1024, measure=2560):
+def tone_gain(folder, parameter_file, freq, amplitude, settle=1024, measure=2560, low_gain=0):
     """Complex gain of the model at freq for a matched input amplitude. 2560
     samples hold whole periods of every multiple of 25 MHz, 3.1 to 4.8 GHz
     among them."""
     n = np.arange(settle + measure)
     drive = amplitude * np.sin(2 * math.pi * freq * n / params.FS_HZ)
-    out = model_run(folder, parameter_file, drive, noise=False)
+    out = model_run(folder, parameter_file, drive, noise=False, low_gain=low_gain)
     basis = np.exp(-2j * math.pi * freq * n[settle:] / params.FS_HZ)
     return (out[settle:] @ basis) / (drive[settle:] @ basis)
 
@@ -235,8 +254,11 @@ def main():
     if mode == "params":
         runs = block_runs(folder, header, netlist)
         kind = "extracted core" if decks.extracted(netlist) else "schematic core"
-        source = f"the {kind}'s ac, noise, compression and two-tone runs"
+        source = (f"the {kind}'s ac, noise, compression and two-tone runs in both modes "
+                  f"and the wake-up and gain-switching records")
         p, figures = fit(runs)
+        p["wake_s"] = params.wake_s(corner)
+        p["switch_s"] = params.switch_s()
         params.write(parameter_file, corner, p, source)
         for name, value in figures.items():
             emit(name, value)
@@ -249,7 +271,7 @@ def main():
     if not committed.is_file():
         raise BenchError(f"{committed} is missing: the model has no parameters for {corner}")
     shutil.copy(committed, parameter_file)
-    spice(folder, "small_signal", decks.small_signal(header, netlist))
+    spice(folder, "edge_noise", decks.edge_noise(header, netlist))
     noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     runs = {"noise": (noise["frequency"], noise["inoise_spectrum"])}
 
@@ -262,6 +284,17 @@ def main():
     emit("model_gain_db", model_gain)
     emit("transistor_gain_db", transistor_gain)
     emit("gain_error_db", abs(model_gain - transistor_gain))
+
+    # low-gain gain at 4 GHz
+    spice(folder, "lg_tone", decks.low_gain_tone(header, netlist))
+    _, amplitudes, gains, steps = sweep_gains(folder / "lg_tone.txt", decks.COMPARE_HZ,
+                                              [decks.LOW_GAIN_COMPARE_DBM])
+    lg_model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ, amplitudes[0],
+                                                  low_gain=1)))
+    emit("lg_tone_steps", steps)
+    emit("lg_model_gain_db", lg_model_gain)
+    emit("lg_transistor_gain_db", gains[0])
+    emit("lg_gain_error_db", abs(lg_model_gain - gains[0]))
 
     # NF at the band edges, both referred to the matched input
     edges = params.BAND_HZ

@@ -16,7 +16,13 @@ from measure import emf_peak_from_dbm  # noqa: E402
 COMPRESSION_HZ = 3.5e9
 COMPARE_HZ = 4e9
 COMPRESSION_DBM = [-30, -20, -17, -14, -11, -8]
+# Low gain compresses near -2 dBm at 4 GHz after a gain expansion of up to
+# 0.7 dB, so its fit takes a coarse sweep from the small-signal step past it.
+LOW_GAIN_COMPRESSION_DBM = [-30, -4, 0, 4]
 COMPARE_DBM = [-30, -16, -13, -11]
+# The low-gain comparison is one step of a -20 dBm tone at 4 GHz, a level and
+# a frequency that no fitted run has, 18 dB below low gain's compression.
+LOW_GAIN_COMPARE_DBM = -20
 STEP_PERIODS = 5
 SETTLE_PERIODS = 2
 
@@ -42,33 +48,48 @@ COMPARE_WINDOW_S = 10e-9
 TWO_TONE_DBM = -30
 TWO_TONE_SETTLE_S = 1e-9
 
+# low = 1 puts the core in low gain
 TOP = """\
+.param low={low_gain}
 vdd vdd 0 {vdd_source}
 vlo vlo 0 {{vdd}}
 {source}
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core
-xpins enable low_gain fast_settle vdd 0 tw_pins
+xpins enable low_gain fast_settle vdd 0 tw_pins low={{low}}
 xtanks vdd d1p d1n d2p d2n 0 touwave_tanks
 xload outp outn vlo 0 tw_mixer_load
 """
 
-SMALL_SIGNAL = """\
+CONTROL = """\
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set sqrnoise
+"""
+
+AC_NOISE = """\
 op
 ac lin 181 1g 10g
 let emf = v(emf)
 let outd = v(outp) - v(outn)
-wrdata model_ac.txt emf outd
+wrdata {prefix}_ac.txt emf outd
 noise v(outp,outn) vsrc lin 35 3.1g 4.8g
+setplot {noise_plot}
+wrdata {prefix}_noise.txt inoise_spectrum onoise_spectrum
+"""
+
+TO_LOW_GAIN = """\
+alterparam low=1
+reset
+"""
+
+EDGE_NOISE = """\
+noise v(outp,outn) vsrc lin 2 3.1g 4.8g
 setplot noise1
 wrdata model_noise.txt inoise_spectrum onoise_spectrum
-.endc
 """
 
 # reltol=1e-3 halves a sweep against 1e-4 and moves none of its gains by more
@@ -113,13 +134,26 @@ def head(title, header, netlist):
 
 
 def small_signal(header, netlist):
-    return (head("Touwave model bench: ac sweep and noise from the operating point", header, netlist)
+    """ac sweep and .noise in high gain, then in low gain from a new operating point."""
+    # each noise run leaves two plots, so the second mode's spectrum is noise3
+    body = (AC_NOISE.format(prefix="model", noise_plot="noise1") + TO_LOW_GAIN
+            + AC_NOISE.format(prefix="model_lg", noise_plot="noise3"))
+    return (head("Touwave model bench: ac sweep and noise in both modes", header, netlist)
             + nodeset(netlist)
-            + TOP.format(vdd_source="{vdd}", source="vsrc emf 0 dc 0 ac 1")
-            + SMALL_SIGNAL + ".end\n")
+            + TOP.format(vdd_source="{vdd}", source="vsrc emf 0 dc 0 ac 1", low_gain=0)
+            + CONTROL + body + ".endc\n.end\n")
 
 
-def compression(header, netlist, freq=COMPRESSION_HZ, powers=COMPRESSION_DBM, data="model_compression.txt"):
+def edge_noise(header, netlist):
+    """.noise at the band edges alone, in high gain."""
+    return (head("Touwave model bench: noise at the band edges", header, netlist)
+            + nodeset(netlist)
+            + TOP.format(vdd_source="{vdd}", source="vsrc emf 0 dc 0 ac 1", low_gain=0)
+            + CONTROL + EDGE_NOISE + ".endc\n.end\n")
+
+
+def compression(header, netlist, freq=COMPRESSION_HZ, powers=COMPRESSION_DBM, data="model_compression.txt",
+                low_gain=0, title=None):
     """Stepped tone from the operating point: series SIN sources, each adding
     the next step's amplitude at its start time."""
     amplitudes = [float(emf_peak_from_dbm(power)) for power in powers]
@@ -131,9 +165,11 @@ def compression(header, netlist, freq=COMPRESSION_HZ, powers=COMPRESSION_DBM, da
                        f"{freq:g} {index * step_s(freq):.10g})")
         node, last = lower, amplitude
     stop = len(amplitudes) * step_s(freq)
-    return (head(f"Touwave model bench: stepped compression sweep at {freq / 1e9:g} GHz", header, netlist)
+    mode = "low gain" if low_gain else "high gain"
+    title = title or f"Touwave model bench: stepped compression sweep at {freq / 1e9:g} GHz in {mode}"
+    return (head(title, header, netlist)
             + nodeset(netlist)
-            + TOP.format(vdd_source="{vdd}", source="\n".join(sources))
+            + TOP.format(vdd_source="{vdd}", source="\n".join(sources), low_gain=int(low_gain))
             + TRANSIENT.format(step="10p", stop=f"{stop:.10g}", data=data) + ".end\n")
 
 
@@ -146,7 +182,7 @@ def two_tone(header, netlist, tones, window, data):
     title = f"Touwave model bench: two tones at {tones[0] / 1e9:g} and {tones[1] / 1e9:g} GHz"
     return (head(title, header, netlist)
             + nodeset(netlist)
-            + TOP.format(vdd_source="{vdd}", source="\n".join(sources))
+            + TOP.format(vdd_source="{vdd}", source="\n".join(sources), low_gain=0)
             + TRANSIENT.format(step="5p", stop=f"{stop:g}", data=data) + ".end\n")
 
 
@@ -156,3 +192,10 @@ def function(header, netlist):
     lines = text.splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     return head(lines[0], header, netlist) + "\n".join(body) + "\n"
+
+
+def low_gain_tone(header, netlist, data="lg_tone.txt"):
+    """One step of the low-gain comparison tone from the operating point."""
+    return compression(header, netlist, COMPARE_HZ, [LOW_GAIN_COMPARE_DBM], data, low_gain=1,
+                       title=f"Touwave model bench: {LOW_GAIN_COMPARE_DBM} dBm at "
+                             f"{COMPARE_HZ / 1e9:g} GHz in low gain")

@@ -35,6 +35,12 @@ NAMES = (["fs_hz"] + MODE_NAMES + ["wake_s", "switch_s"]
          + [LOW_GAIN + name for name in MODE_NAMES])
 
 
+RECORDS = Path(__file__).resolve().parents[1] / "doc" / "records"
+WAKEUP_RECORD = RECORDS / "wakeup_matrix.md"
+WAKEUP_HEADER = ["corner", "mode", "off", "wakeup_us", "gain_error_db"]
+GAIN_SWITCH_RECORD = RECORDS / "gain_switch_ss_cold.md"
+
+
 class FitError(Exception):
     """The runs do not give a parameter the model can stand on."""
 
@@ -259,6 +265,84 @@ def fit_compression(amplitude, gain_db, icp_amplitude, cubic_size, two_tone_ampl
     if best is None:
         raise FitError("no Rapp order holds the 1 dB point with a negligible IM3 of its own")
     return best[1], best[2], best[3]
+
+
+def fit_saturation(amplitude, gain_db, icp_amplitude):
+    """vsat and p of a Rapp curve with no cubic term, the 1 dB point held on
+    the sweep's own and the order chosen to follow the other points best."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    drop = np.asarray(gain_db, dtype=float) - gain_db[0]
+    best = None
+    for p in RAPP_ORDERS:
+        vsat = _saturation_for(icp_amplitude, p, 0.0)
+        error = 20 * np.log10(describing_gain(amplitude, vsat, p, 0.0)) - drop
+        cost = float(error @ error)
+        if best is None or cost < best[0]:
+            best = (cost, vsat, float(p))
+    return best[1], best[2]
+
+
+def low_gain_set(p):
+    """The low-gain names of p without their prefix, as response() takes them."""
+    return {name: p[LOW_GAIN + name] for name in MODE_NAMES} | {"fs_hz": p.get("fs_hz", FS_HZ)}
+
+
+# wake-up and switching times from the records
+
+def table_rows(path, header):
+    """Rows of the markdown table in path whose header is exactly header."""
+    if not path.is_file():
+        raise FitError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+
+    def cells(line):
+        return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+    for number, line in enumerate(lines):
+        if line.strip().startswith("|") and cells(line) == header:
+            break
+    else:
+        raise FitError(f"{path}: no table headed {' | '.join(header)}")
+    rows = []
+    for line in lines[number + 2:]:
+        if not line.strip().startswith("|"):
+            break
+        row = cells(line)
+        if len(row) != len(header):
+            raise FitError(f"{path}: row of {len(row)} cells: {line.strip()}")
+        rows.append(dict(zip(header, row)))
+    return rows
+
+
+def _positive(path, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FitError(f"{path}: {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise FitError(f"{path}: {text!r} is not a positive time")
+    return value
+
+
+def wake_s(corner, path=WAKEUP_RECORD):
+    """The corner's worst wake-up over both modes and both off periods."""
+    times = []
+    for row in table_rows(path, WAKEUP_HEADER):
+        if row["mode"] not in ("high", "low") or row["off"] not in ("full", "short"):
+            raise FitError(f"{path}: mode {row['mode']!r} or off {row['off']!r} unknown")
+        if row["corner"] == corner:
+            times.append(_positive(path, row["wakeup_us"]))
+    if not times:
+        raise FitError(f"{path}: no wake-up row for {corner}")
+    return max(times) * 1e-6
+
+
+def switch_s(path=GAIN_SWITCH_RECORD):
+    """The gain-switching time at the slowest corner, which every corner takes."""
+    rows = [row for row in table_rows(path, ["figure", "value"]) if row["figure"] == "gain_switch_ns"]
+    if len(rows) != 1:
+        raise FitError(f"{path}: {len(rows)} rows of gain_switch_ns")
+    return _positive(path, rows[0]["value"]) * 1e-9
 
 
 # file

@@ -1,5 +1,5 @@
 // Known-answer testbench for touwave, on tests/cases/model_known.txt and
-// model_known_cubic.txt.
+// model_known_cubic.txt, in both modes and through the pins' sequences.
 module tb_touwave;
   timeunit 1fs;
   timeprecision 1fs;
@@ -30,6 +30,23 @@ module tb_touwave;
   localparam int  BLOCKS = 1000;
   localparam int  BIN = BLOCK / TONE_PERIOD;
 
+  // modes: 64 samples of wake-up, 32 of gain switching, a quarter of the gain
+  localparam int  WAKE_SAMPLES = 64;
+  localparam int  SWITCH_SAMPLES = 32;
+  localparam real LG_GAIN_DB = 20.0 * $log10(2.5);
+  localparam real MODE_V = 1e-3;
+  localparam int  MODE_SAMPLES = 8192;
+  localparam int  ENABLE_AT = 100;
+  localparam int  DISABLE_AT = 1024;
+  localparam int  REENABLE_AT = DISABLE_AT + ENABLE_AT;
+  localparam int  COMPARED = 400;
+  localparam int  SWITCH_AT = 2048;
+  localparam int  MODE_WINDOW = 4096;
+  localparam int  UNKNOWN_ENABLE_AT = 500;
+  localparam int  UNKNOWN_ENABLE_SAMPLES = 10;
+  localparam int  UNKNOWN_LOW_GAIN_AT = 600;
+  localparam int  UNKNOWN_LOW_GAIN_SAMPLES = 5;
+
   localparam longint PERIOD = longint'(1e15 / FS_HZ);
 
   logic tone_clk = 0, noise_clk = 0;
@@ -47,7 +64,26 @@ module tb_touwave;
   touwave #(.PARAMS(PARAMS), .SEED(7), .NOISE(1)) noise_model (
     .clk(noise_clk), .vin(noise_in), .enable(1'b1), .low_gain(1'b0), .vout(noise_out));
 
+  logic mode_clk = 0;
+  real  mode_in = 0.0;
+  logic wake_enable = 0, switch_low_gain = 0, unknown_enable = 1, unknown_low_gain = 0;
+  real  off_out, wake_out, hg_out, lg_out, switch_out, unknown_out;
+
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) off_model (
+    .clk(mode_clk), .vin(mode_in), .enable(1'b0), .low_gain(1'b0), .vout(off_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) wake_model (
+    .clk(mode_clk), .vin(mode_in), .enable(wake_enable), .low_gain(1'b0), .vout(wake_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) hg_model (
+    .clk(mode_clk), .vin(mode_in), .enable(1'b1), .low_gain(1'b0), .vout(hg_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) lg_model (
+    .clk(mode_clk), .vin(mode_in), .enable(1'b1), .low_gain(1'b1), .vout(lg_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) switch_model (
+    .clk(mode_clk), .vin(mode_in), .enable(1'b1), .low_gain(switch_low_gain), .vout(switch_out));
+  touwave #(.PARAMS(PARAMS), .NOISE(0)) unknown_model (
+    .clk(mode_clk), .vin(mode_in), .enable(unknown_enable), .low_gain(unknown_low_gain), .vout(unknown_out));
+
   int failures = 0;
+  int checks = 0;
   int outputs = 0;
   int not_finite = 0;
 
@@ -66,6 +102,7 @@ module tb_touwave;
 
   task automatic report(string name, bit pass, string measured);
     $display("%s %s: %s", pass ? "PASS" : "FAIL", name, measured);
+    checks++;
     if (!pass) failures++;
   endtask
 
@@ -78,6 +115,11 @@ module tb_touwave;
   task automatic tone_tick();
     #(PERIOD / 2) tone_clk = 1;
     #(PERIOD - PERIOD / 2) tone_clk = 0;
+  endtask
+
+  task automatic mode_tick();
+    #(PERIOD / 2) mode_clk = 1;
+    #(PERIOD - PERIOD / 2) mode_clk = 0;
   endtask
 
   task automatic noise_tick();
@@ -169,12 +211,99 @@ module tb_touwave;
              db20(ratio), db20(HD3), ratio_phase);
     report("cubic term at 4 GHz", abs_real(db20(ratio / HD3)) <= 0.1 && abs_real(abs_real(ratio_phase) - 180.0) <= 5.0, text);
 
+    // modes
+    run_modes();
+
     // every output finite
     $sformat(text, "%0d of %0d outputs NaN or infinite", not_finite, outputs);
     report("finite outputs", not_finite == 0, text);
 
-    if (failures > 0) $fatal(1, "tb_touwave: %0d of 5 checks failed", failures);
-    $display("tb_touwave: all 5 checks passed");
+    if (failures > 0) $fatal(1, "tb_touwave: %0d of %0d checks failed", failures, checks);
+    $display("tb_touwave: all %0d checks passed", checks);
     $finish;
   end
+
+  // One tone drives every mode instance. wake_model is enabled at ENABLE_AT,
+  // off at DISABLE_AT and enabled again at REENABLE_AT, a whole number of
+  // tone periods later, so its second wake-up must repeat the first exactly.
+  real wake_record [COMPARED + WAKE_SAMPLES + ENABLE_AT];
+
+  task automatic run_modes();
+    real angle, x_re, x_im, lg_re, lg_im, switch_re, switch_im, lg_db, switch_db;
+    int off_nonzero, wake_nonzero, wake_repeat_errors, switch_early, unknown_nonzero;
+    bit woke, switched;
+    string text, woke_text, switched_text;
+
+    for (int n = 0; n < MODE_SAMPLES; n++) begin
+      // the phase from n modulo the period, so the tone repeats bit for bit
+      angle = 2.0 * PI * (n % TONE_PERIOD) / TONE_PERIOD;
+      mode_in = MODE_V * $sin(angle);
+      wake_enable = (n >= ENABLE_AT && n < DISABLE_AT) || n >= REENABLE_AT;
+      switch_low_gain = n >= SWITCH_AT;
+      unknown_enable = n >= UNKNOWN_ENABLE_AT && n < UNKNOWN_ENABLE_AT + UNKNOWN_ENABLE_SAMPLES ? 1'bx : 1'b1;
+      unknown_low_gain = n >= UNKNOWN_LOW_GAIN_AT && n < UNKNOWN_LOW_GAIN_AT + UNKNOWN_LOW_GAIN_SAMPLES
+                         ? 1'bz : 1'b0;
+      mode_tick();
+      count_output(off_out);
+      count_output(wake_out);
+      count_output(lg_out);
+      count_output(switch_out);
+      count_output(unknown_out);
+
+      if (off_out != 0.0) off_nonzero++;
+
+      if (n < ENABLE_AT + WAKE_SAMPLES || (n >= DISABLE_AT && n < REENABLE_AT + WAKE_SAMPLES)) begin
+        if (wake_out != 0.0) wake_nonzero++;
+      end
+      if (n == ENABLE_AT + WAKE_SAMPLES) woke = wake_out != 0.0;
+      if (n < $size(wake_record)) wake_record[n] = wake_out;
+      if (n >= REENABLE_AT + WAKE_SAMPLES && n < REENABLE_AT + WAKE_SAMPLES + COMPARED
+          && wake_out != wake_record[n - DISABLE_AT]) wake_repeat_errors++;
+
+      if (n < SWITCH_AT + SWITCH_SAMPLES && switch_out != hg_out) switch_early++;
+      if (n == SWITCH_AT + SWITCH_SAMPLES) switched = switch_out != hg_out;
+
+      if ((n >= UNKNOWN_ENABLE_AT && n < UNKNOWN_ENABLE_AT + UNKNOWN_ENABLE_SAMPLES)
+          || (n >= UNKNOWN_LOW_GAIN_AT && n < UNKNOWN_LOW_GAIN_AT + UNKNOWN_LOW_GAIN_SAMPLES))
+        if (unknown_out != 0.0) unknown_nonzero++;
+
+      if (n >= MODE_SAMPLES - MODE_WINDOW) begin
+        accumulate(x_re, x_im, mode_in, angle);
+        accumulate(lg_re, lg_im, lg_out, angle);
+        accumulate(switch_re, switch_im, switch_out, angle);
+      end
+    end
+
+    $sformat(text, "%0d nonzero outputs in %0d samples", off_nonzero, MODE_SAMPLES);
+    report("zero output while off", off_nonzero == 0, text);
+
+    // Icarus pads a conditional of two string literals to the longer one
+    woke_text = "zero";
+    if (woke) woke_text = "nonzero";
+    $sformat(text, "%0d nonzero outputs while off or waking, first output after %0d samples %s, %0d of %0d differ after the second wake-up",
+             wake_nonzero, WAKE_SAMPLES, woke_text, wake_repeat_errors, COMPARED);
+    report("wake-up from cleared filters", wake_nonzero == 0 && woke && wake_repeat_errors == 0, text);
+
+    lg_db = gain_db(lg_re, lg_im, x_re, x_im);
+    switch_db = gain_db(switch_re, switch_im, x_re, x_im);
+    $sformat(text, "%.4f dB from the start, %.4f dB after the switch (expected %.4f +- 0.05)",
+             lg_db, switch_db, LG_GAIN_DB);
+    report("low-gain gain at 4 GHz", abs_real(lg_db - LG_GAIN_DB) <= 0.05 && abs_real(switch_db - LG_GAIN_DB) <= 0.05,
+           text);
+
+    switched_text = "does not";
+    if (switched) switched_text = "differs";
+    $sformat(text, "%0d samples of the %0d before the switch differ from high gain, the next one %s",
+             switch_early, SWITCH_AT + SWITCH_SAMPLES, switched_text);
+    report("gain switch after switch_s", switch_early == 0 && switched, text);
+
+`ifdef VERILATOR
+    $display("NOT RUN unknown pins: Verilator has two-state logic, so x and z never reach the model");
+`else
+    $sformat(text, "%0d counted (expected %0d), %0d nonzero outputs while unknown", unknown_model.unknown_inputs,
+             UNKNOWN_ENABLE_SAMPLES + UNKNOWN_LOW_GAIN_SAMPLES, unknown_nonzero);
+    report("unknown pins", unknown_model.unknown_inputs == UNKNOWN_ENABLE_SAMPLES + UNKNOWN_LOW_GAIN_SAMPLES
+           && unknown_nonzero == 0, text);
+`endif
+  endtask
 endmodule

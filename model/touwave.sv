@@ -20,6 +20,10 @@ module touwave #(
   timeunit 1fs;
   timeprecision 1fs;
 
+  // One copy for every instance of the same parameters keeps a testbench of
+  // many instances quick to compile in Verilator.
+  // verilator no_inline_module
+
   localparam real PI = 3.14159265358979323846;
   localparam int  MODE_NAMES = 11;
   localparam int  NAME_COUNT = 3 + 2 * MODE_NAMES;

@@ -1,5 +1,6 @@
 """The p1db bench's stepped sweep, read back from a synthetic record."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,17 +9,18 @@ import pytest
 
 from measure import MeasureError
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import post_p1db  # noqa: E402
 
 
-def record(steps, gain_db, compress_from=None):
-    """EMF stepping through the bench's powers, output gain_db above half of it,
-    losing 2 dB a step from step compress_from on."""
+def record(powers, gain_db, compress_from=None):
+    """EMF stepping through powers, output gain_db above half of it, losing
+    2 dB a step from step compress_from on."""
+    steps = len(powers)
     time = np.arange(0, steps * post_p1db.STEP_S, 1e-12)
     index = np.minimum((time / post_p1db.STEP_S).astype(int), steps - 1)
-    powers = np.array(post_p1db.POWERS_DBM)[index]
-    emf = np.sqrt(0.8 * 10 ** (powers / 10)) * np.sin(2 * np.pi * post_p1db.TONE_HZ * time)
+    emf = np.sqrt(0.8 * 10 ** (np.array(powers)[index] / 10)) * np.sin(2 * np.pi * post_p1db.TONE_HZ * time)
     loss = np.zeros_like(time)
     if compress_from is not None:
         loss = 2.0 * np.maximum(index - compress_from + 1, 0)
@@ -26,20 +28,31 @@ def record(steps, gain_db, compress_from=None):
     return {"time": time, "emf": emf, "pkgd": emf / 2, "outd": outd}
 
 
-def test_steps_follow_the_record_length():
-    available, gain = post_p1db.sweep(record(11, 20.0))
-    assert len(available) == 11
-    assert available[0] == pytest.approx(-40, abs=0.01)
-    assert available[-1] == pytest.approx(-8, abs=0.01)
+@pytest.mark.parametrize("powers", [post_p1db.HIGH_GAIN_DBM, post_p1db.LOW_GAIN_DBM])
+def test_powers_are_read_back_from_the_emf(powers):
+    available, gain = post_p1db.sweep(record(powers, 20.0))
+    assert np.allclose(available, powers, atol=0.01)
     assert np.allclose(gain, 20.0, atol=0.01)
 
 
-def test_compression_inside_a_short_sweep():
-    available, gain = post_p1db.sweep(record(11, 20.0, compress_from=8))
-    assert gain[7] == pytest.approx(20.0, abs=0.01)
-    assert gain[8] == pytest.approx(18.0, abs=0.01)
+def test_compression_between_two_steps():
+    available, gain = post_p1db.sweep(record(post_p1db.HIGH_GAIN_DBM, 20.0, compress_from=5))
+    assert gain[4] == pytest.approx(20.0, abs=0.01)
+    assert gain[5] == pytest.approx(18.0, abs=0.01)
 
 
-def test_record_too_short():
+@pytest.mark.parametrize("steps", [1, 6, 8])
+def test_record_of_the_wrong_length(steps):
+    powers = (post_p1db.LOW_GAIN_DBM * 2)[:steps]
     with pytest.raises(MeasureError):
-        post_p1db.sweep(record(1, 20.0))
+        post_p1db.sweep(record(powers, 20.0))
+
+
+def test_deck_steps_through_the_same_powers():
+    deck = (ROOT / "benches" / "p1db.sp").read_text()
+    pairs = re.findall(r"^\.param a\d+=\{sqrt\(0\.8\*10\^\(\(low > 0\.5 \? (-?\d+) : (-?\d+)\)/10\)\)\}$",
+                       deck, re.MULTILINE)
+    assert [int(low) for low, _ in pairs] == post_p1db.LOW_GAIN_DBM
+    assert [int(high) for _, high in pairs] == post_p1db.HIGH_GAIN_DBM
+    assert re.search(r"^\.param step=2n$", deck, re.MULTILINE)
+    assert re.search(r"^tran 4p 14n 0 4p$", deck, re.MULTILINE)
