@@ -170,9 +170,12 @@ WAKEUP_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 WAKEUP_CASES = ["full", "short"]
 WAKEUP_RUNS = ROOT / "build" / "signoff" / "touwave.sim.wakeup" / "spec" / "wakeup"
 RECORD_CONFIG = "signoff/records/touwave.toml"
-# the slowest wake-up corner of the matrix, where the off time is swept
+# the slowest wake-up corner of the matrix, where mismatch is run, and the two
+# slow corners, where the off time is swept (ss_cold is the one whose
+# one-clock off wakes slower than its full off)
 OFF_CORNER = "ss_hot"
-OFF_TIMES = ["2n", "4n", "8n", "12n", "16.03n"]
+OFF_CORNERS = ["ss_hot", "ss_cold"]
+OFF_TIMES = ["2n", "4n", "8n", "12n", "16.03n", "32.05n", "64.1n", "128.2n", "256.4n"]
 
 
 def wakeup_figures(corner, name, value):
@@ -187,7 +190,7 @@ def wakeup_figures(corner, name, value):
 
 def wakeup_matrix():
     rows, command, misses = simulate(MAIN, "wakeup", ",".join(WAKEUP_CORNERS), at="low=0,1",
-                                     cores=2, misses_only=True)
+                                     cores=4, misses_only=True)
     lines = header("Wake-up in both modes", "make wakeup-matrix")
     lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Each run holds both cases "
               "in one transient: enable rises from the DC off state, and once the currents "
@@ -215,7 +218,7 @@ def wakeup_matrix():
 
 
 def wakeup_mismatch():
-    rows, command, misses = simulate(RECORD_CONFIG, "wakeup", OFF_CORNER, cores=2, misses_only=True)
+    rows, command, misses = simulate(RECORD_CONFIG, "wakeup", OFF_CORNER, cores=3, misses_only=True)
     lines = header(f"Wake-up after one clock off, 30 mismatch samples at {OFF_CORNER}",
                    "make wakeup-mismatch")
     lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Each sample runs the whole "
@@ -234,30 +237,45 @@ def wakeup_mismatch():
 
 
 def wakeup_off():
-    rows, command, misses = simulate(MAIN, "wakeup", OFF_CORNER, at="toff=" + ",".join(OFF_TIMES),
-                                     cores=2, misses_only=True)
-    lines = header(f"Least enable-low time at {OFF_CORNER}", "make wakeup-off")
-    lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Enable is held low for "
-              "toff from the started state, and the wake-up after it is set beside the "
-              "wake-up from the DC off state in the same run.", "",
-              "| toff (ns) | full off (us) | after toff (us) | gain error after toff (dB) |",
-              "|---|---|---|---|"]
-    slower = []
-    for value in OFF_TIMES:
-        printed = wakeup_figures(OFF_CORNER, "toff", value)
-        full, short = printed["wakeup_full_us"], printed["wakeup_short_us"]
-        lines.append(f"| {value.rstrip('n')} | {full:.4f} | {short:.4f} | {printed['gain_error_short_db']:.4f} |")
-        if short > full:
-            slower.append(value)
-    # the shortest off after which no longer swept off is slower than a full off
-    least = next((value for index, value in enumerate(OFF_TIMES)
-                  if not set(OFF_TIMES[index:]) & set(slower)), None)
-    lines += ["", f"Least enable-low time: {least.rstrip('n')} ns, the shortest swept off after "
-              "which the wake-up, and after every longer one, is no slower than from a full off."
-              if least else "Every swept off time leaves the wake-up slower than from a full off."]
-    lines += ["", "## Rows not met", ""]
+    rows, command, misses = simulate(MAIN, "wakeup", ",".join(OFF_CORNERS),
+                                     at="toff=" + ",".join(OFF_TIMES), cores=4, misses_only=True)
+    write_wakeup_off(rows[0]["netlist"], command, misses)
+
+
+def write_wakeup_off(netlist, command, misses):
+    """The off-time record from the wakeup runs under WAKEUP_RUNS."""
+    slowest = max(read_figures(path / "post.log")["wakeup_full_us"]
+                  for path in WAKEUP_RUNS.glob("*_toff_*"))
+    lines = header("Least enable-low time at the slow corners", "make wakeup-off")
+    lines += [f"Command: `{command}`. Netlist: {netlist}. Enable is held low for toff from "
+              "the started state, in high gain, and the wake-up after it is set beside the "
+              "wake-up from the DC off state in the same run. Two least enable-low times are "
+              "given for each corner: the shortest swept off after which the wake-up, and after "
+              "every longer one, is no slower than from a full off at the same corner, and the "
+              f"shortest after which it is no slower than the slowest full off of the two, "
+              f"{slowest:.4f} us.", ""]
+    for corner in OFF_CORNERS:
+        lines += [f"## {corner}", "",
+                  "| toff (ns) | full off (us) | after toff (us) | gain error after toff (dB) |",
+                  "|---|---|---|---|"]
+        own, overall = [], []
+        for value in OFF_TIMES:
+            printed = wakeup_figures(corner, "toff", value)
+            full, short = printed["wakeup_full_us"], printed["wakeup_short_us"]
+            lines.append(f"| {value.rstrip('n')} | {full:.4f} | {short:.4f} | "
+                         f"{printed['gain_error_short_db']:.4f} |")
+            own.append(short > full)
+            overall.append(short > slowest)
+        lines.append("")
+        for slower, against in ((own, "its own full off"), (overall, f"the slowest full off")):
+            # the shortest off after which no longer swept off is slower
+            least = next((value for index, value in enumerate(OFF_TIMES) if not any(slower[index:])), None)
+            lines.append(f"- Least enable-low time against {against}: {least.rstrip('n')} ns."
+                         if least else f"- Every swept off time wakes slower than {against}.")
+        lines.append("")
+    lines += ["## Rows not met", ""]
     lines += [f"- {line}" for line in misses] or ["None."]
-    write(f"wakeup_off_{OFF_CORNER}.md", lines)
+    write("wakeup_off.md", lines)
 
 
 def samples(bench, corner, row):

@@ -5,6 +5,18 @@
 // clears ready for SETTLE cycles, and enable stays low for at least OFF cycles
 // after it falls or after reset, so the core is always fully reset before it
 // wakes again.
+//
+// The parameters are cycles of the 62.4 MHz clock (16.03 ns), set from the
+// wake-up and gain-switching records of the extracted core:
+// FAST   19: 304.5 ns, the first whole cycle past the 300 ns of fast_settle
+//            that every wake-up run holds.
+// WAIT   25: ready 44 cycles (705.1 ns) after enable rises, 26.5 % past the
+//            slowest wake-up of both modes from a full and a one-clock off
+//            at every corner (0.5572 us, ss_hot, high gain, full off).
+// SETTLE  1: ready low for 16.03 ns after low_gain changes, 5.9 times the
+//            slowest gain switching (2.72 ns, ss_cold).
+// OFF     1: 16.03 ns, twice the least enable-low time after which no swept
+//            off wakes slower than the slowest full off (8 ns at ss_hot).
 module touwave_ctrl #(
   parameter int FAST   = 19,
   parameter int WAIT   = 25,

@@ -142,8 +142,10 @@ def fit(runs):
                                                             p["cubic_per_v2"])
 
     # Low gain has no two-tone run, so its cubic term is zero and the Rapp
-    # curve alone carries its compression.
-    low, figures["lg_fit_residual_db"] = params.fit_gain(*runs["lg_ac"])
+    # curve alone carries its compression. The coupling capacitors are the
+    # same in both modes, so low gain keeps the high-gain high-pass; left free,
+    # its corner ran down towards 0 Hz, where the section's pole sits on z = 1.
+    low, figures["lg_fit_residual_db"] = params.fit_gain(*runs["lg_ac"], fixed={"hp_hz": p["hp_hz"]})
     low["noise_v_rthz"] = params.fit_noise(*runs["lg_noise"])
     low["comp_hz"] = decks.COMPRESSION_HZ
     powers, amplitudes, gains, steps = runs["lg_compression"]

@@ -80,10 +80,12 @@ def first_response(freq, p):
 
 # gain
 
-def fit_gain(freq, gain):
+def fit_gain(freq, gain, fixed=None):
     """Tanks, high-pass and gain fitted to the magnitude of the complex gain
     (output over matched input) between 1 and 10 GHz, the band weighted five
-    times, the 4 GHz comparison point left out. The sign follows the phase."""
+    times, the 4 GHz comparison point left out. The sign follows the phase.
+    fixed holds parameters kept at the given values."""
+    fixed = dict(fixed or {})
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     keep = ((freq >= FIT_SPAN_HZ[0]) & (freq <= FIT_SPAN_HZ[1])
@@ -94,17 +96,19 @@ def fit_gain(freq, gain):
     in_band = (f >= BAND_HZ[0]) & (f <= BAND_HZ[1])
     weight = np.where(in_band, 1.0, 0.2)
 
-    keys = ["gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz"]
+    names = ["gain", "tank1_hz", "tank1_q", "tank2_hz", "tank2_q", "hp_hz"]
+    keys = [name for name in names if name not in fixed]
 
     def unpack(x):
-        return dict(zip(keys, np.exp(x)))
+        return dict(zip(keys, np.exp(x))) | fixed
 
     def residual(x):
         return weight * (20 * np.log10(abs(response(f, unpack(x)))) - target)
 
     # start: a tank near each band edge, loaded Q near 1, the interstage high-pass
-    start = [10 ** (target[in_band].mean() / 20), 3.0e9, 1.0, 4.9e9, 1.3, 0.6e9]
-    x = _levenberg_marquardt(residual, np.log(start))
+    start = dict(zip(names, [10 ** (target[in_band].mean() / 20), 3.0e9, 1.0, 4.9e9, 1.3, 0.6e9]))
+    with np.errstate(over="ignore", invalid="ignore"):
+        x = _levenberg_marquardt(residual, np.log([start[key] for key in keys]))
     p = unpack(x)
 
     ratio = gain[keep][in_band] / response(f[in_band], p)
@@ -126,7 +130,11 @@ def _levenberg_marquardt(residual, x, iterations=300):
         normal = jacobian.T @ jacobian
         step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(x.size),
                                -jacobian.T @ r)
-        trial = residual(x + step)
+        # a step that throws a corner past the sampling rate's half is refused
+        try:
+            trial = residual(x + step)
+        except (ValueError, OverflowError):
+            trial = np.full_like(r, np.nan)
         if np.all(np.isfinite(trial)) and trial @ trial < r @ r:
             x, r = x + step, trial
             damping /= 3

@@ -6,14 +6,14 @@ Command: `signoff sim signoff/touwave.toml gain_switch --corner ss_cold`. Netlis
 
 | figure | value |
 |---|---|
-| to_low_gain_db | 5.86361 |
-| to_low_ac_error_db | 0.0176496 |
-| to_low_ns | 2.71861 |
-| to_high_gain_db | 18.2366 |
-| to_high_ac_error_db | 0.0759893 |
-| to_high_ns | 2.26748 |
-| gain_step_db | 12.373 |
-| gain_switch_ns | 2.71861 |
+| to_low_gain_db | 5.86364 |
+| to_low_ac_error_db | 0.017682 |
+| to_low_ns | 2.71755 |
+| to_high_gain_db | 18.2384 |
+| to_high_ac_error_db | 0.0742028 |
+| to_high_ns | 2.26662 |
+| gain_step_db | 12.3748 |
+| gain_switch_ns | 2.71755 |
 
 ## Rows not met
 
