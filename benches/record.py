@@ -219,11 +219,18 @@ def wakeup_matrix():
 
 def wakeup_mismatch():
     rows, command, misses = simulate(RECORD_CONFIG, "wakeup", OFF_CORNER, cores=3, misses_only=True)
+    write_wakeup_mismatch(rows, command, misses)
+
+
+def write_wakeup_mismatch(rows, command, misses):
+    """The mismatch record from the rows of the run and each sample's printed figures."""
+    folder = ROOT / "build" / "signoff" / "touwave_records.sim.wakeup" / "spec" / "wakeup"
     lines = header(f"Wake-up after one clock off, 30 mismatch samples at {OFF_CORNER}",
                    "make wakeup-mismatch")
     lines += [f"Command: `{command}`. Netlist: {rows[0]['netlist']}. Each sample runs the whole "
-              "wakeup bench in high gain; the table gives the short-off case's figures over "
-              "the samples.", "",
+              "wakeup bench in high gain. The first two lines are the short-off case's rows over "
+              "the samples; the last two are the figures that each sample's post script printed "
+              "for the full off and for the worse of the two cases.", "",
               "| figure | samples | least | mean | greatest | unit |", "|---|---|---|---|---|---|"]
     for row, unit in (("wakeup_short_mismatch_us", "us"), ("wakeup_short_mismatch_gain_error_db", "dB")):
         values = [float(item["value"]) for item in rows if item["row"] == row and " sample " in item["where"]]
@@ -231,6 +238,13 @@ def wakeup_mismatch():
             sys.exit(f"{row}: {len(values)} samples, expected 30")
         lines.append(f"| {row} | {len(values)} | {min(values):.4f} | {statistics.mean(values):.4f} | "
                      f"{max(values):.4f} | {unit} |")
+    printed = [read_figures(path / "post.log") for path in sorted(folder.glob(f"{OFF_CORNER}_sample_*"))]
+    if len(printed) != 30:
+        sys.exit(f"{len(printed)} sample folders under {folder}, expected 30")
+    for name in ("wakeup_full_us", "wakeup_us"):
+        values = [figures[name] for figures in printed]
+        lines.append(f"| {name} (printed) | {len(values)} | {min(values):.4f} | "
+                     f"{statistics.mean(values):.4f} | {max(values):.4f} | us |")
     lines += ["", "## Rows not met", ""]
     lines += [f"- {line}" for line in misses] or ["None."]
     write(f"wakeup_mismatch_{OFF_CORNER}.md", lines)

@@ -9,7 +9,7 @@ module tb_touwave_ctrl #(
   // The synthesised netlist carries the RTL's defaults, so these must match
   // them; a mismatch shows up as failures.
   localparam int FAST   = 19;
-  localparam int WAIT   = 25;
+  localparam int WAIT   = 27;
   localparam int SETTLE = 1;
   localparam int OFF    = 1;
 

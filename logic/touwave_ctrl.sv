@@ -10,16 +10,17 @@
 // wake-up and gain-switching records of the extracted core:
 // FAST   19: 304.5 ns, the first whole cycle past the 300 ns of fast_settle
 //            that every wake-up run holds.
-// WAIT   25: ready 44 cycles (705.1 ns) after enable rises, 26.5 % past the
+// WAIT   27: ready 46 cycles (737.2 ns) after enable rises, 32 % past the
 //            slowest wake-up of both modes from a full and a one-clock off
-//            at every corner (0.5572 us, ss_hot, high gain, full off).
+//            at every corner (0.5572 us, ss_hot, high gain, full off) and
+//            26 % past the slowest of 30 mismatch samples there (0.5841 us).
 // SETTLE  1: ready low for 16.03 ns after low_gain changes, 5.9 times the
 //            slowest gain switching (2.72 ns, ss_cold).
 // OFF     1: 16.03 ns, twice the least enable-low time after which no swept
 //            off wakes slower than the slowest full off (8 ns at ss_hot).
 module touwave_ctrl #(
   parameter int FAST   = 19,
-  parameter int WAIT   = 25,
+  parameter int WAIT   = 27,
   parameter int SETTLE = 1,
   parameter int OFF    = 1
 ) (
