@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model lg_ac off wakeup gain_switch
+TYPICAL_BENCHES := ac noise power function startup psr stability p1db bias_ref inductor device model lg_ac off wakeup gain_switch flow logic
 SIM_DIR := build/signoff/touwave.sim
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_CORES ?= 2
@@ -23,7 +23,7 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy klayout
 
 # every bench of the main configuration once at typical
-sim: deps layout
+sim: deps layout flow
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/touwave.toml $$bench --corner tt || exit 1; \
 	done

@@ -24,7 +24,7 @@ xload outp outn vlo 0 tw_mixer_load
 * step. Each source in the series adds one step's rise in amplitude from its
 * start, so every step begins in phase. Peak EMF = sqrt(0.8 mW ohm 10^(P/10)).
 .param step=2n
-.param a0={sqrt(0.8*10^((low > 0.5 ? -40 : -40)/10))}
+.param a0={sqrt(0.8*10^(-40/10))}
 .param a1={sqrt(0.8*10^((low > 0.5 ? -10 : -22)/10))}
 .param a2={sqrt(0.8*10^((low > 0.5 ? -6 : -18)/10))}
 .param a3={sqrt(0.8*10^((low > 0.5 ? -4 : -16)/10))}

@@ -336,7 +336,10 @@ def worst_by_row(rows, limits):
 def results():
     """The locked rows at the four corners: the last signoff run (extracted core) beside
     fresh schematic runs of the same benches."""
-    limits = {row["name"]: row for row in LOCKED["spec"]}
+    # the control block's logic and flow rows hold no transistor netlist, so
+    # neither side of this record applies to them
+    limits = {row["name"]: row for row in LOCKED["spec"]
+              if row["figure"].split(".")[0] not in ("logic", "flow")}
     corners = [corner["name"] for corner in LOCKED["corner"]]
     run = ROOT / "build" / "signoff" / "touwave" / "spec"
     if not (run / "values.csv").is_file():

@@ -8,12 +8,13 @@ case that fails a row of the specification. A second reading added three cases
 drawn core's ground returns one more (15). The review of the modes plan
 (power-down, wake-up and the low-gain step) added five cases (16 to 20), and
 the review of the drawn core and the model four, of which the ground returns
-are case 15 and the others 21 to 23. The table keeps each case, how bad it
-is, what was changed, and the run or test that now covers it.
+are case 15 and the others 21 to 23. The review of the modes as built added
+three cases (24 to 26). The table keeps each case, how bad it is, what was
+changed, and the run or test that now covers it.
 
 Figures below come from ``signoff run signoff/touwave.toml`` on the extracted
 layout of ``touwave_core`` on 2026-12-24, unless the entry names another run.
-Cases 1 to 14 keep the figures of the run that closed them; cases 15 to 23
+Cases 1 to 14 keep the figures of the run that closed them; cases 15 to 26
 quote the last run, with the mode devices and the widened returns drawn.
 Records of the runs outside CI are in ``doc/records``.
 
@@ -330,6 +331,49 @@ Records of the runs outside CI are in ``doc/records``.
        with the mode devices and the widened returns: 1.38, 1.31 and
        1.58 dB at tt, ss_hot and ss_cold.
      - ``make supply`` (``doc/records/supply.md``).
+   * - 24
+     - A short off pulse left the reference half reset. With enable low for
+       16 ns from the started state at ss_hot, the 1 um XOFFVGP lifted vgp
+       only to 0.70 V, XSENSE pulled stb back down, XINJ's kick ended early
+       and the six currents settled 0.82 us after enable rose, against
+       0.557 us in the wake-up record. The wake-up bench started every run
+       from the DC off state, so a WAIT taken from it would raise ready early.
+     - High
+     - XOFFVGP is 8 um in four fingers, so vgp reaches vdd within one clock,
+       and the control block holds enable low for at least OFF cycles. The
+       wake-up bench holds a one-clock off (16.03 ns) after the started state
+       in the same transient, and the wake-up row takes the worse case. At
+       ss_cold the reference is reset in one clock, but g1 keeps its charge
+       behind RB1 and the one-clock off wakes 55 ns later than the full off
+       there, still within the slowest full off (``doc/failures.md``).
+     - ``wakeup`` bench at every corner, worse of the full and one-clock
+       off: 0.30, 0.557, 0.432 and 0.30 us at tt, ss_hot, ss_cold and ff_cold (one-clock off 0.30, 0.517, 0.432 and 0.30 us). ``make wakeup-matrix``: both modes, slowest 0.557 us
+       (ss_hot, full off). ``make wakeup-mismatch``: 30 samples at ss_hot,
+       one-clock off 0.546 us at worst. ``make wakeup-off``: least
+       enable-low time 8 ns at ss_hot. FAST, WAIT and OFF taken from these.
+   * - 25
+     - Fault builds failed at random: the kit's PCell library writes each
+       preprocessed module to the system temporary folder under a fixed name
+       and deletes it after the import, so KLayout runs side by side deleted
+       each other's files, and a clean-clone CI run read SIGNOFF FAIL with
+       every row met.
+     - High
+     - Every KLayout run of the project gets its own temporary folder
+       through TMPDIR.
+     - ``make -B layout`` side by side in separate clones: 4 at once five
+       times, 0 of 20 failed before and after; 8 at once ten times, 8 of 80
+       failed before and 0 of 80 after (``doc/failures.md``). Every CI run
+       builds the fault copies side by side.
+   * - 26
+     - Stability was shown in high gain only, though low gain adds a second
+       feedback path (RFB and its switch beside Rf) and changes every
+       stage's load.
+     - Medium
+     - The stability bench takes the mode as a parameter, and low gain has
+       its own row, ``lg_stability_mu``, least mu at least 1 at every
+       corner.
+     - ``stability`` bench at low=1 at every corner: 1.0002, 1.0003, 1.0003 and 1.0001 at tt, ss_hot, ss_cold and ff_cold, at 10 MHz, the
+       coupling capacitors' nearly lossless limit, as in high gain.
 
 Budgets changed by the first cut
 --------------------------------

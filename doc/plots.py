@@ -177,8 +177,8 @@ def wakeup():
                  (float(times["tone_stop_s"].real[0]) - rise) * 1e6, color="gold", alpha=0.4)
     axes.set_xlabel("Time from enable rising (us)")
     axes.set_xlim(-0.1, 1.04)
-    axes.set_title(f"Stage currents at wake-up from off, ss_cold, within 2 % after {settle:.2f} us; "
-                   "tone window shaded", fontsize=9)
+    axes.set_title(f"Wake-up from a full off, ss_cold: within 2 % after {settle:.2f} us\n"
+                   "(tone window shaded)", fontsize=9)
     axes.legend(fontsize=7)
     save(figure, axes, "wakeup.png", [path])
 

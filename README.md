@@ -50,18 +50,19 @@ corner in the same run; the datasheet gives the same table.
 | Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 (-8.72) | extracted |
 | Worst NF (dB) | 5 max | 3.44 (3.68) | 4.13 (4.35) | 3.68 | 2.86 (3.12) | extracted |
 | NF stretch at tt (dB) | 3.5 max | 3.44 (3.68) | | | | extracted |
-| Input 1 dB compression (dBm) | -22 min | -13.81 (-13.57) | | | | extracted |
+| Input 1 dB compression (dBm) | -22 min | -13.82 (SCHEM_ICP) | | | | extracted |
 | PSR, worst of 30 samples (dB) | 25 min | 42.03 (38.74) | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
 | Transient gain at 4 GHz after power-up (dB) | 12 min | 20.54 | 19.40 | 18.24 | 21.46 (21.21) | extracted |
 | Least mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |
 | Start-up settling, 20 ns ramp (us) | 2 max | 0.52 | 0.70 | 0.76 | 0.33 | extracted |
 | Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
-| Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.87 | | extracted |
+| Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.84 | | extracted |
 | Model gain at 4 GHz against the transistors (dB) | 1 max | 0.028 | 0.030 | 0.026 | 0.016 | model and extracted |
 | Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.067 | model and extracted |
 | Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.262 | 0.052 | 0.122 | model and extracted |
 | Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.54 | 0.24 | 0.25 | 0.54 | model and extracted |
+| Model low-gain gain at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.058 | 0.011 | 0.001 | model and extracted |
 
 Gain and ripple are the worse of two definitions: against the pkg voltage and
 against half the source EMF, so a poor match cannot hide its loss. The least
@@ -70,7 +71,7 @@ lossless, and the margin there is thin. Start-up settling is measured against
 the started operating point of the same corner, so a reference that never
 starts fails the row. The last start-up row is the project's own: 30 mismatch
 samples at ss_cold, the slowest start-up corner. So are the model's gain row at tt alone and its NF,
-compression and IIP3 rows.
+compression, IIP3 and low-gain gain rows.
 
 The noise figure on the extraction carries the kit's RF gate resistance of each
 extracted finger (40 ohm plus a finger term of about 8.7 ohm), about 0.97 ohm
@@ -94,8 +95,8 @@ samples the PSR is 39.1 dB at worst at tt (`doc/records/psr_300.md`) and
 the start-up after a 20 ns ramp 0.87 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
-`signoff/pending` lists what is not yet met or built: the wake-up stretch at
-ss_hot, the off current at the hot fast crossings and the control block.
+`signoff/pending` lists what is not yet met: the wake-up stretch at ss_hot
+and the off current at the hot fast crossings.
 
 ## Modes
 
@@ -114,9 +115,9 @@ tilt MIM, RLG and an nMOS switch loading d1, and a second feedback resistor
 RFB from nf to d1 through a pMOS) and stage 3 (RL3LG switched across RL3, with
 part of MB3's current steered to vss so that low gain draws no more power).
 Taking the whole step in stage 1 left the later stages' noise behind too
-little gain (`doc/failures.md`). The control block that sequences the pins is
-not built yet, so the benches drive the three pins directly through 1 kohm
-with 100 ps edges.
+little gain (`doc/failures.md`). The analog benches drive the three pins
+directly through 1 kohm with 100 ps edges; in the product the control block
+below drives them.
 
 The mode rows are the project's own, on the extracted core in the same run
 as the results above:
@@ -127,21 +128,39 @@ as the results above:
 | Low-gain ripple, 3.1-4.8 GHz (dB) | 3 max | 1.71 | 2.25 | 2.42 | 1.39 | lg_ac |
 | Low-gain worst S11 (dB) | -6 max | -15.41 | -12.97 | -11.97 | -17.06 | lg_ac |
 | Low-gain worst NF (dB) | 10 max | 7.61 | 8.54 | 8.57 | 6.73 | noise at low=1 |
-| Low-gain input 1 dB compression at 4 GHz (dBm) | -8 min | -2.23 | | | | p1db at low=1 |
+| Low-gain input 1 dB compression at 4 GHz (dBm) | -8 min | -2.30 | | | | p1db at low=1 |
 | Low-gain power over high-gain power | 1.0 max | 0.981 | | | | power |
 | Gain switching, either edge (ns) | 50 max | 2.20 | | | | gain_switch |
 | Supply current from 2 us after enable falls (uA) | 1 max | 0.050 | 0.100 | 0.0004 | 0.033 | off |
 | Time for the supply current to fall below 1 uA (us) | | 0.26 | 0.32 | 0.35 | 0.21 | off |
-| Wake-up, six stage currents within 2 % (us) | 1 max | 0.30 | 0.56 | 0.38 | 0.30 | wakeup |
-| Wake-up stretch (us) | 0.5 max | 0.30 | 0.56 | 0.38 | 0.30 | wakeup |
-| 4 GHz gain at the 1 us deadline against its final value (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
+| Wake-up, six stage currents within 2 %, worse of a full and a one-clock off (us) | 1 max | 0.30 | 0.56 | 0.43 | 0.30 | wakeup |
+| Wake-up stretch (us) | 0.5 max | 0.30 | 0.56 | 0.43 | 0.30 | wakeup |
+| 4 GHz gain at the 1 us deadline against its final value, worse case (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
+| Low-gain least mu, 0.01-20 GHz | 1 min | 1.0002 | 1.0003 | 1.0003 | 1.0001 | stability at low=1 |
 | Least gain in high gain, 3 dB of margin (dB) | 15 min | 19.51 | 18.23 | 17.04 | 20.47 | ac |
 | NF in high gain, 0.5 dB of margin (dB) | 4.5 max | 3.44 | 4.13 | 3.68 | 2.86 | noise |
 | S11 in high gain, 1 dB of margin (dB) | -7 max | -8.75 | -8.40 | -8.33 | -8.93 | ac |
 | Power in high gain (mW) | 21 max | 20.83 | | | | power |
 
-The wake-up stretch is missed at ss_hot: the stage-1 current settles last,
-0.26 us after fast_settle falls, and is listed in `signoff/pending`. Gain
+Each wake-up run holds two cases in one transient: enable rises from the DC
+off state, and once the currents have settled it falls for one 62.4 MHz clock
+(16.03 ns) and rises again; the row takes the worse. The one-clock off is the
+shortest that the control block gives. It wakes in 0.30, 0.517, 0.432 and
+0.30 us, and the full off in 0.30, 0.557, 0.378 and 0.30 us. At ss_cold the
+one-clock off is the slower case: the reference is reset within the clock,
+but g1 keeps its charge behind RB1 and the stage-1 current reaches its level
+from above (`doc/failures.md`). `make wakeup-matrix` runs both modes at every
+corner (`doc/records/wakeup_matrix.md`, slowest 0.557 us in high gain and
+0.556 us in low gain, both at ss_hot from a full off), `make wakeup-off` sweeps
+the off time from 2 to 256 ns at ss_hot and ss_cold
+(`doc/records/wakeup_off.md`; an off of 8 ns or more wakes no slower than the
+slowest full off), and `make wakeup-mismatch` runs 30 mismatch samples at
+ss_hot (`doc/records/wakeup_mismatch_ss_hot.md`: 0.546 us at worst after a
+one-clock off, 0.584 us from a full off). The wake-up stretch is missed at
+ss_hot: the stage-1 current settles last, 0.26 us after fast_settle falls,
+and is listed in `signoff/pending`. Stability in low gain, where RFB and its
+switch sit beside Rf, has its own row; its least mu sits at 10 MHz, as in
+high gain. Gain
 switching is timed until a -40 dBm tone stays within 0.5 dB of its final
 level; the tone runs only in bursts around each edge, 2.20 ns high to low and
 1.96 ns back at tt. The same run at ss_cold is a record outside CI
@@ -153,6 +172,49 @@ level; the tone runs only in bursts around each edge, 2.20 ns high to low and
 The planted fault `feedback_switch_inverter` drives the feedback pMOS from
 the wrong inverter in both the schematic and the layout, and the gain step
 falls to 3.8 to 5.6 dB.
+
+## Control block
+
+`logic/touwave_ctrl.sv` runs the modes from two asynchronous requests on the
+receiver's 62.4 MHz clock: two-flop synchronisers on both requests, an
+asynchronous active-low reset released on a clock edge, and registered
+enable, low_gain, fast_settle and ready. A wake-up holds fast_settle for FAST
+cycles and raises ready WAIT cycles later, a gain change clears ready for
+SETTLE cycles, and enable stays low for at least OFF cycles. The datasheet
+gives its ports, sequence and timing diagram.
+
+| Parameter | Cycles | Time | Set from (records on the extracted core, 2026-12-24) |
+|---|---|---|---|
+| FAST | 19 | 304.5 ns | the 300 ns of fast_settle in every wake-up run |
+| WAIT | 27 | ready 737.2 ns after enable | slowest wake-up 0.5572 us (ss_hot, high gain, full off; `make wakeup-matrix`), 32 % margin; 0.5841 us at worst over 30 mismatch samples there (`make wakeup-mismatch`), 26 % |
+| SETTLE | 1 | 16.03 ns | slowest gain switching 2.72 ns (ss_cold, `make gainswitch`) |
+| OFF | 1 | 16.03 ns | least enable-low time 8 ns (ss_hot, `make wakeup-off`) |
+
+The `logic` bench runs the self-checking testbench `logic/tb_touwave_ctrl.sv`
+in Icarus around the real-number model with the ss_hot parameters, once on
+the RTL and once on the flow's synthesised netlist with the kit's std-cell
+models: 300 random request edges asynchronous to the clock, resets in mid-run,
+every output checked on every cycle, ready only while the model's output is
+within 0.5 dB of its final level, zero output while off, and no unknown output
+after reset. `make flow` takes the RTL through the kit's stock OpenROAD flow
+(ORFS, ihp-sg13g2, slow and fast Liberty, 5 % derate) into `build/flow`, and
+the `flow` bench reads its reports. In the `signoff run` of the results above:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Testbench failures, RTL and netlist | 0 | 0 | logic |
+| Unknown outputs after reset, RTL and netlist | 0 | 0 | logic |
+| Setup slack, worse of slow and fast (ns) | 0 min | 1.64 | flow |
+| Hold slack, worse of slow and fast (ns) | 0 min | 0.104 | flow |
+| Routing DRC and antenna violations | 0 | 0 | flow |
+| Block area, standard-cell area (um^2), cells | | 9,460, 1,315, 71 | flow |
+
+The worst setup path is the 2 ns bound on each asynchronous input up to its
+synchroniser; the clocked paths keep 11.72 ns. The planted fault
+`ready_across_gain_change` leaves ready high on the edge that switches
+low_gain; the `logic` bench reads 52 failures on its copy (26 on the RTL and 26 on the netlist), where the product reads 0.
+
+![Control block and model at ss_hot](doc/plots/ctrl_timing.png)
 
 ## Real-number model
 
@@ -175,15 +237,26 @@ rebuilt check already holds the committed files equal to a fresh `make params`
 on the same core. In the `signoff run` of the results above the gain agrees
 within 0.030 dB, the NF within 0.134 dB, the compression point within
 0.26 dB and the IIP3 within 0.54 dB at every corner. The bench prints the
-step count of each transient. At tt they are 5,964 for the function
-stimulus, 1,108 for the 4 GHz sweep and 2,236 for the compared two-tone run,
-9,308 in all, and the bench took 192 s at tt on this machine (`signoff sim
-signoff/touwave.toml model --corner tt`, with two other runs beside it). The
-fit's own runs (1,650 steps for the 3.5 GHz sweep and 1,236 for each fitted
-two-tone run at tt) are made once, by `make params`. `make model-test` runs
+step count of each transient. At tt in the `signoff run` above they are
+5,957 for the function stimulus, 157 for the low-gain tone, 1,108 for the
+4 GHz sweep and 2,236 for the compared two-tone run, 9,458 in all; its time is
+in the run-times table below. The fit's own runs (1,651 steps for the 3.5 GHz
+sweep, 1,858 for the low-gain one and 1,236 for each fitted two-tone run at
+tt) are made once, by `make params`. `make model-test` runs
 the known-answer testbench `model/tb_touwave.sv`. The datasheet says how to
-use the model and how far it agrees with the transistors. The model covers
-high gain only.
+use the model and how far it agrees with the transistors.
+
+The model has the core's enable and low_gain pins. While enable is low its
+output is zero; after enable rises it stays zero for wake_s, the corner's
+slowest wake-up in the wake-up matrix, and a low_gain change takes effect
+switch_s later, the slowest gain switching (2.72 ns, ss_cold). The low-gain
+set (names prefixed lg_) is fitted at each corner from the low-gain ac,
+`.noise` and 3.5 GHz compression runs, keeping the high-gain high-pass. The
+own row `model_lg_gain_error_db` holds the model's low-gain gain at 4 GHz
+against a -20 dBm tone on the extracted core with low_gain high, which the
+fit never ran: 0.024, 0.058, 0.011 and 0.001 dB at tt, ss_hot, ss_cold and
+ff_cold in the `signoff run` above. `model/tb_touwave.sv` tests the modes in
+Icarus in CI and in Verilator by `make model-test-verilator`.
 
 The planted fault `startup_injector_gate` ties the start-up injector's gate to
 its own source (vss), in both the schematic and the layout. The operating
@@ -233,8 +306,8 @@ Two commands do the whole set-up on a fresh machine with ngspice, Icarus
 Verilog, KLayout, the kit under `$PDK_ROOT` and `signoff` installed:
 
 ```
-make sim      # draws the core, then the typical benches on its extraction
-make check    # tests, the model's testbench and parameters, signoff run on every configuration, open items
+make sim      # draws the core and hardens the control block, then the typical benches and the logic bench
+make check    # tests, the model's testbench and parameters, the flow, signoff run on every configuration, open items
 ```
 
 `.ci/run` installs what these use (make, Icarus Verilog, pytest, numpy and the
@@ -258,6 +331,13 @@ klayout Python module) and runs `make check`. Other targets:
 | `make model-sweep` | the model's ICP and IIP3 across the band at every corner, with spot checks on the transistors, into `doc/records/model_sweep.md` |
 | `make plots` | the datasheet's curves from the last whole signoff run, into `doc/plots` |
 | `make gainswitch` | the gain-switching bench at ss_cold, into `doc/records/gain_switch_ss_cold.md` |
+| `make wakeup-matrix` | the wake-up bench in both modes at every corner, into `doc/records/wakeup_matrix.md` (`make params` reads it) |
+| `make wakeup-off` | the wake-up after offs of 2 to 256 ns at ss_hot and ss_cold, into `doc/records/wakeup_off.md` |
+| `make wakeup-mismatch` | 30 mismatch samples of the wake-up at ss_hot, into `doc/records/wakeup_mismatch_ss_hot.md` |
+| `make flow` | the control block through the kit's stock OpenROAD flow, into `build/flow` |
+| `make synth` | the flow's synthesis alone, for the logic bench |
+| `make logic-test` | the control block's testbench on the RTL and the synthesised netlist |
+| `make timing` | the control block's timing diagram, `doc/plots/ctrl_timing.png` |
 
 The records take from 3 to 25 minutes each and are not part of CI.
 
@@ -322,6 +402,7 @@ several times slower.
 | `signoff/` | configurations, locked limits, open items and the crossing corners |
 | `tests/` | measurement and rule tests, their cases and the planted faults |
 | `model/` | real-number model, its parameter generator and files, its benches and testbench |
+| `logic/` | control block RTL, its testbenches, the flow's configuration, constraints and hooks, the flow report reader |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plots/` | the datasheet's curves, drawn by `doc/plots.py` |
 | `doc/design_review.rst` | review findings and the runs that cover them |

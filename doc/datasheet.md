@@ -79,24 +79,25 @@ each corner, in the same run.
 | Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 | extracted |
 | Worst NF (dB) | 5 max | 3.44 | 4.13 | 3.68 | 2.86 | extracted |
 | NF stretch at tt (dB) | 3.5 max | 3.44 | | | | extracted |
-| Input 1 dB compression at 4 GHz (dBm) | -22 min | -13.81 | | | | extracted |
-| PSR at 100 MHz, worst of 30 samples (dB) | 25 min | 42.03 | | | | extracted |
+| Input 1 dB compression at 4 GHz (dBm) | -22 min | -13.82 | | | | extracted |
+| PSR at 100 MHz, worst of 30 samples (dB) | 25 min | 39.66 | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
 | Transient gain at 4 GHz after power-up (dB) | 12 min | 20.54 | 19.40 | 18.24 | 21.46 | extracted |
 | Least stability factor mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |
 | Start-up after a 20 ns ramp (us) | 2 max | 0.52 | 0.70 | 0.76 | 0.33 | extracted |
 | Start-up after a 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
-| Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.87 | | extracted |
+| Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.84 | | extracted |
 | Model gain at 4 GHz against the transistors (dB) | 1 max | 0.028 | 0.030 | 0.026 | 0.016 | model and extracted |
 | Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.067 | model and extracted |
 | Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.262 | 0.052 | 0.122 | model and extracted |
 | Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.54 | 0.24 | 0.25 | 0.54 | model and extracted |
+| Model low-gain gain at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.058 | 0.011 | 0.001 | model and extracted |
 
 The PSR figure is the worst of 30 fixed-seed mismatch samples, and 300
 samples outside CI give 39.1 dB at worst (`doc/records/psr_300.md`). Start-up
 is timed from the end of the supply ramp until all six stage currents stay
 within 2 % of the started operating point. The start-up row under mismatch
-(ss_cold, the slowest start-up corner) and the last three model limits are the
+(ss_cold, the slowest start-up corner) and the last four model limits are the
 project's own. Over 300 samples the start-up is 0.87 us at worst
 (`doc/records/startup_300.md`). Ten crossing corners outside the four above
 (fast and hot at 1.08 V, the skewed processes, passives against transistors)
@@ -126,7 +127,7 @@ Wake-up. When enable rises the start-up circuit starts the reference as it
 does at a supply ramp. The stage-1 bias filter (RB1 against about 5.9 pF at
 g1) is the slow part, so while fast_settle is high an nMOS and a pMOS of 2 um
 each bypass RB1. The benches raise fast_settle with enable and release it
-300 ns later, and the control block is expected to do the same.
+300 ns later, and the control block holds it for 19 clocks (304.5 ns).
 
 Low gain. The step is shared between stage 1 and stage 3, because taking it
 all in stage 1 left the later stages' noise behind too little gain. In stage 1
@@ -149,13 +150,14 @@ edges.
 | Low-gain ripple, 3.1-4.8 GHz (dB) | 3 max | 1.71 | 2.25 | 2.42 | 1.39 | lg_ac |
 | Low-gain worst S11 (dB) | -6 max | -15.41 | -12.97 | -11.97 | -17.06 | lg_ac |
 | Low-gain worst NF (dB) | 10 max | 7.61 | 8.54 | 8.57 | 6.73 | noise |
-| Low-gain input 1 dB compression at 4 GHz (dBm) | -8 min | -2.23 | | | | p1db |
+| Low-gain input 1 dB compression at 4 GHz (dBm) | -8 min | -2.30 | | | | p1db |
 | Low-gain power over high-gain power | 1.0 max | 0.981 | | | | power |
 | Gain switching, either edge (ns) | 50 max | 2.20 | | | | gain_switch |
 | Supply current from 2 us after enable falls (uA) | 1 max | 0.050 | 0.100 | 0.0004 | 0.033 | off |
 | Time for the supply current to fall below 1 uA (us) | | 0.26 | 0.32 | 0.35 | 0.21 | off |
-| Wake-up, six stage currents within 2 % (us) | 1 max, 0.5 stretch | 0.30 | 0.56 | 0.38 | 0.30 | wakeup |
-| 4 GHz gain at the 1 us deadline against its final value (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
+| Wake-up, six stage currents within 2 %, worse of a full and a one-clock off (us) | 1 max, 0.5 stretch | 0.30 | 0.56 | 0.43 | 0.30 | wakeup |
+| 4 GHz gain at the 1 us deadline against its final value, worse case (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
+| Low-gain least mu, 0.01-20 GHz | 1 min | 1.0002 | 1.0003 | 1.0003 | 1.0001 | stability |
 
 The high-gain power is 20.83 mW and the low-gain power 20.43 mW at tt. Gain
 switching is 2.20 ns from high to low gain and 1.96 ns back, timed until a
@@ -163,12 +165,124 @@ switching is 2.20 ns from high to low gain and 1.96 ns back, timed until a
 bursts around each edge and in a final window 40 to 48 ns after it.
 `make gainswitch` repeats the run at ss_cold (`doc/records/gain_switch_ss_cold.md`):
 2.72 ns from high to low gain and 2.27 ns back.
-The wake-up stretch of 0.5 us is missed at ss_hot, where the stage-1 current
-settles last, 0.26 us after fast_settle falls.
+Each wake-up run times two cases in one transient: enable rising from the DC
+off state, and enable rising again after one 16.03 ns clock low from the
+started state, the shortest off that the control block gives. The full off
+wakes in 0.30, 0.557, 0.378 and 0.30 us and the one-clock off in 0.30, 0.517,
+0.432 and 0.30 us at tt, ss_hot, ss_cold and ff_cold. Low gain wakes at most
+9 ns later than high gain in either case, and 0.556 us at worst (ss_hot, full
+off; `make wakeup-matrix`, `doc/records/wakeup_matrix.md`). The
+wake-up stretch of 0.5 us is missed at ss_hot, where the stage-1 current
+settles last, 0.26 us after fast_settle falls. The least enable-low time of
+the core is 8 ns: after any off of 8 ns or more the wake-up is no slower than
+the slowest full off (`make wakeup-off`, `doc/records/wakeup_off.md`).
 
 The high-gain rows keep the margins that the modes must leave at their worst
 corner: 5.04 dB of least gain (ss_cold), 0.87 dB of NF (ss_hot), 2.33 dB of
 S11 (ss_cold) and 20.83 mW against 21 mW at tt.
+
+## Control block
+
+`logic/touwave_ctrl.sv` is the logic that runs the modes: two requests from the
+receiver in, the core's three mode pins and a `ready` flag out, on the
+receiver's 62.4 MHz clock (16.03 ns). It is synthesisable SystemVerilog,
+hardened with the kit's standard cells by the stock OpenROAD flow
+(`make flow`), and it sits beside the core, not inside its 250 um square.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 62.4 MHz clock |
+| rst_n | input | active low, asynchronous; takes every output to 0 at once and is released on the second clock edge after it rises |
+| enable_request | input, asynchronous | high asks for the amplifier on; enters through a two-flop synchroniser |
+| low_gain_request | input, asynchronous | high asks for low gain; enters through a two-flop synchroniser |
+| enable | output | to the core's enable pin |
+| low_gain | output | to the core's low_gain pin |
+| fast_settle | output | to the core's fast_settle pin |
+| ready | output | high while the amplifier's output has settled in the requested mode |
+
+Every output is a flip-flop of the block, so the core's pins see one clean edge
+on a clock edge. In reset, and while the synchronised enable request is low,
+every output is 0. The sequence:
+
+- Wake-up. Once the synchronised enable request is high and enable has been
+  low for at least OFF cycles, enable and fast_settle rise on one edge, with
+  low_gain as requested. fast_settle falls FAST cycles later, and ready rises
+  WAIT cycles after that, FAST + WAIT = 46 cycles (737.2 ns) after enable.
+- Gain change. While enable is high, low_gain follows the synchronised
+  request on the next edge; ready falls on that same edge and stays low for
+  SETTLE cycles. A change during the wake-up only changes low_gain.
+- Power-down. When the synchronised enable request falls, every output falls
+  on the next edge, and enable then stays low for at least OFF cycles.
+- A request edge reaches the outputs two to three cycles after it arrives,
+  and ready falls within three cycles of any request edge.
+
+| Parameter | Value | Time | From |
+|---|---|---|---|
+| FAST | 19 | 304.5 ns | the 300 ns of fast_settle that every wake-up run holds (`wakeup` bench), rounded up to a whole clock |
+| WAIT | 27 | ready 737.2 ns after enable | the slowest wake-up of both modes, from a full off and from a one-clock off, at every corner: 0.5572 us at ss_hot, high gain, full off (`make wakeup-matrix`, `doc/records/wakeup_matrix.md`), 32 % margin; the worst of 30 mismatch samples there, 0.5841 us (`make wakeup-mismatch`, `doc/records/wakeup_mismatch_ss_hot.md`), 26 % margin |
+| SETTLE | 1 | 16.03 ns | the slowest gain switching, 2.72 ns at ss_cold (`make gainswitch`, `doc/records/gain_switch_ss_cold.md`), 5.9 times over |
+| OFF | 1 | 16.03 ns | the core's least enable-low time, 8 ns at ss_hot: after any swept off of 8 ns or more the wake-up is no slower than the slowest full off (`make wakeup-off`, `doc/records/wakeup_off.md`), twice over |
+
+All four records ran on the extracted core on 2026-12-24. The core's
+reference is fully reset within one clock at every corner: the wake-up after
+a one-clock off is 0.30, 0.517, 0.432 and 0.30 us in high gain at tt,
+ss_hot, ss_cold and ff_cold (0.228, 0.516, 0.441 and 0.30 us in low gain),
+all within the slowest full-off wake-up. At ss_cold it is still 55 ns slower
+than that corner's own full off, because g1 keeps its charge behind RB1
+through a short off and the stage-1 current reaches its level from above;
+only offs of 128 ns or more are no slower there. An off shorter than 8 ns,
+which the block never gives, wakes in up to 0.79 us at ss_hot (2 ns).
+
+![Control block and model at ss_hot](plots/ctrl_timing.png)
+
+The diagram comes from `make timing`: `logic/tb_timing.sv` runs the block's
+RTL around the real-number model with the ss_hot parameter file and a -40 dBm
+tone at 4 GHz, through a wake-up, a gain change, a one-cycle dip of the enable
+request and a power-down. The lower trace is the model's output peak.
+
+### Checked on the model and the flow
+
+The `logic` bench (`logic/bench.py`, `make logic-test`) runs the self-checking
+testbench `logic/tb_touwave_ctrl.sv` in Icarus twice, on the RTL and on the
+flow's synthesised netlist with the kit's std-cell Verilog models, around the
+model with the ss_hot parameter file (the slowest wake-up). Seeded random
+requests arrive at times asynchronous to the clock and are held from under
+one cycle to well past the wake-up, with resets in mid-run. Each run checks
+every output on every cycle against a cycle reference of the block, ready
+falling within three cycles of any request edge, ready high only while the
+model's 4 GHz output is within 0.5 dB of its final level in the mode of the
+synchronised requests, zero output while off, and, as the reset test, no X
+or Z on any output from the first clock edge after reset. In the `signoff
+run` named above each run made 300 request edges, 19 resets and
+8,112 clock cycles, with 1,135 level checks and 4,639 off checks,
+and found 0 failures and 0 unknown outputs on both.
+
+`make flow` runs the stock OpenROAD flow (platform ihp-sg13g2) from the RTL to
+a routed block in `build/flow`, with `logic/config.mk`, the constraints
+`logic/touwave_ctrl.sdc` (a 5 % derate, the clock at 16.03 ns) and the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The `flow` bench reads its
+final reports:
+
+| Figure | Value |
+|---|---|
+| Setup slack, worse corner (ns) | 1.64 (slow) |
+| Hold slack, worse corner (ns) | 0.104 (fast) |
+| Routing DRC and antenna violations | 0 |
+| Block area (um^2) | 9,460 |
+| Standard-cell area (um^2) | 1,315 |
+| Cells | 71 |
+
+The worst setup path is the 2 ns bound that the constraints put on each
+asynchronous input up to its synchroniser's first flop, so that requests that
+change together are taken within one clock of each other; the clocked paths
+have 11.72 ns of setup slack at the slow corner and 0.10 ns of hold slack at
+the fast one (`build/flow/reports/.../6_corner_slack.rpt` of the same `make
+flow`).
+
+The planted fault `ready_across_gain_change` leaves ready high on the edge
+that switches low_gain, so the receiver could take samples at the old gain.
+Its copy rebuilds the synthesised netlist, and the `logic` bench then reads
+52 failures (26 on the RTL and 26 on the netlist), where the product reads 0.
 
 ## Curves
 
@@ -341,6 +455,8 @@ tone folds back into the band, and 4 GHz is exactly one sixteenth of it, so a
 |---|---|---|
 | clk | input logic | sample clock, 64 GHz; the model stops if the first period differs from 1/fs_hz by more than 0.1 % |
 | vin | input real | matched differential input voltage (V), sampled at the rising edge |
+| enable | input logic | the core's enable pin: while low the output is 0 and every filter is cleared; after it rises the output stays 0 for wake_s |
+| low_gain | input logic | the core's low_gain pin: the low-gain set (names prefixed lg_) takes over switch_s after a change, with the filter states carried over |
 | vout | output real | differential output voltage (V), updated at the rising edge |
 | PARAMS | parameter | path of the corner's parameter file, read at time zero |
 | SEED | parameter int | seed of the noise generator (xorshift64* with Box-Muller, the same in every simulator) |
@@ -350,9 +466,16 @@ The parameter files `model/params/tt.txt`, `ss_hot.txt`, `ss_cold.txt` and
 `ff_cold.txt` are generated by `model/params.py`, through `make params`, from
 runs of the extracted core at that corner: an ac sweep, a `.noise` run, a
 compression sweep at 3.5 GHz stepped from -30 to -8 dBm, and the two-tone runs
-at 3.4 and 3.6 GHz and at 4.4 and 4.6 GHz. The fits never see 4 GHz or the
-noise at the band edges, and signoff checks in every run that the committed
-files equal the ones just generated.
+at 3.4 and 3.6 GHz and at 4.4 and 4.6 GHz. The low-gain set comes from the
+same ac and `.noise` runs with low_gain high and a 3.5 GHz compression sweep
+from -30 to 4 dBm; it keeps the high-gain set's coupling high-pass (the same
+capacitors) and has no cubic term, since low gain has no two-tone run, so its
+Rapp curve alone carries its compression. wake_s is the corner's slowest
+wake-up in the wake-up matrix (`doc/records/wakeup_matrix.md`: both modes,
+full and one-clock off), and switch_s is the slowest gain switching, at
+ss_cold (`doc/records/gain_switch_ss_cold.md`), at every corner. The fits never
+see 4 GHz or the noise at the band edges, and signoff checks in every run that
+the committed files equal the ones just generated.
 
 ```systemverilog
 timeunit 1fs;
@@ -360,6 +483,7 @@ timeprecision 1fs;
 
 logic clk = 0;
 real  lna_in, lna_out;
+logic lna_enable, lna_low_gain;   // from touwave_ctrl, or tied to 1 and 0
 
 // 64 GS/s, 15625 fs a period
 initial forever begin
@@ -367,7 +491,8 @@ initial forever begin
   #7813 clk = 0;
 end
 
-touwave #(.PARAMS("model/params/tt.txt"), .SEED(3)) lna (.clk(clk), .vin(lna_in), .vout(lna_out));
+touwave #(.PARAMS("model/params/tt.txt"), .SEED(3)) lna (
+  .clk(clk), .vin(lna_in), .enable(lna_enable), .low_gain(lna_low_gain), .vout(lna_out));
 ```
 
 The period must be a whole number of femtoseconds, so that every edge stays
@@ -386,6 +511,7 @@ extracted core at the same corner that the fit never saw:
 | NF at 3.1 and 4.8 GHz | output noise with no input, over its gain there | `.noise` at those two points |
 | ICP at 4 GHz | the same powers as the transistors | a tone stepped through -30, -16, -13 and -11 dBm |
 | IIP3 at 4 GHz | the same two tones | 3.9 and 4.1 GHz, -30 dBm each, both products averaged in dB |
+| Low-gain gain at 4 GHz | -20 dBm tone, low_gain high | a -20 dBm tone at 4 GHz with low_gain high, after its settling |
 
 The figures below come from `signoff sim signoff/touwave.toml model` at each
 corner on the extracted core, in the `signoff run` of the results above, in
@@ -410,8 +536,20 @@ corner. Its noise density is the mean of the band inside its edges, so its NF
 is nearly flat and reads 0.05 to 0.13 dB low at the band edges, most at
 4.8 GHz, where the transistors' is highest. The IIP3 is within 0.54 dB of
 the transistors' at every corner, and the model errs low (pessimistic) at
-three of them. The model covers high gain only. Low gain and the power-down
-are not modelled yet.
+three of them.
+
+| Corner | Model low-gain gain (dB) | Transistor low-gain gain (dB) | Difference (dB) |
+|---|---|---|---|
+| tt | 8.55 | 8.53 | 0.024 |
+| ss_hot | 8.40 | 8.34 | 0.058 |
+| ss_cold | 6.28 | 6.29 | 0.011 |
+| ff_cold | 8.81 | 8.81 | 0.001 |
+
+The low-gain set fits its ac sweep within 0.026 to 0.050 dB across the band. The
+power-down and the wake-up are modelled as delays: the output is zero while
+enable is low and for wake_s after it rises, and then follows the set of the
+pins at once, so a bench sees the output appear after the slowest wake-up of
+its corner rather than grow as the transistors' does.
 
 `make model-sweep` sweeps the model's ICP and two-tone IIP3 across the band at
 every corner (`doc/records/model_sweep.md`) and checks them against the
@@ -427,6 +565,11 @@ not carry.
 `model/tb_touwave.sv` checks the model against known answers in CI (`make
 model-test`, Icarus): the 4 GHz gain and its sign, the output noise density,
 the 1 dB compression point and the cubic term's third harmonic, each tight
-enough to catch a factor of 2 or an EMF-referred input, and every output
-finite. It also builds and passes in Verilator 5.046 (`make
-model-test-verilator`), with the same numbers.
+enough to catch a factor of 2 or an EMF-referred input; zero output while
+enable is low, for wake_s after it rises and again after a second wake-up;
+the low-gain gain from the start and after a switch; the old set held for
+switch_s after a change; an unknown enable or low_gain pin counted and taken
+as off; and every output finite. It also builds and passes in Verilator 5.046
+(`make model-test-verilator`, 2026-12-24), with the same numbers on nine of
+the ten checks; the unknown-pin check is reported as not run there, since
+Verilator's two-state logic never carries X or Z to the model.

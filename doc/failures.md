@@ -287,3 +287,48 @@ that floorplanning takes in, and fails when that file is missing.
 A flow step that fails still leaves its log, and the flow's make then takes
 the step as done on the next run, so a rerun went on from a broken netlist.
 `make flow` now empties `build/flow` first.
+
+## A one-clock off that left the reference half reset
+With enable low for 16 ns from the started state at ss_hot, the 1 um
+XOFFVGP lifted vgp only to 0.70 V, so the mirror still conducted, n1 rose
+and XSENSE pulled stb back down before XINJ had finished its kick; the six
+currents then settled 0.82 us after enable rose, against 0.557 us from a
+full off (the review of the modes as built). The wake-up bench started every
+run from the DC off state and never saw it. XOFFVGP is now 8 um in four
+fingers, which brings vgp within a few mV of vdd in one clock, and the bench
+holds a one-clock off after the started state in the same transient, the
+row taking the worse case. After the change a one-clock off wakes in
+0.517 us at ss_hot (`make wakeup-matrix`), and 30 mismatch samples there
+give 0.546 us at worst (`make wakeup-mismatch`).
+
+## A one-clock off at ss_cold still wakes later than a full off
+At ss_cold a one-clock off wakes in 0.432 us against 0.378 us from a full
+off, and only offs of 128 ns and longer are no slower (`make wakeup-off`,
+`doc/records/wakeup_off.md`). A copy of that record's 16.03 ns run at
+ss_cold with the reference's nodes saved (not committed) shows the reference
+reset in the one clock: at the end of the off vgp is within 1 mV of vdd and
+n1 and stb are under 10 uV, and vgp, n1 and stb follow the full-off restart
+to within a few mV from 50 ns on. What differs is g1, which keeps about
+0.56 V behind RB1 through a short off, so the stage-1 current reaches its
+level from above and enters its 2 % band later. No change was made: the
+wake-up after any swept off of at least 4 ns at ss_cold is under the slowest
+full-off wake-up of the four corners (0.557 us, ss_hot), which sets WAIT, and
+the control block holds enable low for at least one clock.
+
+## Low-gain fit that left the sampling band
+The first `make params` with a low-gain set stopped at ss_hot and ss_cold
+with "math domain error": a Levenberg-Marquardt step on the low-gain ac sweep
+threw a section's corner past half the sampling rate, where the prewarp's
+tangent has no value. A step that raises is now refused like a step that
+does not improve the fit. With that, the low-gain high-pass corner ran down
+towards 0 Hz (7.6e-14 Hz at tt), where the section's pole sits on z = 1. The
+coupling capacitors are the same in both modes, so the low-gain set now keeps
+the high-gain fit's corner and fits the other five; the in-band residual is
+0.026 to 0.050 dB (`make params`).
+
+## Ready too close to the slowest wake-up under mismatch
+WAIT was first set to 25 cycles, so that ready came 705 ns after enable,
+26.5 % past the slowest nominal wake-up (0.557 us at ss_hot). The 30-sample
+record at ss_hot then read 0.584 us at worst for the full off, which leaves
+only 20.7 %. WAIT is now 27 cycles: ready comes 737 ns after enable, 32 %
+past the nominal and 26 % past the mismatch worst.
