@@ -50,8 +50,8 @@ corner in the same run; the datasheet gives the same table.
 | Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 (-8.72) | extracted |
 | Worst NF (dB) | 5 max | 3.44 (3.68) | 4.13 (4.35) | 3.68 | 2.86 (3.12) | extracted |
 | NF stretch at tt (dB) | 3.5 max | 3.44 (3.68) | | | | extracted |
-| Input 1 dB compression (dBm) | -22 min | -13.82 (SCHEM_ICP) | | | | extracted |
-| PSR, worst of 30 samples (dB) | 25 min | 42.03 (38.74) | | | | extracted |
+| Input 1 dB compression (dBm) | -22 min | -13.82 (-13.58) | | | | extracted |
+| PSR, worst of 30 samples (dB) | 25 min | 39.66 (38.74) | | | | extracted |
 | Power (mW) | 22 max | 20.83 | | | | extracted |
 | Transient gain at 4 GHz after power-up (dB) | 12 min | 20.54 | 19.40 | 18.24 | 21.46 (21.21) | extracted |
 | Least mu, 0.01-20 GHz | 1 min | 1.0003 | 1.0004 | 1.0004 | 1.0002 | extracted |

@@ -162,7 +162,9 @@ edges.
 The high-gain power is 20.83 mW and the low-gain power 20.43 mW at tt. Gain
 switching is 2.20 ns from high to low gain and 1.96 ns back, timed until a
 -40 dBm tone stays within 0.5 dB of its final level. The tone runs only in
-bursts around each edge and in a final window 40 to 48 ns after it.
+bursts from 2 ns before each edge to 6 ns after it and in a final window 40 to
+48 ns after it; low_gain falls at the end of the first final window, so that
+burst runs on through the second edge.
 `make gainswitch` repeats the run at ss_cold (`doc/records/gain_switch_ss_cold.md`):
 2.72 ns from high to low gain and 2.27 ns back.
 Each wake-up run times two cases in one transient: enable rising from the DC
