@@ -260,7 +260,7 @@ Records of the runs outside CI are in ``doc/records``.
        switches at d1 cost 0.5 and 0.25 dB of S11 for 0.07 dB of gain, in
        ac runs at tt on copies of the bench that are not kept as a record.
      - On the extraction: start-up after a 20 ns ramp 0.76 us at ss_cold,
-       0.87 us at worst of 30 samples; wake-up 0.30 to 0.56 us; high-gain
+       0.84 us at worst of 30 samples; wake-up 0.30 to 0.56 us; high-gain
        S11 -8.33 dB at worst (ss_cold), 2.33 dB inside the limit; low-gain
        S11 -11.97 dB at worst.
    * - 18

@@ -91,8 +91,8 @@ hot fast crossings, 2.53 uA at ff, 85 C and 1.08 V and 1.26 uA at fs and
 85 C, against 1 uA. About 80 % of it is subthreshold leakage of the RF
 transistors, whose gates are at vss while their drains sit at vdd through
 the loads, and the case is listed in `signoff/pending`. Over 300 mismatch
-samples the PSR is 39.1 dB at worst at tt (`doc/records/psr_300.md`) and
-the start-up after a 20 ns ramp 0.87 us at worst at ss_cold
+samples the PSR is 39.65 dB at worst at tt (`doc/records/psr_300.md`) and
+the start-up after a 20 ns ramp 0.85 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
 `signoff/pending` lists what is not yet met: the wake-up stretch at ss_hot

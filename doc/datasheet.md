@@ -94,11 +94,11 @@ each corner, in the same run.
 | Model low-gain gain at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.058 | 0.011 | 0.001 | model and extracted |
 
 The PSR figure is the worst of 30 fixed-seed mismatch samples, and 300
-samples outside CI give 39.1 dB at worst (`doc/records/psr_300.md`). Start-up
+samples outside CI give 39.65 dB at worst (`doc/records/psr_300.md`). Start-up
 is timed from the end of the supply ramp until all six stage currents stay
 within 2 % of the started operating point. The start-up row under mismatch
 (ss_cold, the slowest start-up corner) and the last four model limits are the
-project's own. Over 300 samples the start-up is 0.87 us at worst
+project's own. Over 300 samples the start-up is 0.85 us at worst
 (`doc/records/startup_300.md`). Ten crossing corners outside the four above
 (fast and hot at 1.08 V, the skewed processes, passives against transistors)
 meet every high-gain row with at least 17.3 dB of gain

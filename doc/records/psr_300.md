@@ -6,7 +6,7 @@ Command: `signoff sim signoff/touwave.toml psr --corner tt --samples 300`. Netli
 
 | samples | least | mean | greatest | sigma | unit |
 |---|---|---|---|---|---|
-| 300 | 39.12 | 49.64 | 67.84 | 5.5 | dB |
+| 300 | 39.65 | 49.76 | 69.63 | 5.9 | dB |
 
 ## Rows not met
 
