@@ -9,6 +9,10 @@ Touwave function bench: power-up from 0 V, then a -40 dBm tone at 4 GHz
 vdd vdd 0 pwl(0 0 100n {vdd})
 vlo vlo 0 {vdd}
 vsrc emf 0 dc 0 sin(0 8.944m 4g {tone_start})
+* a sine sets no reliable breakpoint at its delay, so this corner 100 ps
+* before the start (off the tone's period) brings the step down first
+vmark mark 0 pwl(0 0 {tone_start-100p} 0)
+rmark mark 0 1k
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core

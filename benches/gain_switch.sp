@@ -18,6 +18,10 @@ Touwave gain-switching bench: low_gain edges both ways under a -40 dBm tone at 4
 .subckt tone_burst a b start=0 stop=0
 von a mid dc 0 sin(0 8.944m 4g {start})
 voff mid b dc 0 sin(0 -8.944m 4g {stop})
+* a sine sets no reliable breakpoint at its delay, so this corner 100 ps
+* before the start (off the tone's period) brings the step down first
+vmark mark 0 pwl(0 0 {start-100p} 0)
+rmark mark 0 1k
 .ends tone_burst
 
 vdd vdd 0 {vdd}

@@ -38,6 +38,13 @@ vsrc emf b1 dc 0 ac 1 sin(0 8.944m 4g {tone_start})
 vstop b1 b2 dc 0 sin(0 -8.944m 4g {tone_stop})
 vsrc2 b2 b3 dc 0 sin(0 8.944m 4g {tone_start2})
 vstop2 b3 0 dc 0 sin(0 -8.944m 4g {tone_stop2})
+* A sine sets no reliable breakpoint at its delay: at the tt_mim_high
+* crossing one 5 ns step ran over the short case's tone start and left
+* 0.21 dB of error in its window (0.07 dB with this source). A corner 100 ps
+* before each start brings the step down before the tone begins, off the
+* tone's own period so the steps cannot alias with it.
+vmark mark 0 pwl(0 0 {tone_start-100p} 0 {tone_start2-100p} 0)
+rmark mark 0 1k
 xsrc emf pkgp pkgn 0 tw_source
 xin pkgp pkgn inp inn vdd 0 tw_input
 xcore inp inn outp outn d1p d1n d2p d2n enable low_gain fast_settle vdd 0 touwave_core

@@ -52,7 +52,10 @@ def test_deck_steps_through_the_same_powers():
     deck = (ROOT / "benches" / "p1db.sp").read_text()
     pairs = re.findall(r"^\.param a\d+=\{sqrt\(0\.8\*10\^\(\(low > 0\.5 \? (-?\d+) : (-?\d+)\)/10\)\)\}$",
                        deck, re.MULTILINE)
-    assert [int(low) for low, _ in pairs] == post_p1db.LOW_GAIN_DBM
-    assert [int(high) for _, high in pairs] == post_p1db.HIGH_GAIN_DBM
+    # the first step is the small-signal reference, the same in both modes
+    first = re.search(r"^\.param a0=\{sqrt\(0\.8\*10\^\((-?\d+)/10\)\)\}$", deck, re.MULTILINE)
+    assert first, "no .param a0 line"
+    assert [int(first.group(1))] + [int(low) for low, _ in pairs] == post_p1db.LOW_GAIN_DBM
+    assert [int(first.group(1))] + [int(high) for _, high in pairs] == post_p1db.HIGH_GAIN_DBM
     assert re.search(r"^\.param step=2n$", deck, re.MULTILINE)
     assert re.search(r"^tran 4p 14n 0 4p$", deck, re.MULTILINE)

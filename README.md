@@ -86,7 +86,7 @@ off and wakeup benches on the extracted core at ten crossings of the
 specification's ranges (`doc/records/crossings.md`). Every high-gain row was
 met, with at least 17.3 dB of gain, NF at most 4.11 dB and start-up within
 0.63 us, and so were the gain step (10.3 dB at least), the low-gain rows and
-the wake-up (0.47 us at most). The off current is not: leakage peaks at the
+the wake-up (0.48 us at most). The off current is not: leakage peaks at the
 hot fast crossings, 2.53 uA at ff, 85 C and 1.08 V and 1.26 uA at fs and
 85 C, against 1 uA. About 80 % of it is subthreshold leakage of the RF
 transistors, whose gates are at vss while their drains sit at vdd through

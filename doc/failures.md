@@ -332,3 +332,31 @@ WAIT was first set to 25 cycles, so that ready came 705 ns after enable,
 record at ss_hot then read 0.584 us at worst for the full off, which leaves
 only 20.7 %. WAIT is now 27 cycles: ready comes 737 ns after enable, 32 %
 past the nominal and 26 % past the mismatch worst.
+
+## A tone start stepped over at a crossing
+The first `make crossings` after the one-clock off was added read a wake-up
+gain error of 0.213 dB at tt_mim_high after the short off, against 0.068 dB
+after the full off, though every current had settled by 0.30 us. The
+record showed one 5 ns step from 2.0715 to 2.0765 us over the tone's start
+at 2.074 us: a sine sets no reliable breakpoint at its delay, so the first
+periods of the burst were not resolved and their start-up ran into the
+window. Copies of the run (not committed) with the window closing 0.737 and
+1.5 us after enable read 0.064 and 0.212 dB, which is the same step and not
+the circuit. A corner of a pwl source at the tone's start itself made it
+worse (18.9 dB of error): steps landing on whole periods of the tone saw a
+flat sine and grew. The wake-up, gain-switching and function benches now put
+a pwl corner 100 ps before each tone's start, off the tone's period; the
+tt_mim_high copy then read 0.068 dB for both cases, with 549 steps more.
+The function gains at the four corners are unchanged to 0.001 dB, the
+gain switching at tt moved from 2.2046 to 2.1982 ns, and `make crossings`,
+`make gainswitch` and `make wakeup-matrix` were run again with the new
+benches; the matrix's times are unchanged, and its gain error at ss_cold in
+low gain after the full off fell from 0.121 to 0.005 dB, the same fault. The off-time and mismatch records (`make wakeup-off`,
+`make wakeup-mismatch`) were not: their times come from the currents before
+the marker, and their gain errors lie between 0.065 and 0.093 dB.
+
+## A deck tidy that the deck's test did not follow
+The p1db deck's first step, the -40 dBm reference of both modes, was
+rewritten without the mode choice, and the test that reads the deck's powers
+against the post script's then failed on the next `make test` (252 of 253).
+The test now reads the first step as shared by both modes.
