@@ -35,17 +35,21 @@ headroom, device sizes and the real-number model.
 
 The figures below are from the extracted layout of `touwave_core` (kit devices
 finger by finger, with the wiring capacitance of the drawn core) and the lumped
-inductor models, in the run `signoff run signoff/touwave.toml` of 2026-12-24.
+inductor models, in the run `signoff run signoff/touwave.toml` of the
+clean-clone CI run of 2026-12-25.
 Every row is judged in high gain, with enable at vdd and the other two pins at
 vss, each through 1 kohm. Where the schematic differs by more than 0.2 dB its
-figure follows in parentheses; it comes from `make results` of the same day
-(`doc/records/results.md`, `signoff sim ... --schematic` of the same benches).
+figure follows in parentheses; it comes from `make results` of 2026-12-24
+(`doc/records/results.md`, `signoff sim ... --schematic` of the same benches),
+beside the signoff run of that day, whose extracted figures the CI run repeats
+to every digit shown except three cells: the least gain at ss_hot (18.225 dB
+then, 18.2249 now) and two model cells (0.067 and 0.024 dB then).
 The model rows compare the real-number model with the extracted core at each
 corner in the same run; the datasheet gives the same table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Least gain, 3.1-4.8 GHz (dB) | 12 min | 19.51 | 18.23 | 17.04 (17.24) | 20.47 | extracted |
+| Least gain, 3.1-4.8 GHz (dB) | 12 min | 19.51 | 18.22 | 17.04 (17.24) | 20.47 | extracted |
 | Gain ripple (dB) | 3 max | 1.15 | 1.34 | 1.37 | 1.17 | extracted |
 | Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 (-8.72) | extracted |
 | Worst NF (dB) | 5 max | 3.44 (3.68) | 4.13 (4.35) | 3.68 | 2.86 (3.12) | extracted |
@@ -59,8 +63,8 @@ corner in the same run; the datasheet gives the same table.
 | Start-up settling, 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
 | Start-up settling, 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.84 | | extracted |
 | Model gain at 4 GHz against the transistors (dB) | 1 max | 0.028 | 0.030 | 0.026 | 0.016 | model and extracted |
-| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.067 | model and extracted |
-| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.262 | 0.052 | 0.122 | model and extracted |
+| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.066 | model and extracted |
+| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.023 | 0.262 | 0.052 | 0.122 | model and extracted |
 | Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.54 | 0.24 | 0.25 | 0.54 | model and extracted |
 | Model low-gain gain at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.058 | 0.011 | 0.001 | model and extracted |
 
@@ -137,7 +141,7 @@ as the results above:
 | Wake-up stretch (us) | 0.5 max | 0.30 | 0.56 | 0.43 | 0.30 | wakeup |
 | 4 GHz gain at the 1 us deadline against its final value, worse case (dB) | 0.5 max | 0.063 | 0.076 | 0.069 | 0.054 | wakeup |
 | Low-gain least mu, 0.01-20 GHz | 1 min | 1.0002 | 1.0003 | 1.0003 | 1.0001 | stability at low=1 |
-| Least gain in high gain, 3 dB of margin (dB) | 15 min | 19.51 | 18.23 | 17.04 | 20.47 | ac |
+| Least gain in high gain, 3 dB of margin (dB) | 15 min | 19.51 | 18.22 | 17.04 | 20.47 | ac |
 | NF in high gain, 0.5 dB of margin (dB) | 4.5 max | 3.44 | 4.13 | 3.68 | 2.86 | noise |
 | S11 in high gain, 1 dB of margin (dB) | -7 max | -8.75 | -8.40 | -8.33 | -8.93 | ac |
 | Power in high gain (mW) | 21 max | 20.83 | | | | power |
@@ -183,7 +187,7 @@ cycles and raises ready WAIT cycles later, a gain change clears ready for
 SETTLE cycles, and enable stays low for at least OFF cycles. The datasheet
 gives its ports, sequence and timing diagram.
 
-| Parameter | Cycles | Time | Set from (records on the extracted core, 2026-12-24) |
+| Parameter | Cycles | Time | Set from (records on the extracted core, 2026-12-24 and 2026-12-25) |
 |---|---|---|---|
 | FAST | 19 | 304.5 ns | the 300 ns of fast_settle in every wake-up run |
 | WAIT | 27 | ready 737.2 ns after enable | slowest wake-up 0.5572 us (ss_hot, high gain, full off; `make wakeup-matrix`), 32 % margin; 0.5841 us at worst over 30 mismatch samples there (`make wakeup-mismatch`), 26 % |
@@ -238,8 +242,8 @@ on the same core. In the `signoff run` of the results above the gain agrees
 within 0.030 dB, the NF within 0.134 dB, the compression point within
 0.26 dB and the IIP3 within 0.54 dB at every corner. The bench prints the
 step count of each transient. At tt in the `signoff run` above they are
-5,957 for the function stimulus, 157 for the low-gain tone, 1,108 for the
-4 GHz sweep and 2,236 for the compared two-tone run, 9,458 in all; its time is
+5,960 for the function stimulus, 157 for the low-gain tone, 1,108 for the
+4 GHz sweep and 2,236 for the compared two-tone run, 9,461 in all; its time is
 in the run-times table below. The fit's own runs (1,651 steps for the 3.5 GHz
 sweep, 1,858 for the low-gain one and 1,236 for each fitted two-tone run at
 tt) are made once, by `make params`. `make model-test` runs
@@ -330,7 +334,7 @@ klayout Python module) and runs `make check`. Other targets:
 | `make model-test`, `make model-test-verilator` | the model's known-answer testbench in Icarus or Verilator |
 | `make model-sweep` | the model's ICP and IIP3 across the band at every corner, with spot checks on the transistors, into `doc/records/model_sweep.md` |
 | `make plots` | the datasheet's curves from the last whole signoff run, into `doc/plots` |
-| `make gainswitch` | the gain-switching bench at ss_cold, into `doc/records/gain_switch_ss_cold.md` |
+| `make gainswitch` | the gain-switching bench at ss_cold, into `doc/records/gain_switch_ss_cold.md` (`make params` reads it) |
 | `make wakeup-matrix` | the wake-up bench in both modes at every corner, into `doc/records/wakeup_matrix.md` (`make params` reads it) |
 | `make wakeup-off` | the wake-up after offs of 2 to 256 ns at ss_hot and ss_cold, into `doc/records/wakeup_off.md` |
 | `make wakeup-mismatch` | 30 mismatch samples of the wake-up at ss_hot, into `doc/records/wakeup_mismatch_ss_hot.md` |
@@ -339,7 +343,7 @@ klayout Python module) and runs `make check`. Other targets:
 | `make logic-test` | the control block's testbench on the RTL and the synthesised netlist |
 | `make timing` | the control block's timing diagram, `doc/plots/ctrl_timing.png` |
 
-The records take from 3 to 25 minutes each and are not part of CI.
+The records take from 2 to 25 minutes each and are not part of CI.
 
 The project needs `signoff`, the sign-off command, which judges every row
 against the specification's locked limits. Its last line is the verdict, and
@@ -350,38 +354,42 @@ check` and gate nothing.
 
 ### Run times
 
-The whole of `.ci/run` took 12 min 49 s wall and 69.5 CPU-minutes (68.8 user,
-0.7 system) on 8 cores from a clean clone with an empty HOME (2026-12-24),
-against the 90 CPU-minute budget. A second clean-clone run after a layout
-script tidy that leaves the GDS unchanged took 13 min 20 s wall and
-76.8 CPU-minutes (76.0 user, 0.8 system), so the CPU time varies by about
-10 % between runs. Before `signoff run`, `make check` runs the
-tests, the model's testbench and `make params` (four corners at once), about
-100 s together. The `signoff run` of `signoff/touwave.toml` took 646 s (spec
-463 s, faults 182 s) and that of `signoff/touwave_core.toml` 25 s (DRC 16 s,
-LVS 6 s, extraction 4 s, spec 8 s, fault 8 s).
+The whole of `.ci/run` took 13 min 27 s wall and 66.5 CPU-minutes (65.6 user,
+0.9 system) on 8 cores from a clean clone with an empty HOME (2026-12-25),
+against the 90 CPU-minute budget; the clean clone before this control-block
+work took 85.4. Earlier clean-clone runs varied by about 10 % in CPU time
+between runs of the same tree. Of the wall time, 276 s went before
+`signoff run`: the installs, the tests, the model's testbench, `make params`
+(four corners at once) and `make flow`. The `signoff run` of
+`signoff/touwave.toml` took 511 s (spec 368 s, faults 142 s) and that of
+`signoff/touwave_core.toml` 20 s (DRC 12 s, LVS 4 s, extraction 3 s, spec 6 s,
+fault 6 s).
 
 The run folders of that CI run give each bench's time, with up to eight runs
-beside each other, so a run alone is somewhat faster. The new transients are
-budgeted in steps:
+beside each other, so a run alone is somewhat faster. The longest transients
+are budgeted in steps, and the gain-switching and compression runs were
+shortened for the control block's benches (from 10,053 steps and 240 s, and
+from 7,563 and 11,536 steps and 152 and 225 s, in the run before):
 
 | Bench | Runs | Steps at tt | Time at tt (s) | CPU in the run (min) |
 |---|---|---|---|---|
-| wakeup | 4 corners | 5,830 (5,766 to 5,886) | 136 | 8.6 |
-| gain_switch | tt | 10,053 | 240 | 4.0 |
-| p1db | tt, both modes | 7,563 high gain, 11,536 low gain | 152 and 225 | 6.3 |
-| off | 4 corners | 804 (787 to 1,112) | 12 | 2.0 |
-| lg_ac, noise in low gain | 4 corners each | ac and .noise | 3 to 4 | 0.5 |
-| power | tt, both modes | one transient to 3.5 us | 29 | 0.5 |
-| model | 4 corners | 9,308 | 213 | 13.8 |
+| wakeup | 4 corners, full and one-clock off in one transient | 6,899 (6,774 to 7,044) | 138 | 8.6 |
+| gain_switch | tt | 6,679 | 141 | 2.4 |
+| p1db | tt, both modes | 3,868 high gain, 4,713 low gain | 54 and 80 | 2.2 |
+| off | 4 corners | 813 (798 to 851) | 12 | 0.8 |
+| lg_ac, noise in low gain | 4 corners each | ac and .noise | 3 | 0.4 |
+| power | tt, both modes | one transient to 3.5 us | 21 | 0.4 |
+| model | 4 corners | 9,461 | 184 | 12.0 |
+| logic | RTL and synthesised netlist, 300 request edges each | | 63 | 1.1 |
+| flow | reads the reports of `make flow` | | 1 | 0 |
 
-The other large ones are function (134 to 147 s a corner, 5,964 steps at tt),
-start-up (18 to 22 s after a 20 ns ramp, 33 to 40 s after a 50 us ramp, and
+The other large ones are function (92 to 103 s a corner, 5,960 steps at tt),
+start-up (11 to 16 s after a 20 ns ramp, 25 to 31 s after a 50 us ramp, and
 30 mismatch samples at ss_cold), and the faults' copies (the model at tt
-172 s, function at tt 102 s, the eight start-up runs 2.8 minutes). The
-extraction splits every transistor into its fingers, 316 transistors against
-64 transistor instances on the schematic, which makes each transient step
-several times slower.
+135 s, function at tt 73 s, the logic bench 59 s, the eight start-up runs
+2.9 minutes). The extraction splits every transistor into its fingers, 316
+transistors against 64 transistor instances on the schematic, which makes
+each transient step several times slower.
 
 ## Files
 

@@ -66,7 +66,8 @@ both the pkg voltage and half the source EMF, the lower of the two counting.
 
 The figures are from the extracted layout of `touwave_core` (every transistor
 finger by finger, with the drawn wiring capacitance) and the lumped inductor
-models, in `signoff run signoff/touwave.toml` of 2026-12-24 (`make check`),
+models, in `signoff run signoff/touwave.toml` of 2026-12-25 (`make check` in
+the clean-clone CI run),
 unless the source column says otherwise. Every row is judged in high gain
 (enable at vdd, low_gain and fast_settle at vss, each through 1 kohm). The
 model rows compare the SystemVerilog model with the same extracted core at
@@ -74,7 +75,7 @@ each corner, in the same run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Least gain, 3.1-4.8 GHz (dB) | 12 min | 19.51 | 18.23 | 17.04 | 20.47 | extracted |
+| Least gain, 3.1-4.8 GHz (dB) | 12 min | 19.51 | 18.22 | 17.04 | 20.47 | extracted |
 | Gain ripple (dB) | 3 max | 1.15 | 1.34 | 1.37 | 1.17 | extracted |
 | Worst S11 (dB) | -6 max | -8.75 | -8.40 | -8.33 | -8.93 | extracted |
 | Worst NF (dB) | 5 max | 3.44 | 4.13 | 3.68 | 2.86 | extracted |
@@ -88,8 +89,8 @@ each corner, in the same run.
 | Start-up after a 50 us ramp (us) | 2 max | 0 | 0 | 0 | 0 | extracted |
 | Start-up after a 20 ns ramp, worst of 30 samples (us) | 2 max | | | 0.84 | | extracted |
 | Model gain at 4 GHz against the transistors (dB) | 1 max | 0.028 | 0.030 | 0.026 | 0.016 | model and extracted |
-| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.067 | model and extracted |
-| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.262 | 0.052 | 0.122 | model and extracted |
+| Model NF at 3.1 and 4.8 GHz against the transistors (dB) | 0.5 max | 0.080 | 0.123 | 0.134 | 0.066 | model and extracted |
+| Model ICP at 4 GHz against the transistors (dB) | 1 max | 0.023 | 0.262 | 0.052 | 0.122 | model and extracted |
 | Model IIP3 at 4 GHz against the transistors (dB) | 1 max | 0.54 | 0.24 | 0.25 | 0.54 | model and extracted |
 | Model low-gain gain at 4 GHz against the transistors (dB) | 1 max | 0.024 | 0.058 | 0.011 | 0.001 | model and extracted |
 
@@ -225,7 +226,10 @@ every output is 0. The sequence:
 | SETTLE | 1 | 16.03 ns | the slowest gain switching, 2.72 ns at ss_cold (`make gainswitch`, `doc/records/gain_switch_ss_cold.md`), 5.9 times over |
 | OFF | 1 | 16.03 ns | the core's least enable-low time, 8 ns at ss_hot: after any swept off of 8 ns or more the wake-up is no slower than the slowest full off (`make wakeup-off`, `doc/records/wakeup_off.md`), twice over |
 
-All four records ran on the extracted core on 2026-12-24. The core's
+All four records ran on the extracted core: the off-time and mismatch
+records on 2026-12-24, the wake-up matrix and gain switching again on
+2026-12-25 with each tone's start marked (`doc/failures.md`), with the same
+times to the digits above. The core's
 reference is fully reset within one clock at every corner: the wake-up after
 a one-clock off is 0.30, 0.517, 0.432 and 0.30 us in high gain at tt,
 ss_hot, ss_cold and ff_cold (0.228, 0.516, 0.441 and 0.30 us in low gain),
