@@ -59,7 +59,8 @@ logic-test:
 timing:
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@mkdir -p build/logic
-	iverilog -g2012 -s tb_timing -o build/logic/timing.vvp model/touwave.sv logic/touwave_ctrl.sv logic/tb_timing.sv
+	iverilog -g2012 -s tb_timing -o build/logic/timing.vvp logic/tb_clocks.sv model/touwave.sv \
+	  logic/touwave_ctrl.sv logic/tb_timing.sv
 	vvp -n build/logic/timing.vvp
 	$(PYTHON) logic/timing_plot.py
 

@@ -77,7 +77,7 @@ def main():
     try:
         if not args.netlist.is_file():
             raise BenchError(f"synthesised netlist missing: {args.netlist} (make synth)")
-        bench = [ROOT / "model/touwave.sv", ROOT / "logic/tb_touwave_ctrl.sv"]
+        bench = [ROOT / "logic/tb_clocks.sv", ROOT / "model/touwave.sv", ROOT / "logic/tb_touwave_ctrl.sv"]
         runs = {
             "rtl": compile_run("rtl", bench + [ROOT / "logic/touwave_ctrl.sv"], folder),
             "netlist": compile_run("netlist", bench + [args.netlist] + cell_models(scratch.name), folder),

@@ -7,19 +7,10 @@ module tb_timing #(
   parameter string PARAMS = "model/params/ss_hot.txt",
   parameter string TRACE = "build/logic/timing.csv"
 );
-  localparam longint CLOCK_PERIOD = 64'd16025641;
-  localparam longint SAMPLE_PERIOD = 64'd15625;
   localparam longint STEP = 64'd1_000_000;
 
-  logic clk = 0, sample_clk = 0;
-  always begin
-    #(CLOCK_PERIOD / 2) clk = 1;
-    #(CLOCK_PERIOD - CLOCK_PERIOD / 2) clk = 0;
-  end
-  always begin
-    #(SAMPLE_PERIOD / 2) sample_clk = 1;
-    #(SAMPLE_PERIOD - SAMPLE_PERIOD / 2) sample_clk = 0;
-  end
+  logic clk, sample_clk;
+  tb_clocks clocks (.clk, .sample_clk);
 
   logic rst_n, enable_request = 0, low_gain_request = 0;
   logic enable, low_gain, fast_settle, ready;

@@ -3,7 +3,9 @@
 // reference of the control block, and the model's output level while ready.
 `timescale 1fs / 1fs
 
-module tb_touwave_ctrl #(
+module tb_touwave_ctrl
+  import tb_clocks_pkg::*;
+#(
   parameter string PARAMS = "model/params/ss_hot.txt"
 );
   // The synthesised netlist carries the RTL's defaults, so these must match
@@ -13,8 +15,6 @@ module tb_touwave_ctrl #(
   localparam int SETTLE = 1;
   localparam int OFF    = 1;
 
-  localparam longint CLOCK_PERIOD = 64'd16025641;   // 62.4 MHz in fs
-  localparam longint SAMPLE_PERIOD = 64'd15625;     // the model's 64 GS/s
   localparam real    TONE_HZ = 4e9;
   localparam real    TONE_V = 4.472e-3;             // -40 dBm, half the source EMF
   localparam real    LEVEL_DB = 0.5;
@@ -25,15 +25,8 @@ module tb_touwave_ctrl #(
   int    edge_target;
 
   // clocks
-  logic clk = 0, sample_clk = 0;
-  always begin
-    #(CLOCK_PERIOD / 2) clk = 1;
-    #(CLOCK_PERIOD - CLOCK_PERIOD / 2) clk = 0;
-  end
-  always begin
-    #(SAMPLE_PERIOD / 2) sample_clk = 1;
-    #(SAMPLE_PERIOD - SAMPLE_PERIOD / 2) sample_clk = 0;
-  end
+  logic clk, sample_clk;
+  tb_clocks clocks (.clk, .sample_clk);
 
   // control block
   logic rst_n, enable_request = 0, low_gain_request = 0;
