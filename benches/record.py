@@ -925,37 +925,29 @@ def write(name, lines):
     print(f"wrote {RECORDS / name}")
 
 
+# each record's name on the command line and what makes it
+RECORDS_BY_NAME = {
+    "crossings": lambda arguments: crossings(),
+    "psr300": lambda arguments: samples("psr", "tt", "psr_db"),
+    "startup300": lambda arguments: samples("startup", "ss_cold", "startup_mismatch_us"),
+    "results": lambda arguments: results(),
+    "supply": lambda arguments: supply(),
+    "headroom": lambda arguments: headroom(),
+    "returns": lambda arguments: returns(arguments.ohms),
+    "gainswitch": lambda arguments: gain_switch(),
+    "wakeup-matrix": lambda arguments: wakeup_matrix(),
+    "wakeup-mismatch": lambda arguments: wakeup_mismatch(),
+    "wakeup-off": lambda arguments: wakeup_off(),
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["crossings", "psr300", "startup300", "results",
-                                           "supply", "headroom", "returns", "gainswitch",
-                                           "wakeup-matrix", "wakeup-mismatch", "wakeup-off"])
+    parser.add_argument("record", choices=list(RECORDS_BY_NAME))
     parser.add_argument("--ohms", type=float, nargs=3, metavar=("M1", "M2", "M3"),
                         help="returns: these resistances per half instead of the estimate")
     arguments = parser.parse_args()
-    record = arguments.record
-    if record == "returns":
-        returns(arguments.ohms)
-    elif record == "crossings":
-        crossings()
-    elif record == "gainswitch":
-        gain_switch()
-    elif record == "wakeup-matrix":
-        wakeup_matrix()
-    elif record == "wakeup-mismatch":
-        wakeup_mismatch()
-    elif record == "wakeup-off":
-        wakeup_off()
-    elif record == "supply":
-        supply()
-    elif record == "headroom":
-        headroom()
-    elif record == "results":
-        results()
-    elif record == "psr300":
-        samples("psr", "tt", "psr_db")
-    else:
-        samples("startup", "ss_cold", "startup_mismatch_us")
+    RECORDS_BY_NAME[arguments.record](arguments)
 
 
 if __name__ == "__main__":
