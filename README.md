@@ -100,7 +100,9 @@ the start-up after a 20 ns ramp 0.85 us at worst at ss_cold
 (`doc/records/startup_300.md`).
 
 `signoff/pending` lists what is not yet met: the wake-up stretch at ss_hot
-and the off current at the hot fast crossings.
+and the off current at the hot fast crossings, and what is not yet built:
+the function run with the control block acting in it (the function bench
+still drives the core's mode pins from sources).
 
 ## Modes
 
