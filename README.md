@@ -359,8 +359,14 @@ check` and gate nothing.
 The whole of `.ci/run` took 13 min 27 s wall and 66.5 CPU-minutes (65.6 user,
 0.9 system) on 8 cores from a clean clone with an empty HOME (2026-12-25),
 against the 90 CPU-minute budget; the clean clone before this control-block
-work took 85.4. Earlier clean-clone runs varied by about 10 % in CPU time
-between runs of the same tree. Of the wall time, 276 s went before
+work took 85.4. A second clean-clone run, after the testbenches' clocks were
+moved into one module and with the same benches, took 13 min 59 s wall and
+70.1 CPU-minutes (69.2 user, 0.9 system; `signoff run` of
+`signoff/touwave.toml` 558 s, spec 384 s, faults 173 s); the figures compared
+(least gain at ss_hot, the model's NF and ICP errors, gain switching, wake-up
+at ss_hot, logic and flow) were the same;
+clean-clone runs of one tree vary by about 10 % in CPU time. The times below
+are from the first of the two. Of the wall time, 276 s went before
 `signoff run`: the installs, the tests, the model's testbench, `make params`
 (four corners at once) and `make flow`. The `signoff run` of
 `signoff/touwave.toml` took 511 s (spec 368 s, faults 142 s) and that of
