@@ -242,10 +242,44 @@ def model_noise_density(folder, parameter_file, frequencies, block=640, blocks=5
     return densities
 
 
+def committed_parameters(name, parameter_file):
+    """Copy the committed parameter file of that name into the run folder."""
+    committed = ROOT / "model" / "params" / f"{name}.txt"
+    if not committed.is_file():
+        raise BenchError(f"{committed} is missing: the model has no parameters for {name}")
+    shutil.copy(committed, parameter_file)
+    print(f"parameter file: model/params/{name}.txt")
+
+
+def crossing_parameters(environ):
+    """The committed file named for the run's process and temperature."""
+    process, temp = environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_TEMP"])
+    names = {"tt": "tt", "ss": "ss_cold" if temp < 27 else "ss_hot", "ff": "ff_cold"}
+    if process not in names:
+        raise BenchError(f"the model has no parameters for process {process}")
+    return names[process]
+
+
+def crossing(folder, header, netlist):
+    """The model's 4 GHz gain against the transistors' at a supply and
+    temperature of the run's own. The tone starts from the operating point,
+    as the fit's runs do, because start-up is the function row's."""
+    name = crossing_parameters(os.environ)
+    parameter_file = folder / f"{name}.txt"
+    committed_parameters(name, parameter_file)
+    spice(folder, "crossing_tone", decks.crossing_tone(header, netlist, TONE_DBM))
+    _, amplitudes, gains, steps = sweep_gains(folder / "crossing_tone.txt", decks.COMPARE_HZ, [TONE_DBM])
+    model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ, amplitudes[0])))
+    emit("tone_steps", steps)
+    emit("model_gain_db", model_gain)
+    emit("transistor_gain_db", gains[0])
+    emit("gain_error_db", abs(model_gain - gains[0]))
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else ""
-    if mode not in ("params", "model"):
-        raise BenchError("usage: bench.py params|model")
+    if mode not in ("params", "model", "crossing"):
+        raise BenchError("usage: bench.py params|model|crossing")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -269,10 +303,10 @@ def main():
 
     # The model as committed, which signoff's rebuilt check holds equal to a
     # fresh fit on the same core, so the fit's runs are not repeated here.
-    committed = ROOT / "model" / "params" / f"{corner}.txt"
-    if not committed.is_file():
-        raise BenchError(f"{committed} is missing: the model has no parameters for {corner}")
-    shutil.copy(committed, parameter_file)
+    if mode == "crossing":
+        crossing(folder, header, netlist)
+        return
+    committed_parameters(corner, parameter_file)
     spice(folder, "edge_noise", decks.edge_noise(header, netlist))
     noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     runs = {"noise": (noise["frequency"], noise["inoise_spectrum"])}

@@ -153,7 +153,7 @@ def edge_noise(header, netlist):
 
 
 def compression(header, netlist, freq=COMPRESSION_HZ, powers=COMPRESSION_DBM, data="model_compression.txt",
-                low_gain=0, title=None):
+                low_gain=0, title=None, step="10p"):
     """Stepped tone from the operating point: series SIN sources, each adding
     the next step's amplitude at its start time."""
     amplitudes = [float(emf_peak_from_dbm(power)) for power in powers]
@@ -170,7 +170,7 @@ def compression(header, netlist, freq=COMPRESSION_HZ, powers=COMPRESSION_DBM, da
     return (head(title, header, netlist)
             + nodeset(netlist)
             + TOP.format(vdd_source="{vdd}", source="\n".join(sources), low_gain=int(low_gain))
-            + TRANSIENT.format(step="10p", stop=f"{stop:.10g}", data=data) + ".end\n")
+            + TRANSIENT.format(step=step, stop=f"{stop:.10g}", data=data) + ".end\n")
 
 
 def two_tone(header, netlist, tones, window, data):
@@ -199,3 +199,11 @@ def low_gain_tone(header, netlist, data="lg_tone.txt"):
     return compression(header, netlist, COMPARE_HZ, [LOW_GAIN_COMPARE_DBM], data, low_gain=1,
                        title=f"Touwave model bench: {LOW_GAIN_COMPARE_DBM} dBm at "
                              f"{COMPARE_HZ / 1e9:g} GHz in low gain")
+
+
+def crossing_tone(header, netlist, power, data="crossing_tone.txt"):
+    """One step of a high-gain tone at 4 GHz from the operating point. It
+    takes 5 ps steps, because at 10 ps it read 0.16 dB below the ac gain at tt
+    and at 5 ps 0.03 dB."""
+    return compression(header, netlist, COMPARE_HZ, [power], data, step="5p",
+                       title=f"Touwave model bench: {power} dBm at {COMPARE_HZ / 1e9:g} GHz in high gain")
