@@ -31,10 +31,16 @@ sim: deps layout flow
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the model's parameters at every corner, fitted to the extracted core, into
-# build/model/params (signoff compares them with model/params)
+# the model's parameters fitted to the extracted core, into build/model/params
+# (signoff compares them with model/params): tt, and every crossing of the
+# supply and temperature ends for tt, ss and ff, which holds the ss_hot,
+# ss_cold and ff_cold corners
+PARAMS_CROSSINGS := --corner tt,ss_hot,ff_cold --at vdd=1.08,1.32 --at temp=-20,85
 params: deps layout
-	$(SIGNOFF) sim signoff/touwave.toml params
+	@$(SIGNOFF) sim signoff/touwave.toml params --corner tt --out build/signoff/touwave.sim.params_tt & \
+	typical=$$!; \
+	$(SIGNOFF) sim signoff/touwave.toml params $(PARAMS_CROSSINGS); crossings=$$?; \
+	wait $$typical && exit $$crossings
 
 # the model's known-answer testbench in Icarus
 model-test:

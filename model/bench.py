@@ -1,5 +1,6 @@
-"""The model benches: fit the corner's parameters from the core's runs, and
-(model) compare the model with transistor runs that the fit never saw."""
+"""The model benches: fit the parameters of the run's condition from the
+core's runs, and (model, crossing) compare the model with transistor runs that
+the fit never saw."""
 
 import math
 import os
@@ -251,22 +252,18 @@ def committed_parameters(name, parameter_file):
     print(f"parameter file: model/params/{name}.txt")
 
 
-def crossing_parameters(environ):
-    """The committed file named for the run's process and temperature."""
-    process, temp = environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_TEMP"])
-    names = {"tt": "tt", "ss": "ss_cold" if temp < 27 else "ss_hot", "ff": "ff_cold"}
-    if process not in names:
-        raise BenchError(f"the model has no parameters for process {process}")
-    return names[process]
+def condition(environ):
+    """The run's parameter file name and its condition in words."""
+    process, res, cap = environ["SIGNOFF_PROCESS"], environ["SIGNOFF_RES"], environ["SIGNOFF_CAP"]
+    vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+    name = params.condition_name(process, vdd, temp, res, cap)
+    return name, f"{name}: {process} transistors with {res} passives, {vdd:g} V, {temp:g} C"
 
 
-def crossing(folder, header, netlist):
-    """The model's 4 GHz gain against the transistors' at a supply and
-    temperature of the run's own. The tone starts from the operating point,
-    as the fit's runs do, because start-up is the function row's."""
-    name = crossing_parameters(os.environ)
-    parameter_file = folder / f"{name}.txt"
-    committed_parameters(name, parameter_file)
+def crossing(folder, header, netlist, parameter_file):
+    """The model's 4 GHz gain against the transistors' at the run's supply and
+    temperature. The tone starts from the operating point, as the fit's runs
+    do, because start-up is the function row's."""
     spice(folder, "crossing_tone", decks.crossing_tone(header, netlist, TONE_DBM))
     _, amplitudes, gains, steps = sweep_gains(folder / "crossing_tone.txt", decks.COMPARE_HZ, [TONE_DBM])
     model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ, amplitudes[0])))
@@ -282,31 +279,31 @@ def main():
         raise BenchError("usage: bench.py params|model|crossing")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
+    name, words = condition(os.environ)
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
                 folder / ".spiceinit")
 
-    parameter_file = folder / f"{corner}.txt"
+    parameter_file = folder / f"{name}.txt"
     if mode == "params":
         runs = block_runs(folder, header, netlist)
         kind = "extracted core" if decks.extracted(netlist) else "schematic core"
         source = (f"the {kind}'s ac, noise, compression and two-tone runs in both modes "
                   f"and the wake-up and gain-switching records")
         p, figures = fit(runs)
-        p["wake_s"] = params.wake_s(corner)
+        p["wake_s"] = params.wake_s(name)
         p["switch_s"] = params.switch_s()
-        params.write(parameter_file, corner, p, source)
-        for name, value in figures.items():
-            emit(name, value)
-        params.write(ROOT / "build" / "model" / "params" / f"{corner}.txt", corner, p, source)
+        params.write(parameter_file, words, p, source)
+        for figure, value in figures.items():
+            emit(figure, value)
+        params.write(ROOT / "build" / "model" / "params" / f"{name}.txt", words, p, source)
         return
 
     # The model as committed, which signoff's rebuilt check holds equal to a
     # fresh fit on the same core, so the fit's runs are not repeated here.
+    committed_parameters(name, parameter_file)
     if mode == "crossing":
-        crossing(folder, header, netlist)
+        crossing(folder, header, netlist, parameter_file)
         return
-    committed_parameters(corner, parameter_file)
     spice(folder, "edge_noise", decks.edge_noise(header, netlist))
     noise = read_wrdata(folder / "model_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     runs = {"noise": (noise["frequency"], noise["inoise_spectrum"])}
