@@ -9,7 +9,8 @@ drawn core's ground returns one more (15). The review of the modes plan
 (power-down, wake-up and the low-gain step) added five cases (16 to 20), and
 the review of the drawn core and the model four, of which the ground returns
 are case 15 and the others 21 to 23. The review of the modes as built added
-three cases (24 to 26). The table keeps each case, how bad it is, what was
+three cases (24 to 26), and a comparison of the model at the crossings one
+(27). The table keeps each case, how bad it is, what was
 changed, and the run or test that now covers it.
 
 Figures below come from ``signoff run signoff/touwave.toml`` on the extracted
@@ -374,6 +375,12 @@ Records of the runs outside CI are in ``doc/records``.
        corner.
      - ``stability`` bench at low=1 at every corner: 1.0002, 1.0003, 1.0003 and 1.0001 at tt, ss_hot, ss_cold and ff_cold, at 10 MHz, the
        coupling capacitors' nearly lossless limit, as in high gain.
+   * - 27
+     - Model gain 1.4 to 3.0 dB off the extracted core at six supply and
+       temperature crossings, since each file carried its corner's supply.
+     - Medium
+     - One parameter file per crossing from ``make params``.
+     - ``model_gain_crossings_db``: 0.018 dB at worst.
 
 Budgets changed by the first cut
 --------------------------------

@@ -229,10 +229,16 @@ receiver's simulations: the matched input voltage (half the source EMF) in,
 the voltage into the mixer pair out, with the two tanks and the coupling
 high-pass as bilinear sections, the input-referred noise as seeded Gaussian
 samples, a cubic term behind the first tank for the third-order products and
-a Rapp curve at the output for compression. `make params` fits one parameter
-file per corner (`model/params/CORNER.txt`) to the extracted core's ac sweep,
+a Rapp curve at the output for compression. The gain follows the supply by
+2.2 to 3.0 dB from 1.08 to 1.32 V, so `make params` fits a parameter file for
+each process at every crossing of the supply ends with the temperature ends
+(-20 and 85 C), and one for tt at 1.2 V and 27 C: thirteen files in
+`model/params`, tt with typical passives, ss with wcs and ff with bcs, the
+four corners among them. Each is fitted to the extracted core's ac sweep,
 `.noise` run, a compression sweep at 3.5 GHz and two-tone runs at 3.4/3.6 and
-4.4/4.6 GHz, and signoff holds the committed files equal to them.
+4.4/4.6 GHz at its own condition, and signoff holds the committed files equal
+to them. The datasheet names the file for each process, supply and
+temperature.
 
 The `model` bench of `signoff/touwave.toml` runs the committed parameter
 file of each corner in Icarus and holds it against transistor runs that the
@@ -252,11 +258,23 @@ tt) are made once, by `make params`. `make model-test` runs
 the known-answer testbench `model/tb_touwave.sv`. The datasheet says how to
 use the model and how far it agrees with the transistors.
 
+The own row `model_gain_crossings_db` (bench `model_crossing`) holds the
+model's 4 GHz gain within 1 dB of the extracted core's at the twelve
+crossings, each with its own file, for a -40 dBm tone started from the
+operating point. Its differences in the `signoff run` above, in dB:
+
+| Transistors | 1.08 V, -20 C | 1.08 V, 85 C | 1.32 V, -20 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| tt, typical passives | 0.012 | 0.005 | 0.013 | 0.008 |
+| ss, wcs passives | 0.018 | 0.011 | 0.011 | 0.003 |
+| ff, bcs passives | 0.010 | 0.014 | 0.011 | 0.003 |
+
 The model has the core's enable and low_gain pins. While enable is low its
 output is zero; after enable rises it stays zero for wake_s, the corner's
-slowest wake-up in the wake-up matrix, and a low_gain change takes effect
+slowest wake-up in the wake-up matrix (the matrix's slowest, 0.557 us, in the
+nine files that are no corner), and a low_gain change takes effect
 switch_s later, the slowest gain switching (2.72 ns, ss_cold). The low-gain
-set (names prefixed lg_) is fitted at each corner from the low-gain ac,
+set (names prefixed lg_) is fitted in each file from the low-gain ac,
 `.noise` and 3.5 GHz compression runs, keeping the high-gain high-pass. The
 own row `model_lg_gain_error_db` holds the model's low-gain gain at 4 GHz
 against a -20 dBm tone on the extracted core with low_gain high, which the
@@ -332,7 +350,7 @@ klayout Python module) and runs `make check`. Other targets:
 | `make supply` | least gain and ripple at 1.08, 1.2 and 1.32 V at tt, ss_hot and ss_cold, into `doc/records/supply.md` |
 | `make headroom` | stage currents, Vds against Vdsat at 1.08 V and device sizes, into `doc/records/headroom.md` |
 | `make returns` | each stage's estimated source return (`layout/returns.py`) in series on a copy of the extraction, ac and noise at tt, into `doc/records/returns.md` |
-| `make params` | the model's parameter files of every corner, into `build/model/params` (copy to `model/params` when they change) |
+| `make params` | the model's thirteen parameter files, into `build/model/params` (copy to `model/params` when they change) |
 | `make model-test`, `make model-test-verilator` | the model's known-answer testbench in Icarus or Verilator |
 | `make model-sweep` | the model's ICP and IIP3 across the band at every corner, with spot checks on the transistors, into `doc/records/model_sweep.md` |
 | `make plots` | the datasheet's curves from the last whole signoff run, into `doc/plots` |

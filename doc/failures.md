@@ -360,3 +360,15 @@ The p1db deck's first step, the -40 dBm reference of both modes, was
 rewritten without the mode choice, and the test that reads the deck's powers
 against the post script's then failed on the next `make test` (252 of 253).
 The test now reads the first step as shared by both modes.
+
+## Model files that carried their corner's supply
+The model had one parameter file per corner, and each carried its corner's
+supply: 1.08 V in both ss files, 1.2 V in tt and 1.32 V in ff_cold. The core's
+gain follows the supply by 2.2 to 3.0 dB from 1.08 to 1.32 V, so at a crossing
+on the other supply end the file named for the process and temperature was
+off by the supply's effect. The own row `model_gain_crossings_db` read 2.97 dB
+at worst (ss, 1.32 V, -20 C) and missed 1 dB at seven of the twelve crossings
+of 1.08 and 1.32 V with -20 and 85 C. Nothing had compared the model away from
+the four corners. `make params` now fits a file at each crossing from the
+core's runs there, and the row reads 0.018 dB at worst (`signoff sim
+signoff/touwave.toml model_crossing`, extracted core).
