@@ -85,19 +85,19 @@ extracted NF does not flatter M1's gate. The stretch row is met on the
 extraction and missed on the schematic, whose M1 is ten instances with 4 ohm
 of gate resistance in all.
 
-Outside CI, `make crossings` ran the ac, noise, bias_ref, startup, lg_ac,
-off and wakeup benches on the extracted core at ten crossings of the
+Outside CI, `make crossings` ran the ac, noise, bias_ref, startup, lg_ac, off
+and wakeup benches on the extracted core at ten crossings of the
 specification's ranges (`doc/records/crossings.md`). Every high-gain row was
 met, with at least 17.3 dB of gain, NF at most 4.11 dB and start-up within
 0.63 us, and so were the gain step (10.3 dB at least), the low-gain rows and
-the wake-up (0.48 us at most). The off current is not: leakage peaks at the
-hot fast crossings, 2.53 uA at ff, 85 C and 1.08 V and 1.26 uA at fs and
-85 C, against 1 uA. About 80 % of it is subthreshold leakage of the RF
-transistors, whose gates are at vss while their drains sit at vdd through
-the loads, and the case is listed in `signoff/pending`. Over 300 mismatch
-samples the PSR is 39.65 dB at worst at tt (`doc/records/psr_300.md`) and
-the start-up after a 20 ns ramp 0.85 us at worst at ss_cold
-(`doc/records/startup_300.md`).
+the wake-up (0.48 us at most). The off current is not: it is 2.53 uA at ff, 85
+C and 1.08 V and 1.26 uA at fs and 85 C against 1 uA, and it also fails at ff,
+85 C and 1.32 V, which the record does not run. About 80 % of it is
+subthreshold leakage of the RF transistors, whose gates are at vss while their
+drains sit at vdd through the loads, and the case is listed in
+`signoff/pending`. Over 300 mismatch samples the PSR is 39.65 dB at worst at
+tt (`doc/records/psr_300.md`) and the start-up after a 20 ns ramp 0.85 us at
+worst at ss_cold (`doc/records/startup_300.md`).
 
 `signoff/pending` lists what is not yet met: the wake-up stretch at ss_hot
 and the off current at the hot fast crossings, and what is not yet built:
