@@ -499,6 +499,16 @@ in every file. The fits never see 4 GHz or the noise at the band edges, and
 signoff checks in every run that the committed files equal the ones just
 generated.
 
+The low-gain compression sweep has no step between -30 and -4 dBm. In the two
+ff files at 85 C the low-gain gain is already 1.6 and 1.3 dB down at -4 dBm,
+so the fit puts the 1 dB point between those two steps, and the model's
+low-gain compression point at 4 GHz is -14.0 and -9.8 dBm (1.08 and 1.32 V)
+against -5.8 and -5.2 dBm from the p1db bench with low_gain high on the
+extracted core (`signoff sim signoff/touwave.toml p1db --corner ff_cold --at
+vdd=1.08,1.32 --at temp=85 --at low=1`). Low-gain compression in those two
+files is therefore 4 to 8 dB pessimistic. The other files compress past
+-4 dBm, and at tt the model gives -2.57 dBm against the transistors' -2.30.
+
 ```systemverilog
 timeunit 1fs;
 timeprecision 1fs;
