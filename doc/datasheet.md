@@ -506,8 +506,9 @@ low-gain compression point at 4 GHz is -14.0 and -9.8 dBm (1.08 and 1.32 V)
 against -5.8 and -5.2 dBm from the p1db bench with low_gain high on the
 extracted core (`signoff sim signoff/touwave.toml p1db --corner ff_cold --at
 vdd=1.08,1.32 --at temp=85 --at low=1`). Low-gain compression in those two
-files is therefore 4 to 8 dB pessimistic. The other files reach their 1 dB point above
--4 dBm, and at tt the model gives -2.57 dBm against the transistors' -2.30.
+files is therefore 4 to 8 dB pessimistic. The other files reach their 1 dB
+point above -4 dBm, and at tt the model gives -2.57 dBm against the
+transistors' -2.30.
 
 ```systemverilog
 timeunit 1fs;
