@@ -374,48 +374,40 @@ check` and gate nothing.
 
 ### Run times
 
-The whole of `.ci/run` took 13 min 27 s wall and 66.5 CPU-minutes (65.6 user,
-0.9 system) on 8 cores from a clean clone with an empty HOME (2026-12-25),
-against the 90 CPU-minute budget; the clean clone before this control-block
-work took 85.4. A second clean-clone run, after the testbenches' clocks were
-moved into one module and with the same benches, took 13 min 59 s wall and
-70.1 CPU-minutes (69.2 user, 0.9 system; `signoff run` of
-`signoff/touwave.toml` 558 s, spec 384 s, faults 173 s); the figures compared
-(least gain at ss_hot, the model's NF and ICP errors, gain switching, wake-up
-at ss_hot, logic and flow) were the same;
-clean-clone runs of one tree vary by about 10 % in CPU time. The times below
-are from the first of the two. Of the wall time, 276 s went before
-`signoff run`: the installs, the tests, the model's testbench, `make params`
-(four corners at once) and `make flow`. The `signoff run` of
-`signoff/touwave.toml` took 511 s (spec 368 s, faults 142 s) and that of
-`signoff/touwave_core.toml` 20 s (DRC 12 s, LVS 4 s, extraction 3 s, spec 6 s,
-fault 6 s).
+The whole of `.ci/run` took 14 min 49 s wall and 80.9 CPU-minutes (79.8 user,
+1.1 system) on 8 cores from a clean clone with an empty HOME (2026-12-25),
+against the 90 CPU-minute budget. Clean-clone runs of one tree vary by about
+10 % in CPU time. Of the wall time, about 350 s went before `signoff run`:
+the installs, the tests, the model's testbench, `make params` and `make flow`.
+`make params` fits thirteen parameter files side by side, 80 to 111 s each
+and about 20.6 CPU-minutes in all. The `signoff run` of `signoff/touwave.toml`
+took 521 s (spec 361 s, faults 159 s) and that of `signoff/touwave_core.toml`
+17 s (DRC 11 s, LVS 4 s, extraction 3 s, spec 6 s, fault 6 s).
 
 The run folders of that CI run give each bench's time, with up to eight runs
 beside each other, so a run alone is somewhat faster. The longest transients
-are budgeted in steps, and the gain-switching and compression runs were
-shortened for the control block's benches (from 10,053 steps and 240 s, and
-from 7,563 and 11,536 steps and 152 and 225 s, in the run before):
+are budgeted in steps:
 
 | Bench | Runs | Steps at tt | Time at tt (s) | CPU in the run (min) |
 |---|---|---|---|---|
-| wakeup | 4 corners, full and one-clock off in one transient | 6,899 (6,774 to 7,044) | 138 | 8.6 |
-| gain_switch | tt | 6,679 | 141 | 2.4 |
-| p1db | tt, both modes | 3,868 high gain, 4,713 low gain | 54 and 80 | 2.2 |
-| off | 4 corners | 813 (798 to 851) | 12 | 0.8 |
-| lg_ac, noise in low gain | 4 corners each | ac and .noise | 3 | 0.4 |
-| power | tt, both modes | one transient to 3.5 us | 21 | 0.4 |
-| model | 4 corners | 9,461 | 184 | 12.0 |
-| logic | RTL and synthesised netlist, 300 request edges each | | 63 | 1.1 |
-| flow | reads the reports of `make flow` | | 1 | 0 |
+| wakeup | 4 corners, full and one-clock off in one transient | 6,899 (6,774 to 7,044) | 118 | 8.1 |
+| gain_switch | tt | 6,679 | 129 | 2.1 |
+| p1db | tt, both modes | 3,868 high gain, 4,713 low gain | 50 and 78 | 2.1 |
+| off | 4 corners | 813 (798 to 851) | 14 | 0.8 |
+| lg_ac, noise in low gain | 4 corners each | ac and .noise | 4 and 11 | 1.1 |
+| power | tt, both modes | one transient to 3.5 us | 22 | 0.4 |
+| model | 4 corners | 9,461 | 173 | 11.7 |
+| model_crossing | 12 crossings | 282 to 289 | 6 to 7 | 1.2 |
+| logic | RTL and synthesised netlist, 300 request edges each | | 91 | 1.5 |
+| flow | reads the reports of `make flow` | | under 1 | 0 |
 
-The other large ones are function (92 to 103 s a corner, 5,960 steps at tt),
-start-up (11 to 16 s after a 20 ns ramp, 25 to 31 s after a 50 us ramp, and
-30 mismatch samples at ss_cold), and the faults' copies (the model at tt
-135 s, function at tt 73 s, the logic bench 59 s, the eight start-up runs
-2.9 minutes). The extraction splits every transistor into its fingers, 316
-transistors against 64 transistor instances on the schematic, which makes
-each transient step several times slower.
+The other large ones are function (86 to 98 s a corner, 5,960 steps at tt),
+start-up (10 to 12 s after a 20 ns ramp, 23 to 25 s after a 50 us ramp, and
+30 mismatch samples at ss_cold), and the faults' copies with their builds
+(the model at tt 159 s, function at tt 94 s, the logic bench 91 s, the eight
+start-up runs side by side 156 s). The extraction splits every transistor
+into its fingers, 316 transistors against 64 transistor instances on the
+schematic, which makes each transient step several times slower.
 
 ## Files
 

@@ -581,8 +581,8 @@ three of them.
 
 The bench `model_crossing` holds the gain at every crossing of 1.08 and
 1.32 V with -20 and 85 C for each process, with the file that the table above
-names for it, against 1 dB. The figures below come from `signoff sim
-signoff/touwave.toml model_crossing` on the extracted core. Three of the
+names for it, against 1 dB. The figures below come from that bench on the
+extracted core, in the `signoff run` of the results above. Three of the
 crossings are the ss_cold, ss_hot and ff_cold corners. There the tone starts
 from the operating point rather than after the power-up, and the transistor
 gain reads 0.03 to 0.05 dB above the corner table.
