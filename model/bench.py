@@ -265,12 +265,19 @@ def crossing(folder, header, netlist, parameter_file):
     temperature. The tone starts from the operating point, as the fit's runs
     do, because start-up is the function row's."""
     spice(folder, "crossing_tone", decks.crossing_tone(header, netlist, TONE_DBM))
-    _, amplitudes, gains, steps = sweep_gains(folder / "crossing_tone.txt", decks.COMPARE_HZ, [TONE_DBM])
-    model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ, amplitudes[0])))
-    emit("tone_steps", steps)
-    emit("model_gain_db", model_gain)
-    emit("transistor_gain_db", gains[0])
-    emit("gain_error_db", abs(model_gain - gains[0]))
+    compare_tone(folder, parameter_file, "crossing_tone.txt", TONE_DBM)
+
+
+def compare_tone(folder, parameter_file, data, power, prefix="", low_gain=0):
+    """The model's gain at 4 GHz for the matched amplitude of a one-step tone
+    run on the transistors, against theirs, printed with the given prefix."""
+    _, amplitudes, gains, steps = sweep_gains(folder / data, decks.COMPARE_HZ, [power])
+    model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ, amplitudes[0],
+                                               low_gain=low_gain)))
+    emit(f"{prefix}tone_steps", steps)
+    emit(f"{prefix}model_gain_db", model_gain)
+    emit(f"{prefix}transistor_gain_db", gains[0])
+    emit(f"{prefix}gain_error_db", abs(model_gain - gains[0]))
 
 
 def main():
@@ -320,14 +327,7 @@ def main():
 
     # low-gain gain at 4 GHz
     spice(folder, "lg_tone", decks.low_gain_tone(header, netlist))
-    _, amplitudes, gains, steps = sweep_gains(folder / "lg_tone.txt", decks.COMPARE_HZ,
-                                              [decks.LOW_GAIN_COMPARE_DBM])
-    lg_model_gain = 20 * math.log10(abs(tone_gain(folder, parameter_file, decks.COMPARE_HZ, amplitudes[0],
-                                                  low_gain=1)))
-    emit("lg_tone_steps", steps)
-    emit("lg_model_gain_db", lg_model_gain)
-    emit("lg_transistor_gain_db", gains[0])
-    emit("lg_gain_error_db", abs(lg_model_gain - gains[0]))
+    compare_tone(folder, parameter_file, "lg_tone.txt", decks.LOW_GAIN_COMPARE_DBM, "lg_", low_gain=1)
 
     # NF at the band edges, both referred to the matched input
     edges = params.BAND_HZ
