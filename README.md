@@ -376,8 +376,13 @@ check` and gate nothing.
 
 The whole of `.ci/run` took 14 min 49 s wall and 80.9 CPU-minutes (79.8 user,
 1.1 system) on 8 cores from a clean clone with an empty HOME (2026-12-25),
-against the 90 CPU-minute budget. Clean-clone runs of one tree vary by about
-10 % in CPU time. Of the wall time, about 350 s went before `signoff run`:
+against the 90 CPU-minute budget. A second clean-clone run the same day, after
+the low-gain and crossing tone comparisons of the model bench were merged into
+one helper, gave the same figures but took 17 min 47 s wall and 98.0
+CPU-minutes (96.8 user, 1.2 system; `signoff run` of `signoff/touwave.toml`
+604 s). Every bench took more CPU in it (`make params` about 29 CPU-minutes),
+so the budget is met in one run and missed in the other. The times below are
+from the first. Of the wall time, about 350 s went before `signoff run`:
 the installs, the tests, the model's testbench, `make params` and `make flow`.
 `make params` fits thirteen parameter files side by side, 80 to 111 s each
 and about 20.6 CPU-minutes in all. The `signoff run` of `signoff/touwave.toml`
